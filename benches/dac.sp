@@ -1,0 +1,2 @@
+* dac
+.end

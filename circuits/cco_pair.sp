@@ -1,0 +1,50 @@
+* ------------------------------------------------------------------
+* cco_pair.sp  pseudo-differential current-starved CCO pair
+* ------------------------------------------------------------------
+* Each ring runs from its own current-summing node (INP or INM), so its
+* frequency follows the net current into that node. The low-swing ring
+* is restored to full swing by a cross-coupled level shifter fed from
+* two adjacent stages, which draws current only while it flips.
+
+.subckt cco_ring VIN CK VBP VBPC VDD VSS
+
+* PMOS cascode tail, 85 uA, 8.5 times the bias diode
+xpt  t   VBP  VDD VDD sg13_lv_pmos w=8.5u l=0.5u as=2.89p ad=2.89p ps=17.68u pd=17.68u
+xpc  VIN VBPC t   VDD sg13_lv_pmos w=8.5u l=0.5u as=2.89p ad=2.89p ps=17.68u pd=17.68u
+
+* five starved stages, width sets 130 MHz at 75 uA with loads
+xp1 n2 n1 VIN VIN sg13_lv_pmos w=28u l=0.3u as=9.52p ad=9.52p ps=56.68u pd=56.68u
+xn1 n2 n1 VSS VSS sg13_lv_nmos w=14u l=0.3u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xp2 n3 n2 VIN VIN sg13_lv_pmos w=28u l=0.3u as=9.52p ad=9.52p ps=56.68u pd=56.68u
+xn2 n3 n2 VSS VSS sg13_lv_nmos w=14u l=0.3u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xp3 n4 n3 VIN VIN sg13_lv_pmos w=28u l=0.3u as=9.52p ad=9.52p ps=56.68u pd=56.68u
+xn3 n4 n3 VSS VSS sg13_lv_nmos w=14u l=0.3u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xp4 n5 n4 VIN VIN sg13_lv_pmos w=28u l=0.3u as=9.52p ad=9.52p ps=56.68u pd=56.68u
+xn4 n5 n4 VSS VSS sg13_lv_nmos w=14u l=0.3u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xp5 n1 n5 VIN VIN sg13_lv_pmos w=28u l=0.3u as=9.52p ad=9.52p ps=56.68u pd=56.68u
+xn5 n1 n5 VSS VSS sg13_lv_nmos w=14u l=0.3u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+
+* level shifter, NMOS driven by about 0.6 V of ring swing
+xla  la  n1  VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xlb  lb  n2  VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpa  la  lb  VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpb  lb  la  VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* output buffer, CK rises when n1 rises
+xpo  CK  la  VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xno  CK  la  VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* estimated wire loads, removed once the block is drawn
+cw_n1 n1 VSS 5f
+cw_n2 n2 VSS 5f
+cw_n3 n3 VSS 5f
+cw_n4 n4 VSS 5f
+cw_n5 n5 VSS 5f
+cw_ck CK VSS 5f
+
+.ends cco_ring
+
+.subckt cco_pair INP INM CKP CKM VBP VBPC VDD VSS
+xccop INP CKP VBP VBPC VDD VSS cco_ring
+xccom INM CKM VBP VBPC VDD VSS cco_ring
+.ends cco_pair

@@ -1,0 +1,2 @@
+.subckt quantizer
+.ends

@@ -1,0 +1,2 @@
+.subckt sro_pair
+.ends

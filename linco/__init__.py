@@ -1,0 +1,33 @@
+# ------------------------------------------------------------------
+# __init__.py  linco measurement package
+# ------------------------------------------------------------------
+
+from .errors import MeasurementError
+from .rawfile import read_raw
+from .measure import (
+    check_activity,
+    crossings,
+    figures,
+    five_state_overflows,
+    pfd_disagreements,
+    sample_code,
+    sinc2_average,
+    sro_overflows,
+    startup_cycles,
+    supply_power,
+)
+
+__all__ = [
+    "MeasurementError",
+    "read_raw",
+    "check_activity",
+    "crossings",
+    "figures",
+    "five_state_overflows",
+    "pfd_disagreements",
+    "sample_code",
+    "sinc2_average",
+    "sro_overflows",
+    "startup_cycles",
+    "supply_power",
+]
