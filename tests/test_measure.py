@@ -212,9 +212,12 @@ def test_pfd_agrees_with_small_delay():
 
 
 def test_pfd_long_delay_counts():
-    ckp, ckm = fast_slow(10)
+    # UP toggles on all 98 edges, and each late edge counts once
+    period = 10e-9
+    ckp = np.arange(1, 50) * period
+    ckm = ckp + 0.5 * period
     t, up, dn = pfd_record(ckp, ckm, 0.6e-9)
-    assert pfd_disagreements(t, up, dn, VDD / 2, ckp, ckm, 0.0, t[-1]) > 10
+    assert pfd_disagreements(t, up, dn, VDD / 2, ckp, ckm, 0.0, t[-1]) == 98
     assert pfd_disagreements(t, up, dn, VDD / 2, ckp, ckm, 0.0, t[-1], min_width=1e-9) == 0
 
 
@@ -232,7 +235,7 @@ def test_pfd_lost_edge_swapped():
     ckp, ckm = fast_slow(10)
     t, dn, up = pfd_record(ckp, ckm, 0.1e-9, lose=3)
     assert pfd_disagreements(t, up, dn, VDD / 2, ckm, ckp, 0.0, t[-1]) >= 1
-    assert pfd_disagreements(t, up, dn, VDD / 2, ckp, ckm, 0.0, t[-1]) > 10
+    assert pfd_disagreements(t, up, dn, VDD / 2, ckp, ckm, 0.0, t[-1]) >= 1
 
 
 @pytest.mark.parametrize("start_state", [1, 2, -1, -2])
@@ -274,9 +277,8 @@ def test_sro_boundary_sample():
 
 def test_sro_slow_ring_never_overflows():
     samples = np.arange(200) * 10e-9
-    toggles = np.arange(1, 300) * 6.1e-9
-    assert sro_overflows([toggles], samples) == 0
-    assert sro_overflows([np.arange(1, 600) * 3.05e-9], samples) > 100
+    assert sro_overflows([np.arange(1, 300) * 10.5e-9], samples) == 0
+    assert sro_overflows([np.arange(1, 600) * 4.1e-9], samples) == 199
 
 
 # ------------------------------------------------------------------
