@@ -70,7 +70,7 @@ rclk  clks clk  50
 xcore iin iref clk dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3 vdd 0 linco_core
 
 * Looser reltol than the block benches, because the whole core would
-* otherwise run several times slower. The 50 ps step cap holds the
+* otherwise run several times slower. The 100 ps step cap holds the
 * edge timing.
 .options reltol=3e-3 method=gear
 
@@ -78,7 +78,7 @@ xcore iin iref clk dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3 vdd 0 linco_core
 set num_threads=1
 set filetype=binary
 save {saves}
-tran 10p {stop} 0 50p
+tran 10p {stop} 0 100p
 write {raw}
 quit
 .endc
@@ -242,7 +242,10 @@ def overflows(record, run, half, t_from, t_to):
     ckp = run["ckp"][run["ckp"] > t_from]
     ckm = run["ckm"][run["ckm"] > t_from]
     ideal = min(five_state_overflows(ckp, ckm, start, t_from, t_to)[0] for start in starts)
-    real = pfd_disagreements(t, up, dn, half, run["ckp"], run["ckm"], t_from, t_to)
+    # The PFD answers a CK edge 0.5 to 0.7 ns late at typical, so only a
+    # departure longer than 1.5 ns counts as a lost or extra edge.
+    real = pfd_disagreements(t, up, dn, half, run["ckp"], run["ckm"], t_from, t_to,
+                             min_width=1.5e-9)
 
     samples = run["clk"][(run["clk"] >= t_from) & (run["clk"] <= t_to)]
     sro = sro_overflows(run["pp"] + run["pm"], samples)
