@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------
+# test_loop.py  loop bench decks and simulation failures
+# ------------------------------------------------------------------
+
+import os
+import stat
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+from linco import MeasurementError  # noqa: E402
+
+
+@pytest.fixture
+def signoff_env(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return header, netlist
+
+
+def fake_ngspice(tmp_path, monkeypatch, body):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+# ------------------------------------------------------------------
+# Input wave
+# ------------------------------------------------------------------
+
+def test_input_wave_run_a():
+    wave, stop = loop.input_wave([(-20e-6, 230), (20e-6, 300)])
+    values = [float(item) for item in wave.split()]
+    times, currents = values[0::2], values[1::2]
+    assert stop == pytest.approx(20e-9 + 530 * 10e-9)
+    assert currents[0] == pytest.approx(-20e-6)
+    assert currents[-1] == pytest.approx(20e-6)
+
+    # the step lies after 230 cycles, not before
+    step = times[currents.index(20e-6)]
+    assert step == pytest.approx(20e-9 + 2300e-9 + 1e-9)
+    assert np.interp(20e-9 + 2299e-9, times, currents) == pytest.approx(-20e-6)
+
+
+def test_input_wave_constant():
+    wave, stop = loop.input_wave([(0.0, 230)])
+    values = [float(item) for item in wave.split()]
+    assert set(values[1::2]) == {0.0}
+    assert stop == pytest.approx(20e-9 + 2300e-9)
+
+
+# ------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------
+
+def test_deck_takes_the_signoff_netlist(tmp_path, signoff_env):
+    header, netlist = signoff_env
+    stop = loop.write_deck(tmp_path, "A", [(-20e-6, 230), (20e-6, 300)], 1.08)
+    deck = (tmp_path / "run.sp").read_text()
+    assert f".include {header}" in deck
+    assert f".include {netlist}" in deck
+    assert "linco_core.sp" in deck
+    assert "pwl(0 0 2e-08 1.08)" in deck
+    assert f"tran 10p {stop:.4g}" in deck
+    assert "set num_threads=1" in deck
+
+
+# ------------------------------------------------------------------
+# Failed simulations
+# ------------------------------------------------------------------
+
+def test_failed_ngspice_fails(tmp_path, monkeypatch, signoff_env):
+    fake_ngspice(tmp_path, monkeypatch, "exit 1\n")
+    with pytest.raises(MeasurementError, match="exited"):
+        loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)
+
+
+def test_missing_raw_fails(tmp_path, monkeypatch, signoff_env):
+    fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+    with pytest.raises(MeasurementError):
+        loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)
+
+
+def test_short_transient_fails(tmp_path, monkeypatch, signoff_env):
+    # a raw file that ends at 50 ns of a 120 ns run
+    raw = ROOT / "tests" / "cases" / "good_ascii.raw"
+    text = raw.read_text().replace("e-09", "e-08")
+    (tmp_path / "short.raw").write_text(text)
+    fake_ngspice(tmp_path, monkeypatch, f"cp {tmp_path / 'short.raw'} run.raw\n")
+    with pytest.raises(MeasurementError, match="stopped"):
+        loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)
