@@ -1,6 +1,6 @@
 * cco.sp  CCO pair frequency and gain, loaded by the PFD
 
-vdd   vdd 0 {vdd}
+vdd   vdd 0 pwl(0 0 20n {vdd})
 iref  vdd iref 10u
 rref  vdd iref 10meg
 

@@ -295,7 +295,13 @@ def main():
     # Start-up from VDD at 90%
     first = run_a["code_edges"] > ramp_done
     before_step = first & (run_a["code_edges"] <= step)
-    startup = startup_cycles(run_a["codes"][before_step], -FULL_SCALE / LSB)
+    # A run that never settles reports the whole segment, which fails the row
+    try:
+        startup = startup_cycles(run_a["codes"][before_step], -FULL_SCALE / LSB)
+        settled = 1
+    except MeasurementError as error:
+        print(f"start-up: {error}", file=sys.stderr)
+        startup, settled = int(before_step.sum()), 0
 
     # Power, largest of the averaging windows
     power = max(supply_power(record["time"], signal(record, "vdd"), signal(record, "i(vdd)"),
@@ -330,6 +336,7 @@ def main():
         "pfd_overflows":           pfd_after,
         "sro_overflows":           sro_after,
         "startup_cycles":          startup,
+        "startup_settled":         settled,
         "power_uw":                power * 1e6,
         "average_negative":        avg_neg,
         "average_zero":            avg_zero,

@@ -46,8 +46,10 @@ cw_m M VSS 2f
 xpi  upb UP  VDD VDD sg13_lv_pmos w=1.0u  l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 xni  upb UP  VSS VSS sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u pd=1.68u
 
-* write tail, width trimmed for 46 MHz at typical
-xnt  vn  VBS VSS VSS sg13_lv_nmos w=0.27u l=1.0u  as=0.0918p ad=0.0918p ps=1.22u pd=1.22u
+* Write tail trimmed for g = 3.5 (44 MHz) at typical. The outputs fall
+* about 1 ns later than the write that starts them, so four edges span
+* only 4T - 1 ns, and a higher g lets a fifth edge into a sample.
+xnt  vn  VBS VSS VSS sg13_lv_nmos w=0.25u l=1.0u  as=0.085p ad=0.085p ps=1.18u pd=1.18u
 
 * keeper rail limit, about 150 nA, far below the write current
 xnk  vk  VBS VSS VSS sg13_lv_nmos w=0.15u l=10u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
