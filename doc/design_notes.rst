@@ -132,6 +132,25 @@ still counted by the pfd_overflows figure, because the ideal machine
 saturates and the real one then departs from it. A saturating gate is the
 pending item pfd_saturation.
 
+2.9 SRO output skew and the first loop run
+------------------------------------------
+
+The first loop run at typical (g = 3.7) tracked with an error of 0.967% FS
+and counted 5 SRO overflows after the step. Every one was a sample with
+five edges and no more than one gate event. An SRO-only run with the
+quantizer as load showed the cause. A stage is written by its falling
+node, and the opposite node rises about 1.3 ns later through the weak
+latch PMOS. Each output buffer reads one node, so its rising edge follows
+the write and its falling edge comes about 1 ns later. Four consecutive
+edges then span 4T - 1.06 ns, which is 9.74 ns at g = 3.7, so a fifth edge
+can fall inside a 10 ns sample and the XOR wraps.
+
+The write tail was narrowed from 0.27u to 0.25u, which gives g = 3.51 and
+a shortest four-edge span of 10.24 ns in the same SRO-only run. The lasting
+fix is an output stage that switches on the write edge of both nodes. It is
+listed with the pending item sro_pulse_gain, since both come from the
+stage and its gating.
+
 3 Simulation rate
 =================
 
@@ -141,3 +160,33 @@ transient per CPU-second, with either gear or trapezoidal integration, and
 a 100 ps cap gave 3.2 ns per CPU-second. The loop decks use gear, reltol of
 3e-3 and the 100 ps cap. The CCO frequency of the ring that carried no DAC
 current differed by 0.06% between the two caps.
+
+The loop bench prints the CPU seconds of each run. The table below gives
+the two typical runs of ``signoff sim signoff/linco.toml loop --corner
+typical`` made while building the core. The first had three other
+simulations beside it on the machine, the second one.
+
+=================  =========  ===========  =================
+Run                Transient  CPU seconds  ns per CPU-second
+=================  =========  ===========  =================
+A, first (g 3.7)   5.32 us    1851         2.87
+B, first (g 3.7)   2.32 us    763          3.04
+A, second (g 3.5)  5.32 us    1572         3.39
+B, second (g 3.5)  2.32 us    687          3.38
+=================  =========  ===========  =================
+
+Run A of the first landing was under the 3 ns per CPU-second budget, so the
+rate stays on the pending list (item sim_rate) until the device count is cut.
+
+4 Offset and gain at typical
+============================
+
+The second typical loop run gives sinc2 averages of -3.3985 at -FS, 3.3078
+at +FS and -0.0444 at zero, with CCO frequencies of 111.26 MHz at -FS and
+145.95 MHz at +FS. Solved for one unit current u and a current lost from
+INP beyond INM, the two full-scale points give u = 5.967 uA and a loss of
+0.27 uA. The loss alone explains the zero-input offset of -0.67% FS, and u
+the gain error of +0.59%. About 0.06 uA of the loss is the bench's 10 Mohm
+at the INP voltage. The rest is not yet traced. The -FS point carries the
+tracking error of 0.978% FS, close to the 1% limit of the specification's
+typical function row.
