@@ -94,9 +94,9 @@ def test_missing_raw_fails(tmp_path, monkeypatch, signoff_env):
         loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)
 
 
-def test_short_transient_fails(tmp_path, monkeypatch, signoff_env):
+def test_short_transient_fails(cases, tmp_path, monkeypatch, signoff_env):
     # a raw file that ends at 50 ns of a 120 ns run
-    raw = ROOT / "tests" / "cases" / "good_ascii.raw"
+    raw = cases / "good_ascii.raw"
     text = raw.read_text().replace("e-09", "e-08")
     (tmp_path / "short.raw").write_text(text)
     fake_ngspice(tmp_path, monkeypatch, f"cp {tmp_path / 'short.raw'} run.raw\n")

@@ -2,14 +2,11 @@
 # test_rawfile.py  ngspice raw file reader tests
 # ------------------------------------------------------------------
 
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from linco import MeasurementError, read_raw
-
-CASES = Path(__file__).resolve().parent / "cases"
 
 TIME = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
 CKP  = np.array([0.0, 0.9, 1.8, 0.9, 0.0])
@@ -21,16 +18,16 @@ IVDD = np.array([-1e-4, -2e-4, -3e-4, -2e-4, -1e-4])
 # ------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["good_ascii.raw", "good_binary.raw"])
-def test_good_files(name):
-    names, data = read_raw(CASES / name)
+def test_good_files(cases, name):
+    names, data = read_raw(cases / name)
     assert names == ["time", "v(ckp)", "i(vdd)"]
     np.testing.assert_allclose(data["time"], TIME, rtol=1e-12)
     np.testing.assert_allclose(data["v(ckp)"], CKP, rtol=1e-12)
     np.testing.assert_allclose(data["i(vdd)"], IVDD, rtol=1e-12)
 
 
-def test_first_plot_only(tmp_path):
-    blob = (CASES / "good_ascii.raw").read_bytes()
+def test_first_plot_only(cases, tmp_path):
+    blob = (cases / "good_ascii.raw").read_bytes()
     path = tmp_path / "two_plots.raw"
     path.write_bytes(blob + blob.replace(b"9.000000000000000e-01", b"5.0"))
     _, data = read_raw(path)
@@ -42,13 +39,13 @@ def test_first_plot_only(tmp_path):
 # ------------------------------------------------------------------
 
 @pytest.mark.parametrize("name", ["truncated_binary.raw", "garbled_ascii.raw", "absent.raw"])
-def test_broken_cases(name):
+def test_broken_cases(cases, name):
     with pytest.raises(MeasurementError):
-        read_raw(CASES / name)
+        read_raw(cases / name)
 
 
-def edited(tmp_path, source, old, new):
-    blob = (CASES / source).read_bytes()
+def edited(cases, tmp_path, source, old, new):
+    blob = (cases / source).read_bytes()
     assert old in blob
     path = tmp_path / "edited.raw"
     path.write_bytes(blob.replace(old, new, 1))
@@ -69,13 +66,13 @@ def edited(tmp_path, source, old, new):
     ("good_ascii.raw",  b" 3\t",            b" 4\t"),
     ("good_ascii.raw",  b"Values:\n",       b"Numbers:\n"),
 ])
-def test_broken_edits(tmp_path, source, old, new):
+def test_broken_edits(cases, tmp_path, source, old, new):
     with pytest.raises(MeasurementError):
-        read_raw(edited(tmp_path, source, old, new))
+        read_raw(edited(cases, tmp_path, source, old, new))
 
 
-def test_binary_nan(tmp_path):
-    blob = bytearray((CASES / "good_binary.raw").read_bytes())
+def test_binary_nan(cases, tmp_path):
+    blob = bytearray((cases / "good_binary.raw").read_bytes())
     start = blob.index(b"Binary:\n") + len(b"Binary:\n")
     blob[start + 8:start + 16] = np.array([np.nan], "<f8").tobytes()
     path = tmp_path / "nan.raw"

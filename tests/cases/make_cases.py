@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
 # make_cases.py  writes the raw file cases for the parser tests
+#
+# The cases are written at test time into a temporary folder (see
+# tests/conftest.py); no raw file is committed.
 # ------------------------------------------------------------------
 
+import sys
 from pathlib import Path
 
 import numpy as np
-
-HERE = Path(__file__).resolve().parent
 
 NAMES = [("time", "time"), ("V(ckp)", "voltage"), ("I(vdd)", "current")]
 TIME  = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
@@ -43,7 +45,9 @@ def binary_body():
     return np.column_stack((TIME, CKP, IVDD)).astype("<f8").tobytes()
 
 
-def main():
+def write_cases(folder):
+    HERE = Path(folder)
+    HERE.mkdir(parents=True, exist_ok=True)
     (HERE / "good_ascii.raw").write_bytes(header("Values", len(TIME)) + ascii_body())
     (HERE / "good_binary.raw").write_bytes(header("Binary", len(TIME)) + binary_body())
 
@@ -57,4 +61,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    write_cases(sys.argv[1] if len(sys.argv) > 1 else ".")
