@@ -151,6 +151,17 @@ fix is an output stage that switches on the write edge of both nodes. It is
 listed with the pending item sro_pulse_gain, since both come from the
 stage and its gating.
 
+2.10 Raw file test cases absent in CI
+-------------------------------------
+
+The CI run on record for an earlier hand-in failed in pytest: the raw file
+cases in tests/cases/ were absent from the checkout that CI ran, so every
+parser test that read one raised FileNotFoundError. Raw files are waveform
+files, which the project does not commit. The cases are now written by
+tests/cases/make_cases.py into a temporary folder at the start of each
+pytest session (the cases fixture in tests/conftest.py), and no raw file
+is committed.
+
 3 Simulation rate
 =================
 
