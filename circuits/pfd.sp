@@ -6,7 +6,8 @@
 * decoded from the counter difference d = nP - nM (mod 6): UP for
 * d = 1 or 2, DN for d = -1 or -2. The difference wraps at +-3 rather
 * than saturating. The counters correct themselves out of the two
-* unused Johnson states, so no reset is needed at power-up.
+* unused Johnson states, so no reset is needed at power-up, and the
+* outputs are made exclusive for every counter state.
 
 * ------------------------------------------------------------------
 * Gates
@@ -89,7 +90,7 @@ xu6 m2  m0b  p0b  p2b  u6 VDD VSS pfd_nand4
 xua u1 u2 u3 ua VDD VSS pfd_nand3
 xub u4 u5 u6 ub VDD VSS pfd_nand3
 xuo ua ub upb   VDD VSS pfd_nor2
-xui upb UP      VDD VSS pfd_inv
+xui upb ur      VDD VSS pfd_inv
 
 * DN for d = -1 or -2
 xd1 m0  p0   p1n  m1nb d1 VDD VSS pfd_nand4
@@ -101,7 +102,13 @@ xd6 m2  m1nb p1nb p2b  d6 VDD VSS pfd_nand4
 xda d1 d2 d3 da VDD VSS pfd_nand3
 xdb d4 d5 d6 db VDD VSS pfd_nand3
 xdo da db dnb   VDD VSS pfd_nor2
-xdi dnb DN      VDD VSS pfd_inv
+xdi dnb dr      VDD VSS pfd_inv
+
+* Exclusive outputs: each is blocked while the other decode is active.
+* A counter powered up in an unused Johnson state can match both
+* decodes until its first edges correct it; both outputs then stay low.
+xuq upb dr UP   VDD VSS pfd_nor2
+xdq dnb ur DN   VDD VSS pfd_nor2
 
 * estimated wire loads, removed once the block is drawn
 cw_up UP VSS 5f

@@ -10,7 +10,7 @@ Linco design notes
 =================
 
 The first transistor core closes the loop of the plan with every block on
-kit devices. It holds 779 MOSFETs, against about 500 planned. The table
+kit devices. It holds 787 MOSFETs, against about 500 planned. The table
 below gives the count of each block.
 
 =============  ========  ==============================================
@@ -18,7 +18,8 @@ Block          MOSFETs   Note
 =============  ========  ==============================================
 bias           9         cascode mirror, no lock
 cco_pair       36        two five-stage rings with tails and restorers
-pfd            218       two mod-6 Johnson counters and a full decode
+pfd            226       two mod-6 Johnson counters, a full decode and
+                         exclusive output gates
 sro_pair       88        two four-stage latch rings with per-stage gates
 quantizer      356       16 TSPC flip-flops, toggle logic, unit decode
 dac            72        eight units of nine devices
@@ -161,6 +162,18 @@ files, which the project does not commit. The cases are now written by
 tests/cases/make_cases.py into a temporary folder at the start of each
 pytest session (the cases fixture in tests/conftest.py), and no raw file
 is committed.
+
+2.11 PFD outputs at power-up
+----------------------------
+
+The first CI run (``.ci/run`` on a clean clone) stopped the slow-corner
+loop bench: UP and DN were both high from about 25 to 32 ns of run A,
+after the supply ramp. A Johnson counter can power up in one of its two
+unused states, and until its first clock edges correct it, the decode can
+match both an UP term and a DN term. Each output now goes through a NOR
+gate that blocks it while the other decode is active, so UP and DN are
+exclusive in every counter state, and both stay low in the unused ones.
+This adds eight MOSFETs.
 
 3 Simulation rate
 =================
