@@ -152,6 +152,12 @@ fix is an output stage that switches on the write edge of both nodes. It is
 listed with the pending item sro_pulse_gain, since both come from the
 stage and its gating.
 
+The second typical loop run, after the trim, counted 3 SRO overflows after
+the step. The typical run after the PFD output fix (section 2.11) counts 5
+at g = 3.57, and the slow run also 5: the count moves with small timing
+changes, so the trim alone does not hold the row, and it stays on the
+pending list after these two recorded attempts.
+
 2.10 Raw file test cases absent in CI
 -------------------------------------
 
@@ -187,8 +193,10 @@ current differed by 0.06% between the two caps.
 
 The loop bench prints the CPU seconds of each run. The table below gives
 the two typical runs of ``signoff sim signoff/linco.toml loop --corner
-typical`` made while building the core. The first had three other
-simulations beside it on the machine, the second one.
+typical`` made while building the core, and the run at slow
+(``--corner slow``) after the PFD output fix. The first had three other
+simulations beside it on the machine, the second one; the third and the
+slow run ran alone.
 
 =================  =========  ===========  =================
 Run                Transient  CPU seconds  ns per CPU-second
@@ -197,10 +205,15 @@ A, first (g 3.7)   5.32 us    1851         2.87
 B, first (g 3.7)   2.32 us    763          3.04
 A, second (g 3.5)  5.32 us    1572         3.39
 B, second (g 3.5)  2.32 us    687          3.38
+A, third (g 3.57)  5.32 us    1314         4.05
+B, third (g 3.57)  2.32 us    509          4.56
+A, slow (g 2.09)   5.32 us    2347         2.27
+B, slow (g 2.09)   2.32 us    810          2.87
 =================  =========  ===========  =================
 
-Run A of the first landing was under the 3 ns per CPU-second budget, so the
-rate stays on the pending list (item sim_rate) until the device count is cut.
+Run A of the first typical run and both slow runs were under the 3 ns per
+CPU-second budget, so the rate stays on the pending list (item sim_rate)
+until the device count is cut.
 
 4 Offset and gain at typical
 ============================

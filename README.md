@@ -35,28 +35,35 @@ from transistors (schematic blocks with junction areas and estimated wire
 loads, no layout) unless stated, and names the run that made it. A figure
 that misses its limit is listed in signoff/pending with its reason.
 
-The converter rows come from the second typical loop run made while
-building the core (`signoff sim signoff/linco.toml loop --corner typical`),
-the block rows from `signoff sim` of the cco and dac benches at each corner.
-The corner columns of the loop rows are in the CI run's report.
+The typical and slow columns of the converter rows come from single
+typical and slow runs of the loop bench after the PFD output fix
+(`signoff sim signoff/linco.toml loop --corner typical`, and `--corner
+slow`), the fast column from the loop bench in the CI run recorded in
+section 3. The block rows come from `signoff sim` of the cco and dac
+benches at each corner. At slow and fast the open-loop SRO bias gives SRO
+counts of 2.09 and about 4.7, outside the 3.4 to 4.0 that the loop needs;
+the delay-locked SRO bias is not built yet.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| tracking error (function_typ, function) | 1% FS typ, 2% FS | 0.978% FS | CORNER_SLOW_TRACK | CORNER_FAST_TRACK | transistors, loop bench |
-| gain error | +-2% | +0.59% | CORNER_SLOW_GAIN | CORNER_FAST_GAIN | transistors, loop bench |
-| offset | +-1% FS | -0.67% FS | CORNER_SLOW_OFFSET | CORNER_FAST_OFFSET | transistors, loop bench |
-| PFD overflows after the step | 0 | 0 | CORNER_SLOW_PFD | CORNER_FAST_PFD | transistors, loop bench |
-| SRO overflows after the step | 0 | 3 | CORNER_SLOW_SRO | CORNER_FAST_SRO | transistors, loop bench |
-| start-up | 30 cycles | 4 | CORNER_SLOW_START | CORNER_FAST_START | transistors, loop bench |
-| power | 800 uW | 350 uW | | | transistors, loop bench |
+| tracking error (function_typ, function) | 1% FS typ, 2% FS | 0.958% FS | 39.0% FS | CORNER_FAST_TRACK | transistors, loop bench |
+| gain error | +-2% | +0.57% | -75.9% | CORNER_FAST_GAIN | transistors, loop bench |
+| offset | +-1% FS | -0.68% FS | -0.55% FS | CORNER_FAST_OFFSET | transistors, loop bench |
+| PFD overflows after the step | 0 | 0 | 196 | CORNER_FAST_PFD | transistors, loop bench |
+| SRO overflows after the step | 0 | 5 | 5 | CORNER_FAST_SRO | transistors, loop bench |
+| start-up | 30 cycles | 4 | never settles | CORNER_FAST_START | transistors, loop bench |
+| power | 800 uW | 351 uW | 290 uW | CORNER_FAST_POWER | transistors, loop bench |
 | CCO gain | 1.2 to 2.5 MHz/uA | 1.72 | 1.67 | 1.77 | schematic, cco bench |
 | CCO centre frequency | 110 to 150 MHz | 129.4 | 109.8 | 154.1 | schematic, cco bench |
 | DAC unit sigma/mean, 40 seeds | 1.5% | 0.91% | | | schematic, dac bench |
 | model agreement, SNDR, decimator | | not built | | | |
 
 Other figures of the same typical loop run: measured SRO counts g of 3.57
-(SRO_P) and 3.55 (SRO_M), CCO gains of 1.72 and 1.70 MHz/uA in the loop,
-and CLK-to-code delays of 0.38 to 1.77 ns.
+(SRO_P) and 3.58 (SRO_M), CCO gains of 1.72 and 1.70 MHz/uA in the loop,
+and CLK-to-code delays of 0.38 to 0.77 ns. The slow run gives SRO counts
+of 2.09 and 2.06 and CLK-to-code delays of 0.72 to 6.07 ns; its loop does
+not reach full scale, so its converter figures describe a loop out of
+range rather than the converter.
 
 ## 3 Use
 
