@@ -41,18 +41,18 @@ typical and slow runs of the loop bench after the PFD output fix
 slow`), the fast column from the loop bench in the CI run recorded in
 section 3. The block rows come from `signoff sim` of the cco and dac
 benches at each corner. At slow and fast the open-loop SRO bias gives SRO
-counts of 2.09 and about 4.7, outside the 3.4 to 4.0 that the loop needs;
+counts of 2.09 and about 4.8, outside the 3.4 to 4.0 that the loop needs;
 the delay-locked SRO bias is not built yet.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| tracking error (function_typ, function) | 1% FS typ, 2% FS | 0.958% FS | 39.0% FS | CORNER_FAST_TRACK | transistors, loop bench |
-| gain error | +-2% | +0.57% | -75.9% | CORNER_FAST_GAIN | transistors, loop bench |
-| offset | +-1% FS | -0.68% FS | -0.55% FS | CORNER_FAST_OFFSET | transistors, loop bench |
-| PFD overflows after the step | 0 | 0 | 196 | CORNER_FAST_PFD | transistors, loop bench |
-| SRO overflows after the step | 0 | 5 | 5 | CORNER_FAST_SRO | transistors, loop bench |
-| start-up | 30 cycles | 4 | never settles | CORNER_FAST_START | transistors, loop bench |
-| power | 800 uW | 351 uW | 290 uW | CORNER_FAST_POWER | transistors, loop bench |
+| tracking error (function_typ, function) | 1% FS typ, 2% FS | 0.958% FS | 39.0% FS | 0.977% FS | transistors, loop bench |
+| gain error | +-2% | +0.57% | -75.9% | +0.06% | transistors, loop bench |
+| offset | +-1% FS | -0.68% FS | -0.55% FS | -0.98% FS | transistors, loop bench |
+| PFD overflows after the step | 0 | 0 | 196 | 0 | transistors, loop bench |
+| SRO overflows after the step | 0 | 5 | 5 | 2 | transistors, loop bench |
+| start-up | 30 cycles | 4 | never settles | 205 | transistors, loop bench |
+| power | 800 uW | 351 uW | 290 uW | 460 uW | transistors, loop bench |
 | CCO gain | 1.2 to 2.5 MHz/uA | 1.72 | 1.67 | 1.77 | schematic, cco bench |
 | CCO centre frequency | 110 to 150 MHz | 129.4 | 109.8 | 154.1 | schematic, cco bench |
 | DAC unit sigma/mean, 40 seeds | 1.5% | 0.91% | | | schematic, dac bench |
@@ -61,9 +61,10 @@ the delay-locked SRO bias is not built yet.
 Other figures of the same typical loop run: measured SRO counts g of 3.57
 (SRO_P) and 3.58 (SRO_M), CCO gains of 1.72 and 1.70 MHz/uA in the loop,
 and CLK-to-code delays of 0.38 to 0.77 ns. The slow run gives SRO counts
-of 2.09 and 2.06 and CLK-to-code delays of 0.72 to 6.07 ns; its loop does
-not reach full scale, so its converter figures describe a loop out of
-range rather than the converter.
+of 2.09 and 2.06 and CLK-to-code delays of 0.72 to 6.07 ns, and the fast
+run of CI SRO counts of 4.84 and 4.66 and delays of 0.27 to 1.15 ns. The
+slow loop does not reach full scale, so its converter figures describe a
+loop out of range rather than the converter.
 
 ## 3 Use
 
@@ -84,7 +85,12 @@ signoff/):
 
     make test
 
-`.ci/run` installs what it uses and runs `make test`. CI_TIME
+`.ci/run` installs what it uses and runs `make test`. Its last run on a
+clean clone with an empty HOME (after the PFD output fix) took 2245 s of
+wall time on this machine (8 cores), almost all of it the loop bench at
+the three corners, and ended green with SIGNOFF OPEN: every open row is on
+the pending list. The fast column of the results table comes from that
+run.
 
 ## 4 Files
 
