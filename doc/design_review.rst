@@ -134,15 +134,17 @@ the design as built. The table keeps the ones that held.
      - Breaks the range at the corners
      - Open. The first cut uses the open-loop mirror. The delay-locked
        bias is the pending item sro_lock.
-     - Measured g printed by the loop bench at every corner.
+     - Measured g printed by the loop bench at every corner: 2.09 at
+       slow, 3.57 at typical and 4.84 at fast in the CI run.
      - Print yes, lock no
    * - 4
      - The PFD overflow figure replays edge times through an ideal machine,
        so a cycle lost by the real PFD is not counted.
      - The row misses a real slip
      - pfd_overflows adds every interval in which the simulated UP or DN
-       departs for more than 0.3 ns from an ideal machine started in the
-       simulated state.
+       departs for more than 1.5 ns from an ideal machine started in the
+       simulated state (the PFD answers an edge 0.5 to 0.7 ns late at
+       typical, so a shorter width counted delays as slips).
      - Loop bench. tests/test_measure.py with a planted lost edge.
      - Yes
    * - 5
@@ -152,6 +154,8 @@ the design as built. The table keeps the ones that held.
      - Wrong output with every row passing
      - The decimator captures on the falling edge, and its input delays
        are the CLK-to-code delays printed by the loop bench.
-     - Loop bench prints the delays. The decimator is not built yet
-       (pending item decimator).
+     - Loop bench prints the delays: 0.27 to 1.15 ns at fast and 0.38
+       to 0.77 ns at typical; the slow run, with its loop out of range,
+       gives up to 6.07 ns, not yet explained. The decimator is not built
+       yet (pending item decimator).
      - Print yes, decimator no
