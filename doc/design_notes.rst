@@ -32,7 +32,12 @@ gates are the places to cut when the count is revisited.
 =================
 
 Each failure met while building the core is listed with its cause and fix.
-Where a figure is quoted, the run that made it is named.
+Where a figure is quoted, the run that made it is named. Every figure in
+these notes is from schematic simulation (kit transistors with junction
+areas and estimated wire loads, no layout); none is from the model or an
+extracted layout, since neither exists yet. The SRO-only and block runs
+named here were hand-written decks in the build folder and are not
+committed; the loop, cco and dac figures come from the committed benches.
 
 2.1 CCO centre frequency
 ------------------------
@@ -179,7 +184,12 @@ unused states, and until its first clock edges correct it, the decode can
 match both an UP term and a DN term. Each output now goes through a NOR
 gate that blocks it while the other decode is active, so UP and DN are
 exclusive in every counter state, and both stay low in the unused ones.
-This adds eight MOSFETs.
+This adds eight MOSFETs. The slow-corner loop run after the fix
+(``signoff sim signoff/linco.toml loop --corner slow``, schematic) ran
+through, and so did the slow corner of the second CI run. The bench
+checks UP and DN together only at the start of each comparison window;
+exclusivity at other times follows from the gates and was not checked
+point by point.
 
 3 Simulation rate
 =================
@@ -218,7 +228,8 @@ until the device count is cut.
 4 Offset and gain at typical
 ============================
 
-The second typical loop run gives sinc2 averages of -3.3985 at -FS, 3.3078
+The second typical loop run (schematic, before the PFD output fix) gives
+sinc2 averages of -3.3985 at -FS, 3.3078
 at +FS and -0.0444 at zero, with CCO frequencies of 111.26 MHz at -FS and
 145.95 MHz at +FS. Solved for one unit current u and a current lost from
 INP beyond INM, the two full-scale points give u = 5.967 uA and a loss of

@@ -46,18 +46,18 @@ def binary_body():
 
 
 def write_cases(folder):
-    HERE = Path(folder)
-    HERE.mkdir(parents=True, exist_ok=True)
-    (HERE / "good_ascii.raw").write_bytes(header("Values", len(TIME)) + ascii_body())
-    (HERE / "good_binary.raw").write_bytes(header("Binary", len(TIME)) + binary_body())
+    out = Path(folder)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "good_ascii.raw").write_bytes(header("Values", len(TIME)) + ascii_body())
+    (out / "good_binary.raw").write_bytes(header("Binary", len(TIME)) + binary_body())
 
     # Cut inside the fourth point
-    (HERE / "truncated_binary.raw").write_bytes(
+    (out / "truncated_binary.raw").write_bytes(
         header("Binary", len(TIME)) + binary_body()[:3 * 24 + 10])
 
     # Second value of point 2 is not a number
     garbled = ascii_body().replace(f"\t{CKP[2]:.15e}".encode(), b"\t1.8e+0x", 1)
-    (HERE / "garbled_ascii.raw").write_bytes(header("Values", len(TIME)) + garbled)
+    (out / "garbled_ascii.raw").write_bytes(header("Values", len(TIME)) + garbled)
 
 
 if __name__ == "__main__":

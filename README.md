@@ -40,19 +40,21 @@ typical and slow runs of the loop bench after the PFD output fix
 (`signoff sim signoff/linco.toml loop --corner typical`, and `--corner
 slow`), the fast column from the loop bench in the CI run recorded in
 section 3. The block rows come from `signoff sim` of the cco and dac
-benches at each corner. At slow and fast the open-loop SRO bias gives SRO
+benches at each corner, and the CI run gave the same figures. No figure
+here comes from the model or from an extracted layout; neither exists
+yet. At slow and fast the open-loop SRO bias gives SRO
 counts of 2.09 and about 4.8, outside the 3.4 to 4.0 that the loop needs;
 the delay-locked SRO bias is not built yet.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| tracking error (function_typ, function) | 1% FS typ, 2% FS | 0.958% FS | 39.0% FS | 0.977% FS | transistors, loop bench |
-| gain error | +-2% | +0.57% | -75.9% | +0.06% | transistors, loop bench |
-| offset | +-1% FS | -0.68% FS | -0.55% FS | -0.98% FS | transistors, loop bench |
-| PFD overflows after the step | 0 | 0 | 196 | 0 | transistors, loop bench |
-| SRO overflows after the step | 0 | 5 | 5 | 2 | transistors, loop bench |
-| start-up | 30 cycles | 4 | never settles | 205 | transistors, loop bench |
-| power | 800 uW | 351 uW | 290 uW | 460 uW | transistors, loop bench |
+| tracking error (function_typ, function) | 1% FS typ, 2% FS | 0.958% FS | 39.0% FS | 0.977% FS | schematic (transistors), loop bench |
+| gain error | +-2% | +0.57% | -75.9% | +0.06% | schematic (transistors), loop bench |
+| offset | +-1% FS | -0.68% FS | -0.55% FS | -0.98% FS | schematic (transistors), loop bench |
+| PFD overflows after the step | 0 | 0 | 196 | 0 | schematic (transistors), loop bench |
+| SRO overflows after the step | 0 | 5 | 5 | 2 | schematic (transistors), loop bench |
+| start-up | 30 cycles | 4 | never settles | 205 | schematic (transistors), loop bench |
+| power | 800 uW | 351 uW | 290 uW | 460 uW | schematic (transistors), loop bench |
 | CCO gain | 1.2 to 2.5 MHz/uA | 1.72 | 1.67 | 1.77 | schematic, cco bench |
 | CCO centre frequency | 110 to 150 MHz | 129.4 | 109.8 | 154.1 | schematic, cco bench |
 | DAC unit sigma/mean, 40 seeds | 1.5% | 0.91% | | | schematic, dac bench |
