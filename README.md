@@ -87,12 +87,13 @@ signoff/):
 
     make test
 
-`.ci/run` installs what it uses and runs `make test`. Its last run on a
-clean clone with an empty HOME (after the PFD output fix) took 2245 s of
-wall time on this machine (8 cores), almost all of it the loop bench at
-the three corners, and ended green with SIGNOFF OPEN: every open row is on
-the pending list. The fast column of the results table comes from that
-run.
+`.ci/run` installs what it uses and runs `make test`. On a clean clone
+with an empty HOME, after the PFD output fix, it took 2245 s of wall time
+on this machine (8 cores), almost all of it the loop bench at the three
+corners, and ended green with SIGNOFF OPEN: every open row is on the
+pending list. The fast column of the results table comes from that run.
+A repeat on the tree with only this section's wall time still to be
+written took 2210 s, ended the same way and gave the same figures.
 
 ## 4 Files
 
