@@ -3,11 +3,14 @@
 # ------------------------------------------------------------------
 PYTHON ?= python3
 
-.PHONY: test pytest signoff dc
+.PHONY: test deps pytest signoff dc overload trace
 
-test: pytest signoff
+test: deps pytest signoff
 
-pytest:
+deps:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -16,5 +19,15 @@ signoff:
 	  signoff run $$config || exit 1; \
 	done
 
-dc:
+dc: deps
 	signoff sim signoff/linco.toml loop --corner typical
+
+# Overload of +-30 uA for 50 cycles, then zero input, at typical. It
+# runs outside CI and its result is kept in the design notes.
+overload: deps
+	signoff sim signoff/extra/diagnostics.toml overload --corner typical
+
+# Zero-input runs that trace the offset: INM loaded as INP is, and the
+# phase detector fed from the other ring. Outside CI, at typical.
+trace: deps
+	signoff sim signoff/extra/diagnostics.toml trace --corner typical

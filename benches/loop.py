@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# loop.py  converter loop bench on transistors, runs A and B
+# loop.py  converter loop bench on transistors
 # ------------------------------------------------------------------
 
 import argparse
@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from linco import (  # noqa: E402
     MeasurementError,
-    check_activity,
+    check_segment_activity,
     crossings,
     figures,
     five_state_overflows,
@@ -99,7 +99,31 @@ def input_wave(segments):
     return " ".join(f"{time:.4g} {value:.4g}" for time, value in points), start
 
 
-def write_deck(folder, name, segments, vdd):
+# Core variants for tracing an offset: INM loaded as the bench loads
+# INP, or the phase detector fed from the other ring with its outputs
+# swapped back, so that the loop polarity is kept.
+VARIANTS = {
+    "balanced": [("\n.ends linco_core", "\nrinm inm VSS 10meg\ncinm inm VSS 100f\n.ends linco_core")],
+    "swapped":  [("ckp ckm up dn VDD VSS pfd", "ckm ckp dn up VDD VSS pfd")],
+}
+
+
+def core_file(folder, variant):
+    """The core netlist, or a changed copy of it in the run folder."""
+    core = ROOT / "circuits" / "linco_core.sp"
+    if variant is None:
+        return core
+    text = core.read_text()
+    for old, new in VARIANTS[variant]:
+        if old not in text:
+            raise MeasurementError(f"variant {variant}: {old.strip()!r} not in the core netlist")
+        text = text.replace(old, new)
+    copy = folder / "linco_core.sp"
+    copy.write_text(text)
+    return copy
+
+
+def write_deck(folder, name, segments, vdd, variant=None):
     wave, stop = input_wave(segments)
     saves = ["v(vdd)", "i(vdd)", "v(clk)"]
     saves += [f"v(xcore.{node})" for node in PROBES]
@@ -108,7 +132,7 @@ def write_deck(folder, name, segments, vdd):
         name=name,
         header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"],
-        core=ROOT / "circuits" / "linco_core.sp",
+        core=core_file(folder, variant),
         ramp=f"{RAMP:.4g}",
         vdd=vdd,
         input=wave,
@@ -125,9 +149,9 @@ def write_deck(folder, name, segments, vdd):
 # Simulation
 # ------------------------------------------------------------------
 
-def simulate(folder, name, segments, vdd):
+def simulate(folder, name, segments, vdd, variant=None):
     folder.mkdir(parents=True, exist_ok=True)
-    stop = write_deck(folder, name, segments, vdd)
+    stop = write_deck(folder, name, segments, vdd, variant)
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
@@ -166,8 +190,11 @@ def toggles(record, name, threshold):
 # Measurements of one run
 # ------------------------------------------------------------------
 
-def analyse(record, vdd, boundaries):
-    """Codes, segment averages and block activity of one run."""
+def analyse(record, vdd, segments):
+    """Codes, segment averages and block activity of one run.
+
+    segments holds (start, stop, sign, averaged) for each input step.
+    """
     t = record["time"]
     half = vdd / 2
     clk = edges(record, "clk", half)
@@ -182,11 +209,17 @@ def analyse(record, vdd, boundaries):
     pm = [toggles(record, f"xcore.pm{k}", half) for k in range(4)]
     ckp = edges(record, "xcore.ckp", half)
     ckm = edges(record, "xcore.ckm", half)
-    check_activity({"CCO_P": ckp, "CCO_M": ckm,
-                    "SRO_P": np.concatenate(pp), "SRO_M": np.concatenate(pm)})
 
     averages, windows = [], []
-    for start, stop in boundaries:
+    for start, stop, sign, averaged in segments:
+        sros = {name: np.concatenate([times[(times > start) & (times <= stop)]
+                                      for times in stages])
+                for name, stages in (("SRO_P", pp), ("SRO_M", pm))}
+        check_segment_activity({"CCO_P": ckp, "CCO_M": ckm}, sros, sign)
+        if not averaged:
+            averages.append(None)
+            windows.append(None)
+            continue
         inside = (code_edges > start) & (code_edges <= stop)
         averages.append(sinc2_average(codes[inside], SPAN))
         last = code_edges[inside][-SPAN:]
@@ -252,69 +285,87 @@ def overflows(record, run, half, t_from, t_to):
     return ideal + real, sro
 
 
+def run_segments(segments):
+    """(start, stop, sign) of each input segment of a run."""
+    bounds, start = [], RAMP
+    for current, cycles in segments:
+        bounds.append((start, start + cycles * PERIOD, int(np.sign(current))))
+        start += cycles * PERIOD
+    return bounds
+
+
+def run_all(work, runs, vdd, variants=None):
+    """Simulate the runs side by side, one ngspice process each."""
+    variants = variants or {}
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(simulate, work / f"run_{name.lower()}", name, segments, vdd,
+                                     variants.get(name))
+                   for name, segments in runs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
 # ------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------
 
-def main():
-    parser = argparse.ArgumentParser(description="Linco loop bench, runs A and B")
-    parser.add_argument("--negative-cycles", type=int, default=230)
-    parser.add_argument("--positive-cycles", type=int, default=300)
-    parser.add_argument("--zero-cycles", type=int, default=230)
-    args = parser.parse_args()
-
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    work = Path(os.environ.get("SIGNOFF_DIR", "build/loop"))
+def converter(args, vdd, work):
+    """Runs A1, A2 and B and the converter figures."""
     runs = {
-        "A": [(-FULL_SCALE, args.negative_cycles), (FULL_SCALE, args.positive_cycles)],
-        "B": [(0.0, args.zero_cycles)],
+        "A1": [(-FULL_SCALE, args.negative_cycles)],
+        "A2": [(-FULL_SCALE, args.lead_cycles), (FULL_SCALE, args.positive_cycles)],
+        "B":  [(0.0, args.zero_cycles)],
     }
-
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(simulate, work / f"run_{name.lower()}", name, segments, vdd)
-                   for name, segments in runs.items()}
-        results = {name: future.result() for name, future in futures.items()}
-
+    results = run_all(work, runs, vdd)
     half = vdd / 2
-    record_a, cpu_a, stop_a = results["A"]
-    record_b, cpu_b, stop_b = results["B"]
-    step = RAMP + args.negative_cycles * PERIOD
-    run_a = analyse(record_a, vdd, [(RAMP, step), (step, stop_a)])
-    run_b = analyse(record_b, vdd, [(RAMP, stop_b)])
+    ramp_done = 0.9 * RAMP
+
+    analysed, records = {}, {}
+    for name, segments in runs.items():
+        record, _, _ = results[name]
+        bounds = run_segments(segments)
+        # every segment but A2's short lead is averaged
+        marked = [(start, stop, sign, not (name == "A2" and index == 0))
+                  for index, (start, stop, sign) in enumerate(bounds)]
+        analysed[name] = analyse(record, vdd, marked)
+        records[name] = record
+    a1, a2, b = analysed["A1"], analysed["A2"], analysed["B"]
 
     # Static figures
-    avg_neg, avg_pos = run_a["averages"]
-    (avg_zero,) = run_b["averages"]
+    (avg_neg,) = a1["averages"]
+    avg_pos = a2["averages"][1]
+    (avg_zero,) = b["averages"]
     result = figures(avg_neg, avg_pos, avg_zero, -FULL_SCALE, FULL_SCALE, LSB, FULL_SCALE / LSB)
 
-    # Overflows after the step and during start-up
-    ramp_done = 0.9 * RAMP
-    pfd_after, sro_after = overflows(record_a, run_a, half, step, stop_a)
-    pfd_start, sro_start = overflows(record_a, run_a, half, ramp_done + PERIOD, step)
+    # Overflows after the step, and during start-up in A1
+    step = RAMP + args.lead_cycles * PERIOD
+    stop_a2 = results["A2"][2]
+    pfd_after, sro_after = overflows(records["A2"], a2, half, step, stop_a2)
+    pfd_start, sro_start = overflows(records["A1"], a1, half, ramp_done + PERIOD,
+                                     results["A1"][2])
 
-    # Start-up from VDD at 90%
-    first = run_a["code_edges"] > ramp_done
-    before_step = first & (run_a["code_edges"] <= step)
+    # Start-up from VDD at 90%, run A1
+    first = a1["code_edges"] > ramp_done
     # A run that never settles reports the whole segment, which fails the row
     try:
-        startup = startup_cycles(run_a["codes"][before_step], -FULL_SCALE / LSB)
+        startup = startup_cycles(a1["codes"][first], -FULL_SCALE / LSB)
         settled = 1
     except MeasurementError as error:
         print(f"start-up: {error}", file=sys.stderr)
-        startup, settled = int(before_step.sum()), 0
+        startup, settled = int(first.sum()), 0
 
     # Power, largest of the averaging windows
-    power = max(supply_power(record["time"], signal(record, "vdd"), signal(record, "i(vdd)"),
-                             run["windows"])
-                for record, run in ((record_a, run_a), (record_b, run_b)))
+    power = max(supply_power(records[name]["time"], signal(records[name], "vdd"),
+                             signal(records[name], "i(vdd)"),
+                             [window for window in analysed[name]["windows"] if window])
+                for name in runs)
 
     # Loop parameters
-    g_p = sro_count(record_a, run_a["pp"], "xcore.up", half, run_a["windows"][1])
-    g_m = sro_count(record_a, run_a["pm"], "xcore.dn", half, run_a["windows"][0])
+    g_p = sro_count(records["A2"], a2["pp"], "xcore.up", half, a2["windows"][1])
+    g_m = sro_count(records["A1"], a1["pm"], "xcore.dn", half, a1["windows"][0])
     currents_p, currents_m, rates_p, rates_m = [], [], [], []
-    for run, window, current in ((run_a, run_a["windows"][0], -FULL_SCALE),
-                                 (run_a, run_a["windows"][1], FULL_SCALE),
-                                 (run_b, run_b["windows"][0], 0.0)):
+    for run, window, current in ((a1, a1["windows"][0], -FULL_SCALE),
+                                 (a2, a2["windows"][1], FULL_SCALE),
+                                 (b, b["windows"][0], 0.0)):
         inside = (run["code_edges"] > window[0]) & (run["code_edges"] <= window[1])
         bits_p = np.sum(run["bits_p"], axis=0)
         bits_m = np.sum(run["bits_m"], axis=0)
@@ -325,9 +376,8 @@ def main():
     k_p = np.polyfit(np.array(currents_p) * 1e6, np.array(rates_p) / 1e6, 1)[0]
     k_m = np.polyfit(np.array(currents_m) * 1e6, np.array(rates_m) / 1e6, 1)[0]
 
-    delay_min, delay_max = clk_to_code(record_a, run_a["clk"], half, ramp_done + 20 * PERIOD)
-    delay_b = clk_to_code(record_b, run_b["clk"], half, ramp_done + 20 * PERIOD)
-    delay_min, delay_max = min(delay_min, delay_b[0]), max(delay_max, delay_b[1])
+    delays = [clk_to_code(records[name], analysed[name]["clk"], half, ramp_done + 20 * PERIOD)
+              for name in runs]
 
     printed = {
         "gain_error_pct":          result["gain_error_pct"],
@@ -347,13 +397,86 @@ def main():
         "sro_count_m":             g_m,
         "cco_gain_p_mhz_per_ua":   k_p,
         "cco_gain_m_mhz_per_ua":   k_m,
-        "clk_to_code_min_ns":      delay_min * 1e9,
-        "clk_to_code_max_ns":      delay_max * 1e9,
-        "cpu_seconds_a":           cpu_a,
-        "cpu_seconds_b":           cpu_b,
-        "rate_ns_per_cpu_s_a":     stop_a * 1e9 / cpu_a,
-        "rate_ns_per_cpu_s_b":     stop_b * 1e9 / cpu_b,
+        "cco_rate_p_neg_mhz":      rates_p[0] / 1e6,
+        "cco_rate_p_pos_mhz":      rates_p[1] / 1e6,
+        "clk_to_code_min_ns":      min(delay[0] for delay in delays) * 1e9,
+        "clk_to_code_max_ns":      max(delay[1] for delay in delays) * 1e9,
     }
+    for name in runs:
+        _, cpu, stop = results[name]
+        printed[f"cpu_seconds_{name.lower()}"] = cpu
+        printed[f"rate_ns_per_cpu_s_{name.lower()}"] = stop * 1e9 / cpu
+    return printed
+
+
+def overload(args, vdd, work):
+    """Overload of each sign, then release to zero input."""
+    runs = {
+        "OP": [(args.overload_ua * 1e-6, args.overload_cycles), (0.0, args.release_cycles)],
+        "OM": [(-args.overload_ua * 1e-6, args.overload_cycles), (0.0, args.release_cycles)],
+    }
+    results = run_all(work, runs, vdd)
+    half = vdd / 2
+    printed = {}
+    for name, segments in runs.items():
+        record, cpu, _ = results[name]
+        (start, release, sign), (_, stop, _) = run_segments(segments)
+        run = analyse(record, vdd, [(start, release, sign, False), (release, stop, 0, False)])
+        codes, times = run["codes"], run["code_edges"]
+        during = (times > start + 5 * PERIOD) & (times <= release)
+        after = times > release
+        suffix = name.lower()
+        printed[f"wrong_sign_codes_{suffix}"] = int(np.sum(codes[during] * sign < 0))
+        printed[f"wrong_sign_codes_after_{suffix}"] = int(np.sum(codes[after] * sign < 0))
+        try:
+            printed[f"recovery_cycles_{suffix}"] = startup_cycles(codes[after], 0.0)
+        except MeasurementError as error:
+            print(f"recovery {name}: {error}", file=sys.stderr)
+            printed[f"recovery_cycles_{suffix}"] = int(after.sum())
+        pfd, sro = overflows(record, run, half, release, stop)
+        printed[f"release_pfd_overflows_{suffix}"] = pfd
+        printed[f"release_sro_overflows_{suffix}"] = sro
+        printed[f"cpu_seconds_{suffix}"] = cpu
+    return printed
+
+
+def trace(args, vdd, work):
+    """Zero-input runs of the plain core and of the two variants."""
+    runs = {name: [(0.0, args.zero_cycles)] for name in ("B", "BAL", "SWP")}
+    results = run_all(work, runs, vdd, {"BAL": "balanced", "SWP": "swapped"})
+    printed = {}
+    for name, label in (("B", "plain"), ("BAL", "balanced"), ("SWP", "swapped")):
+        record, cpu, _ = results[name]
+        marked = [(start, stop, sign, True) for start, stop, sign in run_segments(runs[name])]
+        run = analyse(record, vdd, marked)
+        printed[f"offset_pct_fs_{label}"] = 100 * run["averages"][0] / (2 * FULL_SCALE / LSB)
+        printed[f"cpu_seconds_{label}"] = cpu
+    return printed
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Linco loop bench, runs A1, A2 and B")
+    parser.add_argument("--negative-cycles", type=int, default=230)
+    parser.add_argument("--lead-cycles", type=int, default=50)
+    parser.add_argument("--positive-cycles", type=int, default=300)
+    parser.add_argument("--zero-cycles", type=int, default=230)
+    parser.add_argument("--trace", action="store_true",
+                        help="zero-input runs of the core and its offset-tracing variants")
+    parser.add_argument("--overload", action="store_true",
+                        help="overload and release runs in place of A1, A2 and B")
+    parser.add_argument("--overload-ua", type=float, default=30.0)
+    parser.add_argument("--overload-cycles", type=int, default=50)
+    parser.add_argument("--release-cycles", type=int, default=100)
+    args = parser.parse_args()
+
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    work = Path(os.environ.get("SIGNOFF_DIR", "build/loop"))
+    if args.overload:
+        printed = overload(args, vdd, work)
+    elif args.trace:
+        printed = trace(args, vdd, work)
+    else:
+        printed = converter(args, vdd, work)
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
 

@@ -6,6 +6,7 @@ from .errors import MeasurementError
 from .rawfile import read_raw
 from .measure import (
     check_activity,
+    check_segment_activity,
     crossings,
     figures,
     five_state_overflows,
@@ -21,6 +22,7 @@ __all__ = [
     "MeasurementError",
     "read_raw",
     "check_activity",
+    "check_segment_activity",
     "crossings",
     "figures",
     "five_state_overflows",

@@ -233,6 +233,22 @@ def check_activity(named_toggle_times, minimum=10):
     return counts
 
 
+def check_segment_activity(cco_toggles, sro_toggles, sign, minimum=10):
+    """Raise unless both CCOs toggle and the SRO of the input's sign does.
+
+    cco_toggles holds CCO_P and CCO_M over the run, sro_toggles SRO_P and
+    SRO_M over the segment. At -FS the loop holds the phase below zero,
+    so SRO_P may rightly stay idle, and at +FS SRO_M. A segment at zero
+    input asks for the CCOs alone.
+    """
+    needed = dict(cco_toggles)
+    if sign > 0:
+        needed["SRO_P"] = sro_toggles["SRO_P"]
+    elif sign < 0:
+        needed["SRO_M"] = sro_toggles["SRO_M"]
+    return check_activity(needed, minimum)
+
+
 def supply_power(t, v_vdd, i_vdd, segments):
     """Largest time-averaged supply power over the segments, in watts.
 

@@ -8,6 +8,7 @@ import pytest
 from linco import (
     MeasurementError,
     check_activity,
+    check_segment_activity,
     crossings,
     figures,
     five_state_overflows,
@@ -336,6 +337,32 @@ def test_dead_record_fails_activity():
     toggles = np.concatenate((crossings(t, flat, VDD / 2, "rise"), crossings(t, flat, VDD / 2, "fall")))
     with pytest.raises(MeasurementError):
         check_activity({"cco_p": toggles})
+
+
+CCOS = {"CCO_P": np.arange(50.0), "CCO_M": np.arange(50.0)}
+
+
+@pytest.mark.parametrize("sign, idle", [(-1, "SRO_P"), (1, "SRO_M")])
+def test_segment_activity_other_sign_idle(sign, idle):
+    sros = {"SRO_P": np.arange(40.0), "SRO_M": np.arange(40.0)}
+    sros[idle] = np.array([])
+    counts = check_segment_activity(CCOS, sros, sign)
+    assert idle not in counts
+
+
+@pytest.mark.parametrize("sign, active", [(-1, "SRO_M"), (1, "SRO_P")])
+def test_segment_activity_dead_active_sro(sign, active):
+    sros = {"SRO_P": np.arange(40.0), "SRO_M": np.arange(40.0)}
+    sros[active] = np.arange(3.0)
+    with pytest.raises(MeasurementError, match=active):
+        check_segment_activity(CCOS, sros, sign)
+
+
+def test_segment_activity_zero_input_needs_ccos():
+    idle = {"SRO_P": np.array([]), "SRO_M": np.array([])}
+    assert set(check_segment_activity(CCOS, idle, 0)) == {"CCO_P", "CCO_M"}
+    with pytest.raises(MeasurementError, match="CCO_M"):
+        check_segment_activity({"CCO_P": np.arange(50.0), "CCO_M": np.array([])}, idle, 0)
 
 
 # ------------------------------------------------------------------
