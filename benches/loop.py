@@ -267,6 +267,7 @@ def clk_to_code(record, clk, half, after):
 def overflows(record, run, half, t_from, t_to):
     """Ideal five-state overflows plus disagreements of the real PFD."""
     t = record["time"]
+    t_to = min(t_to, t[-1])
     up = signal(record, "xcore.up")
     dn = signal(record, "xcore.dn")
     up_high = np.interp(t_from, t, up) > half
