@@ -1,0 +1,157 @@
+# ------------------------------------------------------------------
+# cco_pair.tcl  common-centroid layout of the CCO pair
+# ------------------------------------------------------------------
+
+# ------------------------------------------------------------------
+# Sizes (total width, length, fingers), as in circuits/cco_pair.sp;
+# tails and cascodes are drawn as two halves of the fingers given
+# ------------------------------------------------------------------
+set tail        {8.5  0.5  2}
+set cascode     {8.5  0.5  2}
+set stage_p     {24.0 0.3  8}
+set stage_n     {12.0 0.3  4}
+set shift_n     {2.0  0.13 1}
+set shift_p     {0.3  0.3  1}
+set buffer_p    {1.2  0.13 1}
+set buffer_n    {0.6  0.13 1}
+
+set well_space  1.9
+set top_cell    cco_pair
+set output      build/layout/cco_pair.gds
+
+source [file join [file dirname [info script]] place.tcl]
+
+# ------------------------------------------------------------------
+# Columns
+# ------------------------------------------------------------------
+# Ring P (nets ending in p) and ring M (ending in m) are interdigitated
+# stage by stage in the order A1 B1 B2 A2 B3, tails, A3 A4 B4 A5 B5,
+# which puts the centroid of each ring's five stages on the centre of
+# the tail block. Each tail and cascode is split in two halves placed
+# A B B A. Outer strips take the supply side of every device, so the
+# ring nodes carry the fewer drain strips.
+
+proc stage {k r} {
+    set in n$k$r
+    set out n[expr {$k % 5 + 1}]$r
+    set supply [expr {$r eq "p" ? "INP" : "INM"}]
+    return [list \
+        [list xp$k$r sg13_lv_pmos {*}$::stage_p [list $supply $out $in $supply]] \
+        [list xn$k$r sg13_lv_nmos {*}$::stage_n [list VSS $out $in VSS]]]
+}
+
+proc tail_half {r half} {
+    lassign $::tail w l nf
+    return [list [list xpt$r$half sg13_lv_pmos [expr {$w / 2.0}] $l $nf [list VDD t$r VBP VDD]] {}]
+}
+
+proc cascode_half {r half} {
+    set supply [expr {$r eq "p" ? "INP" : "INM"}]
+    lassign $::cascode w l nf
+    return [list [list xpc$r$half sg13_lv_pmos [expr {$w / 2.0}] $l $nf [list t$r $supply VBPC VDD]] {}]
+}
+
+# level shifter and buffer of one ring, in three columns
+proc shifter {r} {
+    set ck [expr {$r eq "p" ? "CKP" : "CKM"}]
+    return [list \
+        [list [list xpa$r sg13_lv_pmos {*}$::shift_p [list VDD la$r lb$r VDD]] \
+              [list xla$r sg13_lv_nmos {*}$::shift_n [list la$r VSS n1$r VSS]]] \
+        [list [list xpb$r sg13_lv_pmos {*}$::shift_p [list VDD lb$r la$r VDD]] \
+              [list xlb$r sg13_lv_nmos {*}$::shift_n [list lb$r VSS n2$r VSS]]] \
+        [list [list xpo$r sg13_lv_pmos {*}$::buffer_p [list VDD $ck la$r VDD]] \
+              [list xno$r sg13_lv_nmos {*}$::buffer_n [list VSS $ck la$r VSS]]]]
+}
+
+set columns [concat \
+    [shifter p] \
+    [list [stage 1 p] [stage 1 m] [stage 2 m] [stage 2 p] [stage 3 m]] \
+    [list [tail_half p a] [tail_half m a] [cascode_half p a] [cascode_half m a]] \
+    [list [cascode_half m b] [cascode_half p b] [tail_half m b] [tail_half p b]] \
+    [list [stage 3 p] [stage 4 p] [stage 4 m] [stage 5 p] [stage 5 m]] \
+    [lreverse [shifter m]]]
+
+# ------------------------------------------------------------------
+# Tracks, nearest the row first
+# ------------------------------------------------------------------
+set ring_p   {n1p n2p n3p n4p n5p}
+set ring_m   {n5m n4m n3m n2m n1m}
+set order_t  [concat CKP lbp lap $ring_p tp INP VDD INM tm $ring_m lam lbm CKM]
+set order_m  [concat lbp lap $ring_p VBP VBPC $ring_m lam lbm]
+set order_b  [concat CKP lbp lap $ring_p VSS $ring_m lam lbm CKM]
+
+# ------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------
+set p_top 0
+set p_bottom 0
+set n_top 0
+set n_bottom 0
+foreach column $columns {
+    foreach spec $column row {p n} {
+        if {$spec eq {}} {continue}
+        lassign $spec inst model w l nf
+        lassign [lindex [device_cell $model $w $l $nf] 1] x1 y1 x2 y2
+        if {$row eq "p"} {
+            set p_top [expr {max($p_top, $y2 + $tap_gap + $tap_height)}]
+            set p_bottom [expr {min($p_bottom, $y1)}]
+        } else {
+            set n_top [expr {max($n_top, $y2)}]
+            set n_bottom [expr {min($n_bottom, $y1 - $tap_gap - $tap_height)}]
+        }
+    }
+}
+set t_start [expr {$p_top + $row_margin}]
+set m_start [expr {$p_bottom - $row_margin}]
+set m_end   [expr {$m_start - ([llength $order_m] - 1) * $track_pitch}]
+set n_row   [snap [expr {$m_end - $row_margin - $n_top}]]
+set b_start [expr {$n_row + $n_bottom - $row_margin}]
+
+set x 0
+foreach column $columns {
+    set width 0
+    foreach spec $column {
+        if {$spec eq {}} {continue}
+        lassign $spec inst model w l nf
+        lassign [lindex [device_cell $model $w $l $nf] 1] x1 y1 x2 y2
+        set width [expr {max($width, $x2 - $x1 + 1.22)}]
+    }
+    # single gates of a P and an N device would meet in the middle channel
+    set offset 0
+    if {[llength [lindex $column 1]] && [lindex $column 0 4] == 1 && [lindex $column 1 4] == 1} {
+        set offset 0.5
+    }
+    set width [expr {$width + 2 * $offset}]
+    set centre [snap [expr {$x + $width / 2.0 + 0.6}]]
+    foreach spec $column y [list 0 $n_row] shift [list -$offset $offset] {
+        if {$spec eq {}} {continue}
+        device {*}[lrange $spec 0 4] [snap [expr {$centre + $shift}]] $y [lindex $spec 5]
+    }
+    set x [expr {$x + $width + $well_space}]
+}
+
+# ------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------
+set tracks_t [channel T $order_t $t_start 1]
+set tracks_m [channel M $order_m $m_start -1]
+set tracks_b [channel B $order_b $b_start -1]
+risers [list $tracks_t $tracks_m $tracks_b]
+
+port_label $tracks_t INP INP
+port_label $tracks_t INM INM
+port_label $tracks_t CKP CKP
+port_label $tracks_t CKM CKM
+port_label $tracks_m VBP VBP
+port_label $tracks_m VBPC VBPC
+port_label $tracks_t VDD VDD
+port_label $tracks_b VSS VSS
+
+# ------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------
+select top cell
+puts "cco_pair: [llength $instances] devices, box [box values]"
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
