@@ -6,10 +6,10 @@
 # Sizes (total width, length, fingers), as in circuits/cco_pair.sp;
 # tails and cascodes are drawn as two halves of the fingers given
 # ------------------------------------------------------------------
-set tail        {8.5  0.5  2}
-set cascode     {8.5  0.5  2}
-set stage_p     {24.0 0.3  8}
-set stage_n     {12.0 0.3  4}
+set tail        {8.5  0.5  1}
+set cascode     {8.5  0.5  1}
+set stage_p     {24.0 0.3  1}
+set stage_n     {12.0 0.3  1}
 set shift_n     {2.0  0.13 1}
 set shift_p     {0.3  0.3  1}
 set buffer_p    {1.2  0.13 1}
@@ -25,11 +25,11 @@ source [file join [file dirname [info script]] place.tcl]
 # Columns
 # ------------------------------------------------------------------
 # Ring P (nets ending in p) and ring M (ending in m) are interdigitated
-# stage by stage in the order A1 B1 B2 A2 B3, tails, A3 A4 B4 A5 B5,
-# which puts the centroid of each ring's five stages on the centre of
-# the tail block. Each tail and cascode is split in two halves placed
-# A B B A. Outer strips take the supply side of every device, so the
-# ring nodes carry the fewer drain strips.
+# stage by stage as B5 A1 A2 B4 B3, tails, A3 A4 B2 B1 A5. Ring M is the
+# mirror image of ring P, so both rings see the same wiring, and the
+# stage centroids of the two rings lie 0.2 column either side of the
+# centre. Each tail and cascode is split in two halves placed A B B A.
+# Outer strips take the supply side of every device.
 
 proc stage {k r} {
     set in n$k$r
@@ -65,20 +65,27 @@ proc shifter {r} {
 
 set columns [concat \
     [shifter p] \
-    [list [stage 1 p] [stage 1 m] [stage 2 m] [stage 2 p] [stage 3 m]] \
+    [list [stage 5 m] [stage 1 p] [stage 2 p] [stage 4 m] [stage 3 m]] \
     [list [tail_half p a] [tail_half m a] [cascode_half p a] [cascode_half m a]] \
     [list [cascode_half m b] [cascode_half p b] [tail_half m b] [tail_half p b]] \
-    [list [stage 3 p] [stage 4 p] [stage 4 m] [stage 5 p] [stage 5 m]] \
+    [list [stage 3 p] [stage 4 p] [stage 2 m] [stage 1 m] [stage 5 p]] \
     [lreverse [shifter m]]]
 
 # ------------------------------------------------------------------
 # Tracks, nearest the row first
 # ------------------------------------------------------------------
+# Each ring keeps its own side of every channel, with supply or bias
+# tracks between the two. Ring P is nearer its row in T and M, ring M
+# in B, which evens out the stub lengths of the two rings. The level
+# shifter nets of the two rings lie at opposite ends, so they share
+# the tracks nearest each row and keep their risers short; the shifter
+# fails to flip with about 20 fF on la and lb.
 set ring_p   {n1p n2p n3p n4p n5p}
 set ring_m   {n5m n4m n3m n2m n1m}
-set order_t  [concat CKP lbp lap $ring_p tp INP VDD INM tm $ring_m lam lbm CKM]
-set order_m  [concat lbp lap $ring_p VBP VBPC $ring_m lam lbm]
-set order_b  [concat CKP lbp lap $ring_p VSS $ring_m lam lbm CKM]
+set local    {lap lam lbp lbm CKP CKM}
+set order_t  [concat $local $ring_p tp INP VDD INM tm $ring_m]
+set order_m  [concat lap lam lbp lbm $ring_p VBP VBPC $ring_m]
+set order_b  [concat $local [lreverse [concat $ring_p VSS $ring_m]]]
 
 # ------------------------------------------------------------------
 # Placement
@@ -101,51 +108,63 @@ foreach column $columns {
         }
     }
 }
+
+proc place_rows {n_row} {
+    global columns well_space
+    set x 0
+    foreach column $columns {
+        set width 0
+        foreach spec $column {
+            if {$spec eq {}} {continue}
+            lassign $spec inst model w l nf
+            lassign [lindex [device_cell $model $w $l $nf] 1] x1 y1 x2 y2
+            set width [expr {max($width, $x2 - $x1 + 1.22)}]
+        }
+        # single gates of a P and an N device would meet in the middle channel
+        set offset 0
+        if {[llength [lindex $column 1]] && [lindex $column 0 4] == 1 && [lindex $column 1 4] == 1} {
+            set offset 0.5
+        }
+        set width [expr {$width + 2 * $offset}]
+        set centre [snap [expr {$x + $width / 2.0 + 0.6}]]
+        foreach spec $column y [list 0 $n_row] shift [list -$offset $offset] {
+            if {$spec eq {}} {continue}
+            device {*}[lrange $spec 0 4] [snap [expr {$centre + $shift}]] $y [lindex $spec 5]
+        }
+        set x [expr {$x + $width + $well_space}]
+    }
+}
+
+# plan the middle channel first, since its depth sets the N row
+set dry 1
+place_rows 0
+set plan [list [list T 0 1 $order_t] [list M 0 -1 $order_m] [list B 0 -1 $order_b]]
+set m_depth [depth [wire $plan $local] M]
+reset
+set dry 0
+
 set t_start [expr {$p_top + $row_margin}]
 set m_start [expr {$p_bottom - $row_margin}]
-set m_end   [expr {$m_start - ([llength $order_m] - 1) * $track_pitch}]
-set n_row   [snap [expr {$m_end - $row_margin - $n_top}]]
+set n_row   [snap [expr {$m_start - $m_depth - $row_margin - $n_top}]]
 set b_start [expr {$n_row + $n_bottom - $row_margin}]
 
-set x 0
-foreach column $columns {
-    set width 0
-    foreach spec $column {
-        if {$spec eq {}} {continue}
-        lassign $spec inst model w l nf
-        lassign [lindex [device_cell $model $w $l $nf] 1] x1 y1 x2 y2
-        set width [expr {max($width, $x2 - $x1 + 1.22)}]
-    }
-    # single gates of a P and an N device would meet in the middle channel
-    set offset 0
-    if {[llength [lindex $column 1]] && [lindex $column 0 4] == 1 && [lindex $column 1 4] == 1} {
-        set offset 0.5
-    }
-    set width [expr {$width + 2 * $offset}]
-    set centre [snap [expr {$x + $width / 2.0 + 0.6}]]
-    foreach spec $column y [list 0 $n_row] shift [list -$offset $offset] {
-        if {$spec eq {}} {continue}
-        device {*}[lrange $spec 0 4] [snap [expr {$centre + $shift}]] $y [lindex $spec 5]
-    }
-    set x [expr {$x + $width + $well_space}]
-}
+load $top_cell
+place_rows $n_row
 
 # ------------------------------------------------------------------
 # Wiring
 # ------------------------------------------------------------------
-set tracks_t [channel T $order_t $t_start 1]
-set tracks_m [channel M $order_m $m_start -1]
-set tracks_b [channel B $order_b $b_start -1]
-risers [list $tracks_t $tracks_m $tracks_b]
+set tracks [wire [list [list T $t_start 1 $order_t] [list M $m_start -1 $order_m] \
+                       [list B $b_start -1 $order_b]] $local]
 
-port_label $tracks_t INP INP
-port_label $tracks_t INM INM
-port_label $tracks_t CKP CKP
-port_label $tracks_t CKM CKM
-port_label $tracks_m VBP VBP
-port_label $tracks_m VBPC VBPC
-port_label $tracks_t VDD VDD
-port_label $tracks_b VSS VSS
+port_label $tracks INP INP
+port_label $tracks INM INM
+port_label $tracks CKP CKP
+port_label $tracks CKM CKM
+port_label $tracks VBP VBP
+port_label $tracks VBPC VBPC
+port_label $tracks VDD VDD
+port_label $tracks VSS VSS
 
 # ------------------------------------------------------------------
 # Output

@@ -19,7 +19,7 @@ set via_cut        0.2
 set tap_height     0.5
 set tap_gap        0.6
 set row_margin     1.0
-set riser_pitch    0.8
+set riser_pitch    2.0
 
 array set cells   {}
 array set pins    {}
@@ -31,7 +31,18 @@ proc snap {value} {
     return [format %.3f [expr {round($value / $grid) * $grid}]]
 }
 
+# With dry set, nothing is drawn: pins and tracks are only planned.
+set dry 0
+
+proc reset {} {
+    global pins risers instances
+    array unset pins
+    set risers {}
+    set instances {}
+}
+
 proc rect {layer x1 y1 x2 y2} {
+    if {$::dry} {return}
     box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] \
                [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
     paint $layer
@@ -40,6 +51,7 @@ proc rect {layer x1 y1 x2 y2} {
 # via pad centred on x y, between metal n and n+1
 proc via {n x y} {
     global via_pad via_cut
+    if {$::dry} {return}
     set h [expr {$via_pad / 2.0}]
     set c [expr {$via_cut / 2.0}]
     rect metal$n [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -92,23 +104,26 @@ proc device_size {model w l nf} {
 
 # Place one device with its origin at x y and record its pins. nets is
 # {drain source gate body}. Fingers alternate drain and source from the
-# left, so the outer strips are drains.
-proc device {inst model w l nf x y nets} {
+# left, so the outer strips are drains. A third row names its own outer
+# and gate channels.
+proc device {inst model w l nf x y nets {outer ""} {inner M}} {
     global pins instances tap_height tap_gap
     lassign [device_cell $model $w $l $nf] name bbox sdx sdy gx gy finger narrow
     lassign $nets drain source gate body
-    load $::top_cell
-    box values 0 0 0 0
-    getcell $name child 0 0 parent $x $y
-    identify $inst
+    if {!$::dry} {
+        load $::top_cell
+        box values 0 0 0 0
+        getcell $name child 0 0 parent $x $y
+        identify $inst
+    }
     lappend instances $inst
 
     set pitch [expr {$l + 0.38}]
     if {$model eq "sg13_lv_pmos"} {
-        set outer T
+        if {$outer eq ""} {set outer T}
         set side 1
     } else {
-        set outer B
+        if {$outer eq ""} {set outer B}
         set side -1
     }
 
@@ -131,7 +146,7 @@ proc device {inst model w l nf x y nets} {
     for {set i 0} {$i < $nf} {incr i} {
         lappend gates [list [expr {$x + $gx + $i * $pitch}] [expr {$y + $gy}]]
     }
-    lappend pins(M,$gate) [list gate $gates]
+    lappend pins($inner,$gate) [list gate $gates]
 
     # body tap strip beyond the diffusion, with its own well for a PMOS
     lassign $bbox x1 y1 x2 y2
@@ -152,6 +167,20 @@ proc device {inst model w l nf x y nets} {
                    [expr {$right - 0.07}] [expr {$t2 - $side * 0.07}]
     }
     rect metal1 $left $t1 $right $t2
+
+    # tall devices get a tap down the left side too, for latch-up
+    if {$y2 - $y1 > 15} {
+        set far [expr {$side > 0 ? $y + $y1 + 0.5 : $y + $y2 - 0.5}]
+        set inner [expr {$left + 0.4}]
+        if {$model eq "sg13_lv_pmos"} {
+            rect ntap $left $far $inner $t1
+            rect ntapc [expr {$left + 0.07}] [expr {$far + $side * 0.07}] [expr {$inner - 0.07}] $t1
+        } else {
+            rect ptap $left $far $inner $t1
+            rect ptapc [expr {$left + 0.07}] [expr {$far + $side * 0.07}] [expr {$inner - 0.07}] $t1
+        }
+        rect metal1 $left $far $inner $t1
+    }
     set bx [expr {$left + 0.16}]
     set by [expr {($t1 + $t2) / 2.0}]
     via 1 $bx $by
@@ -161,43 +190,115 @@ proc device {inst model w l nf x y nets} {
 # ------------------------------------------------------------------
 # Channels
 # ------------------------------------------------------------------
-# Draw one channel: tracks in the given order, from y0 in direction
-# step, and a metal2 stub from every pin to its track. Returns the
-# track positions as a list of net y pairs.
-proc channel {name order y0 step} {
-    global pins track_width track_pitch stub_width
+# Wire every channel of plan, a list of {name y0 step order}. Tracks
+# go in the given order outward from y0 (step +1 up, -1 down). A net
+# in share (all nets by default) whose span in a channel clears every
+# span on an earlier track, by the track pitch, shares that track.
+# Returns the tracks as a list of {channel net y xmin xmax}.
+proc wire {plan {share *}} {
+    global pins track_width track_pitch stub_width risers
     set hw [expr {$track_width / 2.0}]
     set sw [expr {$stub_width / 2.0}]
-    set used {}
-    set tracks {}
-    set index 0
-    foreach net $order {
-        if {![info exists pins($name,$net)]} {
-            error "net $net has no pin in channel $name"
-        }
-        set ty [expr {$y0 + $step * $index * $track_pitch}]
-        incr index
-        set xs {}
-        foreach pin $pins($name,$net) {
-            if {[lindex $pin 0] eq "gate"} {
-                set pin [free_gate [lindex $pin 1] $used $net]
+
+    # fixed pins first, then a clear gate contact for each gate
+    foreach channel $plan {
+        lassign $channel name y0 step order
+        set used {}
+        foreach net $order {
+            if {![info exists pins($name,$net)]} {
+                error "net $net has no pin in channel $name"
             }
-            lassign $pin px py
-            lappend used [list $px $net]
-            rect metal2 [expr {$px - $sw}] $py [expr {$px + $sw}] $ty
-            via 2 $px $ty
-            lappend xs $px
+            foreach pin $pins($name,$net) {
+                if {[lindex $pin 0] ne "gate"} {lappend used [list [lindex $pin 0] $net]}
+            }
         }
-        set xmin [tcl::mathfunc::min {*}$xs]
-        set xmax [tcl::mathfunc::max {*}$xs]
-        rect metal3 [expr {$xmin - $hw}] [expr {$ty - $hw}] [expr {$xmax + $hw}] [expr {$ty + $hw}]
-        lappend tracks [list $net $ty $xmin $xmax]
+        foreach net $order {
+            set resolved {}
+            foreach pin $pins($name,$net) {
+                if {[lindex $pin 0] eq "gate"} {
+                    set pin [free_gate [lindex $pin 1] $used $net]
+                    lappend used [list [lindex $pin 0] $net]
+                }
+                lappend resolved $pin
+            }
+            set placed($name,$net) $resolved
+            set xs {}
+            foreach pin $resolved {lappend xs [lindex $pin 0]}
+            set span($name,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+            lappend reach($net) $name
+        }
+    }
+
+    # a metal4 riser for each net in several channels
+    foreach net [lsort [array names reach]] {
+        if {[llength $reach($net)] < 2} {continue}
+        set lo {}
+        set hi {}
+        foreach name $reach($net) {
+            lappend lo [lindex $span($name,$net) 0]
+            lappend hi [lindex $span($name,$net) 1]
+        }
+        set rx [free_riser [expr {([tcl::mathfunc::max {*}$lo] + [tcl::mathfunc::min {*}$hi]) / 2.0}]]
+        lappend risers $rx
+        set riser($net) $rx
+        foreach name $reach($net) {
+            lassign $span($name,$net) a b
+            set span($name,$net) [list [expr {min($a, $rx)}] [expr {max($b, $rx)}]]
+        }
+    }
+
+    # tracks
+    set tracks {}
+    foreach channel $plan {
+        lassign $channel name y0 step order
+        set slots {}
+        foreach net $order {
+            lassign $span($name,$net) a b
+            set slot 0
+            foreach taken $slots {
+                set clear 1
+                foreach range $taken {
+                    if {$a < [lindex $range 1] + $track_pitch && $b > [lindex $range 0] - $track_pitch} {
+                        set clear 0
+                    }
+                }
+                if {$clear && ($share eq "*" || $net in $share)} {break}
+                incr slot
+            }
+            if {$slot == [llength $slots]} {
+                lappend slots [list [list $a $b]]
+            } else {
+                lset slots $slot [concat [lindex $slots $slot] [list [list $a $b]]]
+            }
+            set ty [expr {$y0 + $step * $slot * $track_pitch}]
+            foreach pin $placed($name,$net) {
+                lassign $pin px py
+                rect metal2 [expr {$px - $sw}] $py [expr {$px + $sw}] $ty
+                via 2 $px $ty
+            }
+            rect metal3 [expr {$a - $hw}] [expr {$ty - $hw}] [expr {$b + $hw}] [expr {$ty + $hw}]
+            lappend tracks [list $name $net $ty $a $b]
+        }
+    }
+
+    # risers
+    foreach net [array names riser] {
+        set rx $riser($net)
+        set ys {}
+        foreach track $tracks {
+            lassign $track name n ty
+            if {$n ne $net} {continue}
+            via 3 $rx $ty
+            lappend ys $ty
+        }
+        rect metal4 [expr {$rx - $hw}] [tcl::mathfunc::min {*}$ys] \
+                    [expr {$rx + $hw}] [tcl::mathfunc::max {*}$ys]
     }
     return $tracks
 }
 
 # Pick the gate contact that keeps clear of every stub of another net
-# already in the channel.
+# in the channel.
 proc free_gate {gates used net} {
     foreach gate $gates {
         set clear 1
@@ -208,43 +309,6 @@ proc free_gate {gates used net} {
         if {$clear} {return $gate}
     }
     error "no free gate contact for $net"
-}
-
-# Join the tracks of each net that reaches several channels with a
-# metal4 riser near the middle of its tracks.
-proc risers {tracklists} {
-    global risers riser_pitch track_width
-    set hw [expr {$track_width / 2.0}]
-    array set found {}
-    foreach tracks $tracklists {
-        foreach track $tracks {
-            lappend found([lindex $track 0]) $track
-        }
-    }
-    foreach net [lsort [array names found]] {
-        set list $found($net)
-        if {[llength $list] < 2} {continue}
-        set lo {}
-        set hi {}
-        set ys {}
-        foreach track $list {
-            lassign $track n ty xmin xmax
-            lappend lo $xmin
-            lappend hi $xmax
-            lappend ys $ty
-        }
-        set centre [expr {([tcl::mathfunc::max {*}$lo] + [tcl::mathfunc::min {*}$hi]) / 2.0}]
-        set rx [free_riser $centre]
-        lappend risers $rx
-        foreach track $list {
-            lassign $track n ty xmin xmax
-            rect metal3 [expr {min($rx, $xmin) - $hw}] [expr {$ty - $hw}] \
-                        [expr {max($rx, $xmax) + $hw}] [expr {$ty + $hw}]
-            via 3 $rx $ty
-        }
-        rect metal4 [expr {$rx - $hw}] [tcl::mathfunc::min {*}$ys] \
-                    [expr {$rx + $hw}] [tcl::mathfunc::max {*}$ys]
-    }
 }
 
 proc free_riser {x} {
@@ -260,10 +324,19 @@ proc free_riser {x} {
     error "no room for a riser near $x"
 }
 
+# Depth of a channel once wired
+proc depth {tracks name} {
+    set ys {}
+    foreach track $tracks {
+        if {[lindex $track 0] eq $name} {lappend ys [lindex $track 2]}
+    }
+    return [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]
+}
+
 # Label a port on its metal3 track, at the left end
 proc port_label {tracks net name} {
     foreach track $tracks {
-        lassign $track n ty xmin xmax
+        lassign $track channel n ty xmin xmax
         if {$n eq $net} {
             box values [snap $xmin] [snap $ty] [snap $xmin] [snap $ty]
             label $name c metal3

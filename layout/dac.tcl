@@ -1,0 +1,170 @@
+# ------------------------------------------------------------------
+# dac.tcl  layout of the eight-unit DAC array
+# ------------------------------------------------------------------
+
+# ------------------------------------------------------------------
+# Sizes (total width, length, fingers), as in circuits/dac.sp
+# ------------------------------------------------------------------
+set source      {3.7  6.0  3}
+set cascode     {4.0  1.0  1}
+set switch      {1.0  0.13 1}
+set park        {0.3  0.13 1}
+set nor_p       {1.0  0.13 1}
+set nor_n       {0.3  0.13 1}
+
+set well_space  1.9
+set order       {0 4 1 5 6 2 7 3}
+set top_cell    dac
+set output      build/layout/dac.gds
+
+source [file join [file dirname [info script]] place.tcl]
+
+# ------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------
+# The unit sources form one row at a single pitch, with a dummy source
+# at each end. Units are placed in the order 0 4 1 5 6 2 7 3, so the
+# units of rising and of falling edges share one centroid. Above each
+# source sit its cascode, switches and park select.
+
+proc unit_devices {k} {
+    set p [list \
+        [list xnrp1_$k sg13_lv_pmos {*}$::nor_p [list mid$k VDD TP$k VDD]] \
+        [list xnrp2_$k sg13_lv_pmos {*}$::nor_p [list tv$k mid$k TM$k VDD]]]
+    set n [list \
+        [list xcas_$k  sg13_lv_nmos {*}$::cascode [list c$k s$k VBNC VSS]] \
+        [list xswp_$k  sg13_lv_nmos {*}$::switch  [list INP c$k TP$k VSS]] \
+        [list xswm_$k  sg13_lv_nmos {*}$::switch  [list INM c$k TM$k VSS]] \
+        [list xswv_$k  sg13_lv_nmos {*}$::park    [list VDD c$k tv$k VSS]] \
+        [list xnrn1_$k sg13_lv_nmos {*}$::nor_n   [list tv$k VSS TP$k VSS]] \
+        [list xnrn2_$k sg13_lv_nmos {*}$::nor_n   [list tv$k VSS TM$k VSS]]]
+    return [list $p $n]
+}
+
+proc width_of {spec} {
+    lassign $spec inst model w l nf
+    lassign [lindex [device_cell $model $w $l $nf] 1] x1 y1 x2 y2
+    return [expr {$x2 - $x1 + 1.22}]
+}
+
+proc height_of {spec} {
+    lassign $spec inst model w l nf
+    return [lindex [device_cell $model $w $l $nf] 1]
+}
+
+# pitch of the source row: one source, or the devices above it
+set pitch [expr {[width_of [list x sg13_lv_nmos {*}$source]] + $well_space}]
+foreach row [unit_devices 0] {
+    set sum 0
+    foreach spec $row {set sum [expr {$sum + [width_of $spec] + $well_space}]}
+    set pitch [expr {max($pitch, $sum)}]
+}
+set pitch [snap $pitch]
+
+proc place_rows {n_row s_row} {
+    global order pitch well_space source
+    set slots [concat dummy_left $order dummy_right]
+    set slot 0
+    foreach unit $slots {
+        set x0 [expr {$slot * $pitch}]
+        incr slot
+        set centre [snap [expr {$x0 + $pitch / 2.0}]]
+        if {[string match dummy* $unit]} {
+            device x$unit sg13_lv_nmos {*}$source $centre $s_row {VSS VSS VSS VSS} C B
+            continue
+        }
+        device xsrc_$unit sg13_lv_nmos {*}$source $centre $s_row [list s$unit VSS VBN VSS] C B
+        foreach row [unit_devices $unit] y [list 0 $n_row] {
+            set x $x0
+            foreach spec $row {
+                set w [width_of $spec]
+                device {*}[lrange $spec 0 4] [snap [expr {$x + $w / 2.0 + 0.6}]] $y [lindex $spec 5]
+                set x [expr {$x + $w + $well_space}]
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------
+# Tracks
+# ------------------------------------------------------------------
+set units_t {}
+set units_m {}
+set units_b {}
+set units_c {}
+foreach k $order {
+    lappend units_t mid$k tv$k
+    lappend units_m TP$k TM$k tv$k
+    lappend units_b c$k s$k tv$k
+    lappend units_c s$k
+}
+set order_t [concat VDD $units_t]
+set order_m [concat $units_m VBNC]
+set order_b [concat INP INM $units_b VDD VSS VBN]
+set order_c [concat $units_c VSS]
+
+# ------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------
+set p_top 0
+set p_bottom 0
+set n_top 0
+set n_bottom 0
+foreach k {0} {
+    lassign [unit_devices $k] p n
+    foreach spec $p {
+        lassign [height_of $spec] x1 y1 x2 y2
+        set p_top [expr {max($p_top, $y2 + $tap_gap + $tap_height)}]
+        set p_bottom [expr {min($p_bottom, $y1)}]
+    }
+    foreach spec $n {
+        lassign [height_of $spec] x1 y1 x2 y2
+        set n_top [expr {max($n_top, $y2)}]
+        set n_bottom [expr {min($n_bottom, $y1 - $tap_gap - $tap_height)}]
+    }
+}
+lassign [height_of [list x sg13_lv_nmos {*}$source]] x1 s_bottom x2 s_top
+set s_bottom [expr {$s_bottom - $tap_gap - $tap_height}]
+
+# plan the inner channels first, since their depth sets the rows below
+set dry 1
+place_rows 0 0
+set tracks [wire [list [list T 0 1 $order_t] [list M 0 -1 $order_m] \
+                       [list B 0 -1 $order_b] [list C 0 -1 $order_c]]]
+set m_depth [depth $tracks M]
+set b_depth [depth $tracks B]
+reset
+set dry 0
+
+set t_start [expr {$p_top + $row_margin}]
+set m_start [expr {$p_bottom - $row_margin}]
+set n_row   [snap [expr {$m_start - $m_depth - $row_margin - $n_top}]]
+set b_start [expr {$n_row + $n_bottom - $row_margin}]
+set s_row   [snap [expr {$b_start - $b_depth - $row_margin - $s_top}]]
+set c_start [expr {$s_row + $s_bottom - $row_margin}]
+
+load $top_cell
+place_rows $n_row $s_row
+
+# ------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------
+set tracks [wire [list [list T $t_start 1 $order_t] [list M $m_start -1 $order_m] \
+                       [list B $b_start -1 $order_b] [list C $c_start -1 $order_c]]]
+
+foreach net {INP INM VBN VBNC VDD VSS} {
+    port_label $tracks $net $net
+}
+foreach k $order {
+    port_label $tracks TP$k TP$k
+    port_label $tracks TM$k TM$k
+}
+
+# ------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------
+select top cell
+puts "dac: [llength $instances] devices, box [box values]"
+file mkdir [file dirname $output]
+gds write $output
+quit -noprompt
