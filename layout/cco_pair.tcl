@@ -112,7 +112,9 @@ foreach column $columns {
 proc place_rows {n_row} {
     global columns well_space
     set x 0
+    set index 0
     foreach column $columns {
+        set mirror [expr {[incr index] > [llength $columns] / 2 ? -1 : 1}]
         set width 0
         foreach spec $column {
             if {$spec eq {}} {continue}
@@ -120,14 +122,16 @@ proc place_rows {n_row} {
             lassign [lindex [device_cell $model $w $l $nf] 1] x1 y1 x2 y2
             set width [expr {max($width, $x2 - $x1 + 1.22)}]
         }
-        # single gates of a P and an N device would meet in the middle channel
+        # single gates of a P and an N device would meet in the middle
+        # channel, so they are pulled apart, mirrored in the right half
         set offset 0
         if {[llength [lindex $column 1]] && [lindex $column 0 4] == 1 && [lindex $column 1 4] == 1} {
             set offset 0.5
         }
         set width [expr {$width + 2 * $offset}]
+        set offset [expr {$offset * $mirror}]
         set centre [snap [expr {$x + $width / 2.0 + 0.6}]]
-        foreach spec $column y [list 0 $n_row] shift [list -$offset $offset] {
+        foreach spec $column y [list 0 $n_row] shift [list [expr {-$offset}] $offset] {
             if {$spec eq {}} {continue}
             device {*}[lrange $spec 0 4] [snap [expr {$centre + $shift}]] $y [lindex $spec 5]
         }

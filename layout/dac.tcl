@@ -74,13 +74,20 @@ proc place_rows {n_row s_row} {
             continue
         }
         device xsrc_$unit sg13_lv_nmos {*}$source $centre $s_row [list s$unit VSS VBN VSS] C B
-        foreach row [unit_devices $unit] y [list 0 $n_row] {
-            set x $x0
-            foreach spec $row {
-                set w [width_of $spec]
-                device {*}[lrange $spec 0 4] [snap [expr {$x + $w / 2.0 + 0.6}]] $y [lindex $spec 5]
-                set x [expr {$x + $w + $well_space}]
-            }
+        lassign [unit_devices $unit] p_row n_row_devices
+        set x $x0
+        set centres {}
+        foreach spec $n_row_devices {
+            set w [width_of $spec]
+            lappend centres [snap [expr {$x + $w / 2.0 + 0.6}]]
+            device {*}[lrange $spec 0 4] [lindex $centres end] $n_row [lindex $spec 5]
+            set x [expr {$x + $w + $well_space}]
+        }
+
+        # PMOS gates fall between the NMOS gates below them
+        foreach spec $p_row gap {1 3} {
+            set centre [snap [expr {([lindex $centres $gap] + [lindex $centres $gap+1]) / 2.0}]]
+            device {*}[lrange $spec 0 4] $centre 0 [lindex $spec 5]
         }
     }
 }

@@ -276,7 +276,10 @@ proc wire {plan {share *}} {
                 rect metal2 [expr {$px - $sw}] $py [expr {$px + $sw}] $ty
                 via 2 $px $ty
             }
-            rect metal3 [expr {$a - $hw}] [expr {$ty - $hw}] [expr {$b + $hw}] [expr {$ty + $hw}]
+            # a lone pin still needs the minimum metal3 area
+            set extra [expr {max(0, 0.25 - ($b - $a)) / 2.0}]
+            rect metal3 [expr {$a - $hw - $extra}] [expr {$ty - $hw}] \
+                        [expr {$b + $hw + $extra}] [expr {$ty + $hw}]
             lappend tracks [list $name $net $ty $a $b]
         }
     }

@@ -21,6 +21,7 @@ def plot(gds, png, width):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.load_layout(gds, True)
     for name, (layer, datatype, colour) in LAYERS.items():
         props = lay.LayerPropertiesNode()
