@@ -2,8 +2,9 @@
 # Makefile  Linco build, tests and sign-off
 # ------------------------------------------------------------------
 PYTHON ?= python3
+MAGIC  ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test pytest signoff dc
+.PHONY: test pytest signoff dc layout
 
 test: pytest signoff
 
@@ -18,3 +19,10 @@ signoff:
 
 dc:
 	signoff sim signoff/linco.toml loop --corner typical
+
+layout: build/layout/cco_pair.gds build/layout/dac.gds
+
+build/layout/%.gds: layout/%.tcl layout/place.tcl
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	test -f $@
