@@ -6,10 +6,10 @@
 # Sizes (total width, length, fingers), as in circuits/cco_pair.sp;
 # tails and cascodes are drawn as two halves of the fingers given
 # ------------------------------------------------------------------
-set tail        {8.5  0.5  1}
-set cascode     {8.5  0.5  1}
-set stage_p     {24.0 0.3  1}
-set stage_n     {12.0 0.3  1}
+set tail        {17.0 0.5  17}
+set cascode     {56.0 0.5  17}
+set stage_p     {28.0 0.3  1}
+set stage_n     {14.0 0.3  1}
 set shift_n     {2.0  0.13 1}
 set shift_p     {0.3  0.3  1}
 set buffer_p    {1.2  0.13 1}
@@ -40,15 +40,22 @@ proc stage {k r} {
         [list xn$k$r sg13_lv_nmos {*}$::stage_n [list VSS $out $in VSS]]]
 }
 
+# An odd finger count splits unevenly, with the larger half of ring P
+# on the right and that of ring M on the left.
+proc half {spec r half} {
+    lassign $spec w l nf
+    set small [expr {$nf / 2}]
+    set fingers [expr {($r eq "p") == ($half eq "a") ? $small : $nf - $small}]
+    return [list [expr {$w * $fingers / double($nf)}] $l $fingers]
+}
+
 proc tail_half {r half} {
-    lassign $::tail w l nf
-    return [list [list xpt$r$half sg13_lv_pmos [expr {$w / 2.0}] $l $nf [list VDD t$r VBP VDD]] {}]
+    return [list [list xpt$r$half sg13_lv_pmos {*}[half $::tail $r $half] [list VDD t$r VBP VDD]] {}]
 }
 
 proc cascode_half {r half} {
     set supply [expr {$r eq "p" ? "INP" : "INM"}]
-    lassign $::cascode w l nf
-    return [list [list xpc$r$half sg13_lv_pmos [expr {$w / 2.0}] $l $nf [list t$r $supply VBPC VDD]] {}]
+    return [list [list xpc$r$half sg13_lv_pmos {*}[half $::cascode $r $half] [list t$r $supply VBPC VDD]] {}]
 }
 
 # level shifter and buffer of one ring, in three columns

@@ -5,12 +5,21 @@
 # ------------------------------------------------------------------
 # Sizes (total width, length, fingers), as in circuits/dac.sp
 # ------------------------------------------------------------------
-set source      {3.7  6.0  3}
-set cascode     {4.0  1.0  1}
+set source      {3.6  6.0  3}
+set cascode     {3.0  1.0  3}
 set switch      {1.0  0.13 1}
-set park        {0.3  0.13 1}
+set park        {1.0  0.13 1}
 set nor_p       {1.0  0.13 1}
-set nor_n       {0.3  0.13 1}
+set nor_n       {0.6  0.13 1}
+
+# park driver
+set input       {2.0  0.5  1}
+set amp_tail    {3.6  6.0  3}
+set load        {1.0  0.5  1}
+set drive       {8.0  0.3  2}
+set sink        {7.2  6.0  6}
+set miller      {18.0 18.0}
+set decouple    {26.0 26.0}
 
 set well_space  1.9
 set order       {0 4 1 5 6 2 7 3}
@@ -35,7 +44,7 @@ proc unit_devices {k} {
         [list xcas_$k  sg13_lv_nmos {*}$::cascode [list c$k s$k VBNC VSS]] \
         [list xswp_$k  sg13_lv_nmos {*}$::switch  [list INP c$k TP$k VSS]] \
         [list xswm_$k  sg13_lv_nmos {*}$::switch  [list INM c$k TM$k VSS]] \
-        [list xswv_$k  sg13_lv_nmos {*}$::park    [list VDD c$k tv$k VSS]] \
+        [list xswv_$k  sg13_lv_nmos {*}$::park    [list park c$k tv$k VSS]] \
         [list xnrn1_$k sg13_lv_nmos {*}$::nor_n   [list tv$k VSS TP$k VSS]] \
         [list xnrn2_$k sg13_lv_nmos {*}$::nor_n   [list tv$k VSS TM$k VSS]]]
     return [list $p $n]
@@ -90,6 +99,92 @@ proc place_rows {n_row s_row} {
             device {*}[lrange $spec 0 4] $centre 0 [lindex $spec 5]
         }
     }
+    return [place_driver [expr {$slot * $pitch}] $n_row $s_row]
+}
+
+# The park driver follows the right dummy: its long-channel tail and
+# sink in the source row, the input quad below its loads and output
+# device, and both MIM capacitors above the top channel.
+proc driver_devices {} {
+    set p [list \
+        [list xpla sg13_lv_pmos {*}$::load  {pa VDD pb VDD}] \
+        [list xplb sg13_lv_pmos {*}$::load  {pb VDD pb VDD}] \
+        [list xpo  sg13_lv_pmos {*}$::drive {park VDD pa VDD}]]
+    set n [list \
+        [list xpia sg13_lv_nmos {*}$::input {pa pt INP VSS}] \
+        [list xpib sg13_lv_nmos {*}$::input {pa pt INM VSS}] \
+        [list xpic sg13_lv_nmos {*}$::input {pb pt park VSS}] \
+        [list xpid sg13_lv_nmos {*}$::input {pb pt park VSS}]]
+    set s [list \
+        [list xpit sg13_lv_nmos {*}$::amp_tail {pt VSS VBN VSS}] \
+        [list xps  sg13_lv_nmos {*}$::sink     {park VSS VBN VSS}]]
+    return [list $p $n $s]
+}
+
+proc place_driver {x0 n_row s_row} {
+    global well_space
+    lassign [driver_devices] p n s
+    set x $x0
+    foreach spec $s {
+        set w [width_of $spec]
+        device {*}[lrange $spec 0 4] [snap [expr {$x + $w / 2.0 + 0.6}]] $s_row [lindex $spec 5] C B
+        set x [expr {$x + $w + $well_space}]
+    }
+    set right $x
+    set x $x0
+    set centres {}
+    foreach spec $n {
+        set w [width_of $spec]
+        lappend centres [snap [expr {$x + $w / 2.0 + 0.6}]]
+        device {*}[lrange $spec 0 4] [lindex $centres end] $n_row [lindex $spec 5]
+        set x [expr {$x + $w + $well_space}]
+    }
+    set x [expr {$x0 + 1.5}]
+    foreach spec $p {
+        set w [width_of $spec]
+        device {*}[lrange $spec 0 4] [snap [expr {$x + $w / 2.0 + 0.6}]] 0 [lindex $spec 5]
+        set x [expr {$x + $w + $well_space}]
+    }
+    return [expr {max($right, $x)}]
+}
+
+# A MIM capacitor centred at x y, with both plates brought down on
+# metal2 to the top channel: the bottom plate by a metal5 tab, the top
+# plate by a TopMetal1 tab and a TopVia1 beside it.
+proc mim {inst size x y top bottom} {
+    global pins
+    lassign $size w l
+    set h [expr {$l / 2.0 + 0.6}]
+    if {!$::dry} {
+        set name [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+        load $::top_cell
+        box values 0 0 0 0
+        getcell $name child 0 0 parent $x $y
+        identify $inst
+    }
+    set bx [expr {$x - $w / 4.0}]
+    set by [expr {$y - $h - 1.0}]
+    rect metal5 [expr {$bx - 0.5}] [expr {$y - $h - 1.5}] [expr {$bx + 0.5}] [expr {$y - $h + 0.3}]
+    stack $bx $by
+    lappend pins(T,$bottom) [list $bx $by]
+
+    set tx [expr {$x + $w / 4.0}]
+    set ty [expr {$y - $h - 2.5}]
+    rect m6 [expr {$tx - 1.0}] [expr {$ty - 1.0}] [expr {$tx + 1.0}] [expr {$y - $l / 2.0 + 1.0}]
+    rect metal5 [expr {$tx - 0.5}] [expr {$ty - 0.5}] [expr {$tx + 0.5}] [expr {$ty + 0.5}]
+    rect via5 [expr {$tx - 0.31}] [expr {$ty - 0.31}] [expr {$tx + 0.31}] [expr {$ty + 0.31}]
+    stack $tx $ty
+    lappend pins(T,$top) [list $tx $ty]
+}
+
+# metal5 down to metal2, with pads of the minimum metal area
+proc stack {x y} {
+    foreach layer {metal3 metal4} {
+        rect $layer [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
+    }
+    via 4 $x $y
+    via 3 $x $y
+    via 2 $x $y
 }
 
 # ------------------------------------------------------------------
@@ -105,10 +200,10 @@ foreach k $order {
     lappend units_b c$k s$k tv$k
     lappend units_c s$k
 }
-set order_t [concat VDD $units_t]
-set order_m [concat $units_m VBNC]
-set order_b [concat INP INM $units_b VDD VSS VBN]
-set order_c [concat $units_c VSS]
+set order_t [concat VDD $units_t pa pb park VSS]
+set order_m [concat $units_m VBNC pb pa INP INM park]
+set order_b [concat INP INM $units_b park VSS VBN pa pb pt]
+set order_c [concat $units_c VSS pt park]
 
 # ------------------------------------------------------------------
 # Placement
@@ -117,8 +212,15 @@ set p_top 0
 set p_bottom 0
 set n_top 0
 set n_bottom 0
-foreach k {0} {
-    lassign [unit_devices $k] p n
+lassign [height_of [list x sg13_lv_nmos {*}$source]] x1 s_bottom x2 s_top
+set s_bottom [expr {$s_bottom - $tap_gap - $tap_height}]
+foreach rows [list [unit_devices 0] [driver_devices]] {
+    lassign $rows p n s
+    foreach spec $s {
+        lassign [height_of $spec] x1 y1 x2 y2
+        set s_top [expr {max($s_top, $y2)}]
+        set s_bottom [expr {min($s_bottom, $y1 - $tap_gap - $tap_height)}]
+    }
     foreach spec $p {
         lassign [height_of $spec] x1 y1 x2 y2
         set p_top [expr {max($p_top, $y2 + $tap_gap + $tap_height)}]
@@ -130,14 +232,22 @@ foreach k {0} {
         set n_bottom [expr {min($n_bottom, $y1 - $tap_gap - $tap_height)}]
     }
 }
-lassign [height_of [list x sg13_lv_nmos {*}$source]] x1 s_bottom x2 s_top
-set s_bottom [expr {$s_bottom - $tap_gap - $tap_height}]
+
+proc place_mims {right y} {
+    global miller decouple
+    set x1 [expr {$right + [lindex $miller 0] / 2.0 + 2.0}]
+    set x2 [expr {$x1 + ([lindex $miller 0] + [lindex $decouple 0]) / 2.0 + 6.0}]
+    mim xpcc $miller   [snap $x1] [snap [expr {$y + [lindex $miller 1] / 2.0}]] pa park
+    mim xpcp $decouple [snap $x2] [snap [expr {$y + [lindex $decouple 1] / 2.0}]] park VSS
+}
 
 # plan the inner channels first, since their depth sets the rows below
 set dry 1
-place_rows 0 0
+set right [place_rows 0 0]
+place_mims $right 0
 set tracks [wire [list [list T 0 1 $order_t] [list M 0 -1 $order_m] \
                        [list B 0 -1 $order_b] [list C 0 -1 $order_c]]]
+set t_depth [depth $tracks T]
 set m_depth [depth $tracks M]
 set b_depth [depth $tracks B]
 reset
@@ -151,7 +261,8 @@ set s_row   [snap [expr {$b_start - $b_depth - $row_margin - $s_top}]]
 set c_start [expr {$s_row + $s_bottom - $row_margin}]
 
 load $top_cell
-place_rows $n_row $s_row
+set right [place_rows $n_row $s_row]
+place_mims $right [expr {$t_start + $t_depth + 5.0}]
 
 # ------------------------------------------------------------------
 # Wiring
