@@ -25,10 +25,10 @@ source [file join [file dirname [info script]] place.tcl]
 # Columns
 # ------------------------------------------------------------------
 # Ring P (nets ending in p) and ring M (ending in m) are interdigitated
-# stage by stage as B5 A1 A2 B4 B3, tails, A3 A4 B2 B1 A5. Ring M is the
+# stage by stage as M5 P1 P2 M4 M3, tails, P3 P4 M2 M1 P5. Ring M is the
 # mirror image of ring P, so both rings see the same wiring, and the
 # stage centroids of the two rings lie 0.2 column either side of the
-# centre. Each tail and cascode is split in two halves placed A B B A.
+# centre. Each tail and cascode is split in two halves placed P M M P.
 # Outer strips take the supply side of every device.
 
 proc stage {k r} {
