@@ -8,8 +8,8 @@
 # ------------------------------------------------------------------
 set tail        {17.0 0.5  17}
 set cascode     {56.0 0.5  17}
-set stage_p     {28.0 0.3  1}
-set stage_n     {14.0 0.3  1}
+set stage_p     {28.8 0.3  1}
+set stage_n     {14.4 0.3  1}
 set shift_n     {2.0  0.13 1}
 set shift_p     {0.3  0.3  1}
 set buffer_p    {1.2  0.13 1}
