@@ -1,11 +1,11 @@
 # ------------------------------------------------------------------
 # place.tcl  device rows and channel wiring for Magic
 # ------------------------------------------------------------------
-# A block is two device rows, P above N. Each row sends its drains,
-# sources and body taps into its outer channel and its gates into the
-# shared middle channel: T above row P, M between the rows, B below
-# row N. Every net gets one metal3 track in each channel it reaches,
-# devices reach tracks on metal2 and channels are joined on metal4.
+# Devices sit in rows, P above N, with a third NMOS row below in the
+# DAC. A row sends its drains, sources and body taps into its outer
+# channel and its gates into the channel on its inner side. Each net
+# gets a metal3 track in every channel it reaches, devices reach the
+# tracks on metal2, and channels are joined on metal4.
 
 units microns
 drc off
@@ -92,14 +92,6 @@ proc device_cell {model w l nf} {
     set cells($key) [list $name $bbox [lindex $first 0] [lindex $first 1] \
                          [lindex $gate 0] [lindex $gate 1] $finger $narrow]
     return $cells($key)
-}
-
-# Width and height of a device cell, taps included
-proc device_size {model w l nf} {
-    global tap_height tap_gap
-    lassign [device_cell $model $w $l $nf] name bbox
-    lassign $bbox x1 y1 x2 y2
-    return [list [expr {$x2 - $x1 + 1.2}] [expr {$y2 - $y1 + $tap_gap + $tap_height}]]
 }
 
 # Place one device with its origin at x y and record its pins. nets is
