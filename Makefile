@@ -1,9 +1,11 @@
 # ------------------------------------------------------------------
 # Makefile  Linco build, tests and sign-off
 # ------------------------------------------------------------------
-PYTHON ?= python3
+PYTHON    ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
+MAGIC     ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test deps pytest signoff dc overload trace
+.PHONY: test deps pytest layout signoff dc overload trace pictures
 
 test: deps pytest signoff
 
@@ -13,21 +15,38 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# ------------------------------------------------------------------
+# Layout, built from the Magic scripts; no GDS is committed
+# ------------------------------------------------------------------
+layout: build/layout/cco_pair.gds build/layout/dac.gds
+
+build/layout/%.gds: layout/%.tcl layout/place.tcl
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	test -f $@
+
+pictures: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/cco_pair.gds doc/layout_cco_pair.png 900
+	$(PYTHON_EXE) layout/plot.py build/layout/dac.gds doc/layout_dac.png 1400
+
+# ------------------------------------------------------------------
+# Sign-off and converter runs
+# ------------------------------------------------------------------
+signoff: layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run $$config || exit 1; \
 	done
 
-dc: deps
+dc: deps layout
 	signoff sim signoff/linco.toml loop --corner typical
 
 # Overload of +-30 uA for 50 cycles, then zero input, at typical. It
 # runs outside CI and its result is kept in the design notes.
-overload: deps
+overload: deps layout
 	signoff sim signoff/extra/diagnostics.toml overload --corner typical
 
 # Zero-input runs that trace the offset: INM loaded as INP is, and the
 # phase detector fed from the other ring. Outside CI, at typical.
-trace: deps
+trace: deps layout
 	signoff sim signoff/extra/diagnostics.toml trace --corner typical
