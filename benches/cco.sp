@@ -4,7 +4,7 @@ vdd   vdd 0 pwl(0 0 20n {vdd})
 iref  vdd iref 10u
 rref  vdd iref 10meg
 
-xbias iref vbp vbpc vbn vbnc vbs vdd 0 bias
+xbias iref vbp vbpc vbn vbnc vdd 0 bias
 xcco  inp inm ckp ckm vbp vbpc vdd 0 cco_pair
 xpfd  ckp ckm up dn vdd 0 pfd
 

@@ -4,7 +4,7 @@ vdd   vdd 0 {vdd}
 iref  vdd iref 10u
 rref  vdd iref 10meg
 
-xbias iref vbp vbpc vbn vbnc vbs vdd 0 bias
+xbias iref vbp vbpc vbn vbnc vdd 0 bias
 xdac  inp inm tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7
 +     vbn vbnc vdd 0 dac
 

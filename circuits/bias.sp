@@ -1,36 +1,53 @@
 * ------------------------------------------------------------------
-* bias.sp  cascode bias mirror from the 10 uA reference
+* bias.sp  low-voltage cascode bias from the 10 uA reference
 * ------------------------------------------------------------------
 * Fed by an external reference current, so it has no self-biased state
-* and needs no start-up circuit. Every branch carries 10 uA.
+* and needs no start-up circuit. Each reference branch is cascoded like
+* the devices it feeds and runs at their current density, so the
+* reference devices see the drain voltage of the devices they mirror.
 
-.subckt bias IREF VBP VBPC VBN VBNC VBS VDD VSS
+.subckt bias IREF VBP VBPC VBN VBNC VDD VSS
 
-* NMOS reference, long channel for DAC unit matching
-xnref  IREF IREF VSS VSS sg13_lv_nmos w=6.0u l=6.0u ng=5 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* ------------------------------------------------------------------
+* Reference input
+* ------------------------------------------------------------------
+* The reference enters through a common-gate PMOS whose gate sits one
+* diode drop below VDD, so IREF rests within about 40 mV of VDD and the
+* parallel resistance of the reference source adds almost nothing.
+xin    VBN  vg   IREF VDD sg13_lv_pmos w=4.0u  l=0.5u        as=1.360p ad=1.360p ps=8.68u  pd=8.68u
+xvgp   vg   vg   VDD  VDD sg13_lv_pmos w=2.0u  l=0.5u        as=0.680p ad=0.680p ps=4.68u  pd=4.68u
+xvgn   vg   VBN  VSS  VSS sg13_lv_nmos w=1.2u  l=1.2u        as=0.408p ad=0.408p ps=3.08u  pd=3.08u
 
-* PMOS tail reference, 1/8.5 of a CCO tail
-xnp    VBP  IREF VSS VSS sg13_lv_nmos w=6.0u l=6.0u ng=5 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xpref  VBP  VBP  VDD VDD sg13_lv_pmos w=1.0u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ------------------------------------------------------------------
+* NMOS reference, five DAC unit fingers and a unit cascode
+* ------------------------------------------------------------------
+xnrc   VBN  VBNC snr  VSS sg13_lv_nmos w=2.5u  l=0.5u        as=0.850p ad=0.850p ps=5.68u  pd=5.68u
+xnrb   snr  VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
 
-* PMOS cascode gate, quarter-size diode sets one extra overdrive
-xnpc   VBPC IREF VSS VSS sg13_lv_nmos w=6.0u l=6.0u ng=5 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xppc   VBPC VBPC VDD VDD sg13_lv_pmos w=0.25u l=0.5u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* NMOS cascode gate. Its current comes from the reference input branch,
+* not from VBP, because VBP needs VBNC and the pair would otherwise rest
+* at zero current after power-up.
+xncp   VBNC vg   VDD  VDD sg13_lv_pmos w=2.0u  l=0.5u        as=0.680p ad=0.680p ps=4.68u  pd=4.68u
+xncn   VBNC VBNC VSS  VSS sg13_lv_nmos w=0.5u  l=1.2u        as=0.170p ad=0.170p ps=1.68u  pd=1.68u
 
-* NMOS cascode gate for the DAC units
-xpnc   VBNC VBP  VDD VDD sg13_lv_pmos w=1.0u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnnc   VBNC VBNC VSS VSS sg13_lv_nmos w=1.0u l=3.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* ------------------------------------------------------------------
+* PMOS reference, 2 of the 17 tail fingers
+* ------------------------------------------------------------------
+xnpb   snp  VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
+xnpc   VBP  VBNC snp  VSS sg13_lv_nmos w=2.5u  l=0.5u        as=0.850p ad=0.850p ps=5.68u  pd=5.68u
+xprc   VBP  VBPC spr  VDD sg13_lv_pmos w=4.0u  l=0.3u ng=2   as=1.020p ad=1.020p ps=7.02u  pd=7.02u
+xprt   spr  VBP  VDD  VDD sg13_lv_pmos w=2.0u  l=0.5u ng=2   as=0.510p ad=0.510p ps=4.02u  pd=4.02u
 
-* SRO tail reference, same geometry as one SRO tail device
-xps    VBS  VBP  VDD VDD sg13_lv_pmos w=1.0u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xns    VBS  VBS  VSS VSS sg13_lv_nmos w=1.0u l=1.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PMOS cascode gate
+xcpn   VBPC VBN  VSS  VSS sg13_lv_nmos w=1.2u  l=1.2u        as=0.408p ad=0.408p ps=3.08u  pd=3.08u
+xcpp   VBPC VBPC VDD  VDD sg13_lv_pmos w=0.5u  l=0.5u        as=0.170p ad=0.170p ps=1.68u  pd=1.68u
 
-* estimated wire loads, removed once the block is drawn
+* ------------------------------------------------------------------
+* Estimated wire loads, removed once the block is drawn
+* ------------------------------------------------------------------
 cw_vbp  VBP  VSS 20f
 cw_vbpc VBPC VSS 20f
-cw_vbn  IREF VSS 30f
-rw_vbn  IREF VBN  10
+cw_vbn  VBN  VSS 30f
 cw_vbnc VBNC VSS 30f
-cw_vbs  VBS  VSS 20f
 
 .ends bias

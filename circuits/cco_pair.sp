@@ -8,9 +8,9 @@
 
 .subckt cco_ring VIN CK VBP VBPC VDD VSS
 
-* PMOS cascode tail, 85 uA, 8.5 times the bias diode
-xpt  t   VBP  VDD VDD sg13_lv_pmos w=8.5u l=0.5u as=2.89p ad=2.89p ps=17.68u pd=17.68u
-xpc  VIN VBPC t   VDD sg13_lv_pmos w=8.5u l=0.5u as=2.89p ad=2.89p ps=17.68u pd=17.68u
+* PMOS cascode tail, 85 uA, 17 fingers against 2 in the bias reference
+xpt  t   VBP  VDD VDD sg13_lv_pmos w=17u  l=0.5u ng=17 as=3.060p ad=3.060p ps=24.12u pd=24.12u
+xpc  VIN VBPC t   VDD sg13_lv_pmos w=34u  l=0.3u ng=17 as=6.120p ad=6.120p ps=42.12u pd=42.12u
 
 * five starved stages, width sets 130 MHz at 75 uA with loads
 xp1 n2 n1 VIN VIN sg13_lv_pmos w=24u l=0.3u as=8.16p ad=8.16p ps=48.68u pd=48.68u
