@@ -1,4 +1,4 @@
-* cco.sp  CCO pair frequency and gain, loaded by the PFD
+* cco.sp  CCO pair frequency, gain and tail current, loaded by the PFD
 
 vdd   vdd 0 pwl(0 0 20n {vdd})
 iref  vdd iref 10u
@@ -9,26 +9,41 @@ xcco  inp inm ckp ckm vbp vbpc vdd 0 cco_pair
 xpfd  ckp ckm up dn vdd 0 pfd
 
 * bench sinks set the ring current to 85 uA less the sink
-isp inp 0 pwl(0 20u 250n 20u 251n 10u 450n 10u 451n 0)
-ism inm 0 pwl(0 20u 250n 20u 251n 10u 450n 10u 451n 0)
+isp inp 0 pwl(0 20u 240n 20u 241n 10u 330n 10u 331n 0)
+ism inm 0 pwl(0 20u 240n 20u 241n 10u 330n 10u 331n 0)
+
+* Tail copies on the same bias, each drain forced to its CCO node, so
+* the probe current is the tail current at the node voltage of the run.
+xtpt  tpt vbp  vdd vdd sg13_lv_pmos w=17u l=0.5u ng=17 as=3.060p ad=3.060p ps=24.12u pd=24.12u
+xtpc  tpd vbpc tpt vdd sg13_lv_pmos w=34u l=0.3u ng=17 as=6.120p ad=6.120p ps=42.12u pd=42.12u
+etp   tpd 0 inp 0 1
+xtmt  tmt vbp  vdd vdd sg13_lv_pmos w=17u l=0.5u ng=17 as=3.060p ad=3.060p ps=24.12u pd=24.12u
+xtmc  tmd vbpc tmt vdd sg13_lv_pmos w=34u l=0.3u ng=17 as=6.120p ad=6.120p ps=42.12u pd=42.12u
+etm   tmd 0 inm 0 1
 
 .option reltol=1e-3
 .control
 set num_threads=1
-save v(ckp) v(ckm) v(inp)
-tran 20p 650n
-meas tran tp65 trig v(ckp) val=0.6 rise=1 td=130n targ v(ckp) val=0.6 rise=11 td=130n
-meas tran tm65 trig v(ckm) val=0.6 rise=1 td=130n targ v(ckm) val=0.6 rise=11 td=130n
-meas tran tp75 trig v(ckp) val=0.6 rise=1 td=330n targ v(ckp) val=0.6 rise=11 td=330n
-meas tran tm75 trig v(ckm) val=0.6 rise=1 td=330n targ v(ckm) val=0.6 rise=11 td=330n
-meas tran tp85 trig v(ckp) val=0.6 rise=1 td=530n targ v(ckp) val=0.6 rise=11 td=530n
-meas tran tm85 trig v(ckm) val=0.6 rise=1 td=530n targ v(ckm) val=0.6 rise=11 td=530n
-meas tran vinp75 avg v(inp) from=330n to=450n
-let fcco_mhz = 10/tp75/1e6
-let fcco_m_mhz = 10/tm75/1e6
-let gain_mhz_per_ua = (10/tp85-10/tp65)/20/1e6
-let gain_m_mhz_per_ua = (10/tm85-10/tm65)/20/1e6
+save v(ckp) v(ckm) v(inp) v(inm) i(etp) i(etm)
+tran 20p 420n
+meas tran tp65 trig v(ckp) val=0.6 rise=1 td=170n targ v(ckp) val=0.6 rise=6 td=170n
+meas tran tm65 trig v(ckm) val=0.6 rise=1 td=170n targ v(ckm) val=0.6 rise=6 td=170n
+meas tran tp75 trig v(ckp) val=0.6 rise=1 td=285n targ v(ckp) val=0.6 rise=6 td=285n
+meas tran tm75 trig v(ckm) val=0.6 rise=1 td=285n targ v(ckm) val=0.6 rise=6 td=285n
+meas tran tp85 trig v(ckp) val=0.6 rise=1 td=375n targ v(ckp) val=0.6 rise=6 td=375n
+meas tran tm85 trig v(ckm) val=0.6 rise=1 td=375n targ v(ckm) val=0.6 rise=6 td=375n
+meas tran vinp_v avg v(inp) from=285n to=330n
+meas tran vinm_v avg v(inm) from=285n to=330n
+meas tran vinp85_v avg v(inp) from=375n to=420n
+meas tran itp avg i(etp) from=285n to=330n
+meas tran itm avg i(etm) from=285n to=330n
+let tail_p_ua = itp*1e6
+let tail_m_ua = itm*1e6
+let fcco_mhz = 5/tp75/1e6
+let fcco_m_mhz = 5/tm75/1e6
+let gain_mhz_per_ua = (5/tp85-5/tp65)/20/1e6
+let gain_m_mhz_per_ua = (5/tm85-5/tm65)/20/1e6
 let gain_diff_pct = 100*(gain_mhz_per_ua-gain_m_mhz_per_ua)/gain_mhz_per_ua
-print fcco_mhz fcco_m_mhz gain_mhz_per_ua gain_m_mhz_per_ua gain_diff_pct
+print tail_p_ua tail_m_ua vinp_v vinm_v vinp85_v fcco_mhz fcco_m_mhz gain_mhz_per_ua gain_m_mhz_per_ua gain_diff_pct
 .endc
 .end
