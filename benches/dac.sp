@@ -37,5 +37,13 @@ op
 let unit_ua = -i(vinp)*1e6
 let array_ua = -i(vinm)*1e6
 print unit_ua array_ua
+alter vinp dc = 0.35
+op
+let unit_035_ua = -i(vinp)*1e6
+print unit_035_ua
+alter vinp dc = 0.78
+op
+let unit_078_ua = -i(vinp)*1e6
+print unit_078_ua
 .endc
 .end

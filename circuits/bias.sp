@@ -16,12 +16,12 @@
 * parallel resistance of the reference source adds almost nothing.
 xin    VBN  vg   IREF VDD sg13_lv_pmos w=4.0u  l=0.5u        as=1.360p ad=1.360p ps=8.68u  pd=8.68u
 xvgp   vg   vg   VDD  VDD sg13_lv_pmos w=2.0u  l=0.5u        as=0.680p ad=0.680p ps=4.68u  pd=4.68u
-xvgn   vg   VBN  VSS  VSS sg13_lv_nmos w=1.2u  l=1.2u        as=0.408p ad=0.408p ps=3.08u  pd=3.08u
+xvgn   vg   VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
 
 * ------------------------------------------------------------------
 * NMOS reference, five DAC unit fingers and a unit cascode
 * ------------------------------------------------------------------
-xnrc   VBN  VBNC snr  VSS sg13_lv_nmos w=2.5u  l=0.5u        as=0.850p ad=0.850p ps=5.68u  pd=5.68u
+xnrc   VBN  VBNC snr  VSS sg13_lv_nmos w=2.5u  l=0.5u ng=5   as=0.510p ad=0.510p ps=5.04u  pd=5.04u
 xnrb   snr  VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
 
 * NMOS cascode gate. Its current comes from the reference input branch,
@@ -34,7 +34,7 @@ xncn   VBNC VBNC VSS  VSS sg13_lv_nmos w=0.5u  l=1.2u        as=0.170p ad=0.170p
 * PMOS reference, 2 of the 17 tail fingers
 * ------------------------------------------------------------------
 xnpb   snp  VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
-xnpc   VBP  VBNC snp  VSS sg13_lv_nmos w=2.5u  l=0.5u        as=0.850p ad=0.850p ps=5.68u  pd=5.68u
+xnpc   VBP  VBNC snp  VSS sg13_lv_nmos w=2.5u  l=0.5u ng=5   as=0.510p ad=0.510p ps=5.04u  pd=5.04u
 xprc   VBP  VBPC spr  VDD sg13_lv_pmos w=4.0u  l=0.3u ng=2   as=1.020p ad=1.020p ps=7.02u  pd=7.02u
 xprt   spr  VBP  VDD  VDD sg13_lv_pmos w=2.0u  l=0.5u ng=2   as=0.510p ad=0.510p ps=4.02u  pd=4.02u
 

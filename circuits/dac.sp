@@ -3,10 +3,10 @@
 * ------------------------------------------------------------------
 * Each unit sinks 6 uA from INP, from INM or, when parked, from the park
 * node. A parked unit keeps running, so its cascode stays settled and the
-* next steer takes no start-up error. The park node sits one NMOS
-* threshold below VDD rather than at VDD, so the switch node moves less
-* when a parked unit is steered onto INP or INM. The park switch opens
-* one NOR delay after TP or TM rises, which makes before it breaks.
+* next steer takes no start-up error. The park node is held at the mean
+* CCO node voltage, so the switch node does not move when a parked unit
+* is steered onto INP or INM. The park switch opens one NOR delay after
+* TP or TM rises, which makes before it breaks.
 
 .subckt dac_unit INP INM PARK TP TM VBN VBNC VDD VSS
 
@@ -14,14 +14,15 @@
 xsrc  s    VBN  VSS  VSS sg13_lv_nmos w=3.6u  l=6.0u ng=3 as=0.816p ad=0.816p ps=6.16u pd=6.16u
 
 * cascode, three fifths of the reference cascode
-xcas  c    VBNC s    VSS sg13_lv_nmos w=1.5u  l=0.5u      as=0.510p ad=0.510p ps=3.68u pd=3.68u
+xcas  c    VBNC s    VSS sg13_lv_nmos w=1.5u  l=0.5u ng=3 as=0.340p ad=0.340p ps=3.36u pd=3.36u
 
 * steering switches
 xswp  INP  TP   c    VSS sg13_lv_nmos w=1.0u  l=0.13u     as=0.340p ad=0.340p ps=2.68u pd=2.68u
 xswm  INM  TM   c    VSS sg13_lv_nmos w=1.0u  l=0.13u     as=0.340p ad=0.340p ps=2.68u pd=2.68u
 
-* park switch, narrow to cut park current into INP or INM during overlap
-xswv  PARK tv   c    VSS sg13_lv_nmos w=0.3u  l=0.13u     as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* park switch, same as the steering switches so the switch node rests
+* at the same voltage in all three positions
+xswv  PARK tv   c    VSS sg13_lv_nmos w=1.0u  l=0.13u     as=0.340p ad=0.340p ps=2.68u pd=2.68u
 
 * park select, wide pull-up to shorten the gap when a unit parks
 xnrp1 mid  TP   VDD  VDD sg13_lv_pmos w=1.0u  l=0.13u     as=0.340p ad=0.340p ps=2.68u pd=2.68u
@@ -47,8 +48,32 @@ xu5 INP INM park TP5 TM5 VBN VBNC VDD VSS dac_unit
 xu6 INP INM park TP6 TM6 VBN VBNC VDD VSS dac_unit
 xu7 INP INM park TP7 TM7 VBN VBNC VDD VSS dac_unit
 
-* park node follower, sources the current of the parked units
-xpk   VDD  VDD  park VSS sg13_lv_nmos w=2.0u  l=0.5u      as=0.680p ad=0.680p ps=4.68u pd=4.68u
+* ------------------------------------------------------------------
+* Park driver
+* ------------------------------------------------------------------
+* Holds the park node at the mean of INP and INM. The INP and INM gates
+* only sense, so no current is taken from the CCO nodes. A PMOS output
+* sources the current of the parked units, and a fixed sink keeps it
+* conducting when no unit is parked.
+
+* input pair, INP and INM halves against two park halves
+xpia  pa   INP  pt   VSS sg13_lv_nmos w=2.0u  l=0.5u      as=0.680p ad=0.680p ps=4.68u pd=4.68u
+xpib  pa   INM  pt   VSS sg13_lv_nmos w=2.0u  l=0.5u      as=0.680p ad=0.680p ps=4.68u pd=4.68u
+xpic  pb   park pt   VSS sg13_lv_nmos w=2.0u  l=0.5u      as=0.680p ad=0.680p ps=4.68u pd=4.68u
+xpid  pb   park pt   VSS sg13_lv_nmos w=2.0u  l=0.5u      as=0.680p ad=0.680p ps=4.68u pd=4.68u
+xpit  pt   VBN  VSS  VSS sg13_lv_nmos w=3.6u  l=6.0u ng=3 as=0.816p ad=0.816p ps=6.16u pd=6.16u
+
+* mirror load, diode on the park side
+xpla  pa   pb   VDD  VDD sg13_lv_pmos w=1.0u  l=0.5u      as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xplb  pb   pb   VDD  VDD sg13_lv_pmos w=1.0u  l=0.5u      as=0.340p ad=0.340p ps=2.68u pd=2.68u
+
+* output device and fixed sink, 12 uA
+xpo   park pa   VDD  VDD sg13_lv_pmos w=8.0u  l=0.3u ng=2 as=2.040p ad=2.040p ps=13.02u pd=13.02u
+xps   park VBN  VSS  VSS sg13_lv_nmos w=7.2u  l=6.0u ng=6 as=1.428p ad=1.428p ps=14.28u pd=14.28u
+
+* Miller compensation and park decoupling
+xpcc  pa   park cap_cmim w=18u l=18u
+xpcp  park VSS  cap_cmim w=26u l=26u
 
 * estimated wire loads, removed once the block is drawn
 cw_inp  INP  VSS 20f
