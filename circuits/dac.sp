@@ -27,8 +27,8 @@ xswv  PARK tv   c    VSS sg13_lv_nmos w=1.0u  l=0.13u     as=0.340p ad=0.340p ps
 * park select, wide pull-up to shorten the gap when a unit parks
 xnrp1 mid  TP   VDD  VDD sg13_lv_pmos w=1.0u  l=0.13u     as=0.340p ad=0.340p ps=2.68u pd=2.68u
 xnrp2 tv   TM   mid  VDD sg13_lv_pmos w=1.0u  l=0.13u     as=0.340p ad=0.340p ps=2.68u pd=2.68u
-xnrn1 tv   TP   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u     as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnrn2 tv   TM   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u     as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnrn1 tv   TP   VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u     as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnrn2 tv   TM   VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u     as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * estimated wire loads, removed once the block is drawn
 cw_c  c    VSS 5f
