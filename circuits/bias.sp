@@ -21,21 +21,23 @@ xvgn   vg   VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p
 * ------------------------------------------------------------------
 * NMOS reference, five DAC unit fingers and a unit cascode
 * ------------------------------------------------------------------
-xnrc   VBN  VBNC snr  VSS sg13_lv_nmos w=2.5u  l=0.5u ng=5   as=0.510p ad=0.510p ps=5.04u  pd=5.04u
+xnrc   VBN  VBNC snr  VSS sg13_lv_nmos w=5.0u  l=1.0u ng=5   as=1.020p ad=1.020p ps=8.04u  pd=8.04u
 xnrb   snr  VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
 
 * NMOS cascode gate. Its current comes from the reference input branch,
 * not from VBP, because VBP needs VBNC and the pair would otherwise rest
-* at zero current after power-up.
+* at zero current after power-up. The diode and the 10 kohm drop set
+* the unit source node at 0.2 V (slow) to 0.29 V (fast).
 xncp   VBNC vg   VDD  VDD sg13_lv_pmos w=2.0u  l=0.5u        as=0.680p ad=0.680p ps=4.68u  pd=4.68u
-xncn   VBNC VBNC VSS  VSS sg13_lv_nmos w=0.5u  l=1.2u        as=0.170p ad=0.170p ps=1.68u  pd=1.68u
+xncr   VBNC vcd  VSS      rppd w=0.5u l=20u
+xncn   vcd  vcd  VSS  VSS sg13_lv_nmos w=1.0u  l=1.0u        as=0.340p ad=0.340p ps=2.68u  pd=2.68u
 
 * ------------------------------------------------------------------
 * PMOS reference, 2 of the 17 tail fingers
 * ------------------------------------------------------------------
 xnpb   snp  VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
-xnpc   VBP  VBNC snp  VSS sg13_lv_nmos w=2.5u  l=0.5u ng=5   as=0.510p ad=0.510p ps=5.04u  pd=5.04u
-xprc   VBP  VBPC spr  VDD sg13_lv_pmos w=4.0u  l=0.3u ng=2   as=1.020p ad=1.020p ps=7.02u  pd=7.02u
+xnpc   VBP  VBNC snp  VSS sg13_lv_nmos w=5.0u  l=1.0u ng=5   as=1.020p ad=1.020p ps=8.04u  pd=8.04u
+xprc   VBP  VBPC spr  VDD sg13_lv_pmos w=6.59u l=0.5u ng=2   as=1.680p ad=1.680p ps=10.90u pd=10.90u
 xprt   spr  VBP  VDD  VDD sg13_lv_pmos w=2.0u  l=0.5u ng=2   as=0.510p ad=0.510p ps=4.02u  pd=4.02u
 
 * PMOS cascode gate

@@ -14,7 +14,7 @@
 xsrc  s    VBN  VSS  VSS sg13_lv_nmos w=3.6u  l=6.0u ng=3 as=0.816p ad=0.816p ps=6.16u pd=6.16u
 
 * cascode, three fifths of the reference cascode
-xcas  c    VBNC s    VSS sg13_lv_nmos w=1.5u  l=0.5u ng=3 as=0.340p ad=0.340p ps=3.36u pd=3.36u
+xcas  c    VBNC s    VSS sg13_lv_nmos w=3.0u  l=1.0u ng=3 as=0.680p ad=0.680p ps=5.36u pd=5.36u
 
 * steering switches
 xswp  INP  TP   c    VSS sg13_lv_nmos w=1.0u  l=0.13u     as=0.340p ad=0.340p ps=2.68u pd=2.68u
