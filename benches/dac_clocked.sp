@@ -19,9 +19,11 @@ xbias iref vbp vbpc vbn vbnc vdd 0 bias
 xdac  inp inm tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7
 +     vbn vbnc vdd 0 dac
 
-* CCO supply nodes held at a CCO node voltage
-vinp  inp 0 {vcco}
-vinm  inm 0 {vcco}
+* CCO supply nodes held at a CCO node voltage through 20 ohm
+vinp  inps 0 {vcco}
+vinm  inms 0 {vcco}
+rinp  inps inp 20
+rinm  inms inm 20
 
 * select lines, 50 ps edges through 50 ohm
 vtp0  tps0  0 pwl(0 0 44.975n 0 45.025n {vdd} 159.975n {vdd} 160.025n 0 169.975n 0 170.025n {vdd} 179.975n {vdd} 180.025n 0 199.975n 0 200.025n {vdd} 209.975n {vdd} 210.025n 0 229.975n 0 230.025n {vdd} 239.975n {vdd} 240.025n 0 249.975n 0 250.025n {vdd} 259.975n {vdd} 260.025n 0 279.975n 0 280.025n {vdd} 289.975n {vdd} 290.025n 0 309.975n 0 310.025n {vdd} 319.975n {vdd} 320.025n 0 329.975n 0 330.025n {vdd} 339.975n {vdd} 340.025n 0 359.975n 0 360.025n {vdd} 369.975n {vdd} 370.025n 0 389.975n 0 390.025n {vdd} 399.975n {vdd} 400.025n 0 409.975n 0 410.025n {vdd} 419.975n {vdd} 420.025n 0 439.975n 0 440.025n {vdd} 449.975n {vdd} 450.025n 0 469.975n 0 470.025n {vdd})
@@ -60,7 +62,7 @@ rtm7 tms7 tm7 50
 .option reltol=1e-3 method=gear
 .control
 set num_threads=1
-save i(vinp) i(vinm) v(xdac.park) v(inp)
+save i(vinp) i(vinm) v(xdac.park) v(inp) v(vbn) v(vdd)
 tran 10p 560n 0 20p
 meas tran iall avg i(vinp) from=515n to=560n
 meas tran qp integ i(vinp) from=305n to=465n
@@ -69,6 +71,7 @@ meas tran vpark avg v(xdac.park) from=305n to=465n
 meas tran vnode avg v(inp) from=305n to=465n
 meas tran vparkmin min v(xdac.park) from=305n to=465n
 meas tran vparkmax max v(xdac.park) from=305n to=465n
+meas tran vbnend avg v(vbn) from=500n to=510n
 let unit_ua = -iall/8*1e6
 let unit_fc = unit_ua*10
 let charge_error_p_fc = (-qp*1e15 - 48*unit_fc)/48
@@ -77,6 +80,9 @@ let charge_error_p_pct = 100*charge_error_p_fc/unit_fc
 let charge_error_m_pct = 100*charge_error_m_fc/unit_fc
 let park_offset_mv = (vpark-vnode)*1e3
 let park_ripple_mv = (vparkmax-vparkmin)*1e3
-print unit_ua charge_error_p_fc charge_error_m_fc charge_error_p_pct charge_error_m_pct park_offset_mv park_ripple_mv
+let vbnerr = abs(v(vbn)-vbnend)
+meas tran tbias when vbnerr=1m cross=last
+let bias_settle_ns = tbias*1e9-18
+print unit_ua charge_error_p_fc charge_error_m_fc charge_error_p_pct charge_error_m_pct park_offset_mv park_ripple_mv bias_settle_ns
 .endc
 .end
