@@ -12,17 +12,17 @@
 xpt  t   VBP  VDD VDD sg13_lv_pmos w=17u  l=0.5u ng=17 as=3.060p ad=3.060p ps=24.12u pd=24.12u
 xpc  VIN VBPC t   VDD sg13_lv_pmos w=56u  l=0.5u ng=17 as=9.520p ad=9.520p ps=45.72u pd=45.72u
 
-* five starved stages, width sets 134 MHz at 75 uA with loads
-xp1 n2 n1 VIN VIN sg13_lv_pmos w=28u l=0.3u as=9.520p ad=9.520p ps=56.68u pd=56.68u
-xn1 n2 n1 VSS VSS sg13_lv_nmos w=14u l=0.3u as=4.760p ad=4.760p ps=28.68u pd=28.68u
-xp2 n3 n2 VIN VIN sg13_lv_pmos w=28u l=0.3u as=9.520p ad=9.520p ps=56.68u pd=56.68u
-xn2 n3 n2 VSS VSS sg13_lv_nmos w=14u l=0.3u as=4.760p ad=4.760p ps=28.68u pd=28.68u
-xp3 n4 n3 VIN VIN sg13_lv_pmos w=28u l=0.3u as=9.520p ad=9.520p ps=56.68u pd=56.68u
-xn3 n4 n3 VSS VSS sg13_lv_nmos w=14u l=0.3u as=4.760p ad=4.760p ps=28.68u pd=28.68u
-xp4 n5 n4 VIN VIN sg13_lv_pmos w=28u l=0.3u as=9.520p ad=9.520p ps=56.68u pd=56.68u
-xn4 n5 n4 VSS VSS sg13_lv_nmos w=14u l=0.3u as=4.760p ad=4.760p ps=28.68u pd=28.68u
-xp5 n1 n5 VIN VIN sg13_lv_pmos w=28u l=0.3u as=9.520p ad=9.520p ps=56.68u pd=56.68u
-xn5 n1 n5 VSS VSS sg13_lv_nmos w=14u l=0.3u as=4.760p ad=4.760p ps=28.68u pd=28.68u
+* five starved stages, width sets 130 MHz at 75 uA with loads
+xp1 n2 n1 VIN VIN sg13_lv_pmos w=28.8u l=0.3u as=9.792p ad=9.792p ps=58.28u pd=58.28u
+xn1 n2 n1 VSS VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+xp2 n3 n2 VIN VIN sg13_lv_pmos w=28.8u l=0.3u as=9.792p ad=9.792p ps=58.28u pd=58.28u
+xn2 n3 n2 VSS VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+xp3 n4 n3 VIN VIN sg13_lv_pmos w=28.8u l=0.3u as=9.792p ad=9.792p ps=58.28u pd=58.28u
+xn3 n4 n3 VSS VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+xp4 n5 n4 VIN VIN sg13_lv_pmos w=28.8u l=0.3u as=9.792p ad=9.792p ps=58.28u pd=58.28u
+xn4 n5 n4 VSS VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
+xp5 n1 n5 VIN VIN sg13_lv_pmos w=28.8u l=0.3u as=9.792p ad=9.792p ps=58.28u pd=58.28u
+xn5 n1 n5 VSS VSS sg13_lv_nmos w=14.4u l=0.3u as=4.896p ad=4.896p ps=29.48u pd=29.48u
 
 * level shifter, NMOS driven by about 0.6 V of ring swing
 xla  la  n1  VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
