@@ -14,10 +14,10 @@ ism inm 0 pwl(0 20u 240n 20u 241n 10u 330n 10u 331n 0)
 
 * Tail copies on the same bias, each drain forced to its CCO node, so
 * the probe current is the tail current at the node voltage of the run.
-xtpt  tpt vbp  vdd vdd sg13_lv_pmos w=17u l=0.5u ng=17 as=3.060p ad=3.060p ps=24.12u pd=24.12u
+xtpt  tpt vbp  vdd vdd sg13_lv_pmos w=34u l=1.0u ng=17 as=6.120p ad=6.120p ps=42.12u pd=42.12u
 xtpc  tpd vbpc tpt vdd sg13_lv_pmos w=56u l=0.5u ng=17 as=9.520p ad=9.520p ps=45.72u pd=45.72u
 etp   tpd 0 inp 0 1
-xtmt  tmt vbp  vdd vdd sg13_lv_pmos w=17u l=0.5u ng=17 as=3.060p ad=3.060p ps=24.12u pd=24.12u
+xtmt  tmt vbp  vdd vdd sg13_lv_pmos w=34u l=1.0u ng=17 as=6.120p ad=6.120p ps=42.12u pd=42.12u
 xtmc  tmd vbpc tmt vdd sg13_lv_pmos w=56u l=0.5u ng=17 as=9.520p ad=9.520p ps=45.72u pd=45.72u
 etm   tmd 0 inm 0 1
 

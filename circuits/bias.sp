@@ -38,7 +38,7 @@ xncn   vcd  vcd  VSS  VSS sg13_lv_nmos w=1.0u  l=1.0u        as=0.340p ad=0.340p
 xnpb   snp  VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
 xnpc   VBP  VBNC snp  VSS sg13_lv_nmos w=5.0u  l=1.0u ng=5   as=1.020p ad=1.020p ps=8.04u  pd=8.04u
 xprc   VBP  VBPC spr  VDD sg13_lv_pmos w=6.59u l=0.5u ng=2   as=1.680p ad=1.680p ps=10.90u pd=10.90u
-xprt   spr  VBP  VDD  VDD sg13_lv_pmos w=2.0u  l=0.5u ng=2   as=0.510p ad=0.510p ps=4.02u  pd=4.02u
+xprt   spr  VBP  VDD  VDD sg13_lv_pmos w=4.0u  l=1.0u ng=2   as=1.020p ad=1.020p ps=7.02u  pd=7.02u
 
 * PMOS cascode gate
 xcpn   VBPC VBN  VSS  VSS sg13_lv_nmos w=1.2u  l=1.2u        as=0.408p ad=0.408p ps=3.08u  pd=3.08u

@@ -8,8 +8,9 @@
 
 .subckt cco_ring VIN CK VBP VBPC VDD VSS
 
-* PMOS cascode tail, 85 uA, 17 fingers against 2 in the bias reference
-xpt  t   VBP  VDD VDD sg13_lv_pmos w=17u  l=0.5u ng=17 as=3.060p ad=3.060p ps=24.12u pd=24.12u
+* PMOS cascode tail, 85 uA, 17 fingers against 2 in the bias reference,
+* 1u long for about 1% current sigma
+xpt  t   VBP  VDD VDD sg13_lv_pmos w=34u  l=1.0u ng=17 as=6.120p ad=6.120p ps=42.12u pd=42.12u
 xpc  VIN VBPC t   VDD sg13_lv_pmos w=56u  l=0.5u ng=17 as=9.520p ad=9.520p ps=45.72u pd=45.72u
 
 * five starved stages, width sets 130 MHz at 75 uA with loads
