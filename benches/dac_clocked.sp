@@ -6,8 +6,9 @@
 * unit-sample starts with a steering event. The charge into each node
 * over sixteen samples from 305 ns is compared with the mean unit
 * current, taken with all eight units on INP after 470 ns. The bias
-* settles for about 100 ns after the supply ramp, which sets the late
-* windows.
+* settles for 150 to 250 ns after the supply ramp, which sets the late
+* windows. The first steer at 150 ns parks four units at once, a 24 uA
+* load step on the park driver, whose dip and settling are printed.
 
 .param vcco=0.6
 
@@ -72,6 +73,8 @@ meas tran vnode avg v(inp) from=305n to=465n
 meas tran vparkmin min v(xdac.park) from=305n to=465n
 meas tran vparkmax max v(xdac.park) from=305n to=465n
 meas tran vbnend avg v(vbn) from=500n to=510n
+meas tran vstepmin min v(xdac.park) from=150n to=250n
+meas tran vstepmax max v(xdac.park) from=150n to=250n
 let unit_ua = -iall/8*1e6
 let unit_fc = unit_ua*10
 let charge_error_p_fc = (-qp*1e15 - 48*unit_fc)/48
@@ -81,8 +84,13 @@ let charge_error_m_pct = 100*charge_error_m_fc/unit_fc
 let park_offset_mv = (vpark-vnode)*1e3
 let park_ripple_mv = (vparkmax-vparkmin)*1e3
 let vbnerr = abs(v(vbn)-vbnend)
-meas tran tbias when vbnerr=1m cross=last
+meas tran tbias when vbnerr=1m cross=last to=460n
 let bias_settle_ns = tbias*1e9-18
-print unit_ua charge_error_p_fc charge_error_m_fc charge_error_p_pct charge_error_m_pct park_offset_mv park_ripple_mv bias_settle_ns
+let parkerr = abs(v(xdac.park)-vnode)
+meas tran tpark when parkerr=5m cross=last from=150n to=300n
+let park_step_dip_mv = (vnode-vstepmin)*1e3
+let park_step_overshoot_mv = (vstepmax-vnode)*1e3
+let park_settle_ns = tpark*1e9-150
+print unit_ua charge_error_p_fc charge_error_m_fc charge_error_p_pct charge_error_m_pct park_offset_mv park_ripple_mv park_step_dip_mv park_step_overshoot_mv park_settle_ns bias_settle_ns
 .endc
 .end

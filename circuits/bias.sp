@@ -12,15 +12,19 @@
 * Reference input
 * ------------------------------------------------------------------
 * The reference enters through a common-gate PMOS whose gate sits one
-* diode drop below VDD, so IREF rests within about 40 mV of VDD and the
-* parallel resistance of the reference source adds almost nothing.
+* diode drop below VDD, so IREF rests 60 to 85 mV below VDD and the
+* 10 Mohm of the reference source adds under 0.1%. The input device is
+* twice the diode, and the diode branch copies the reference.
 xin    VBN  vg   IREF VDD sg13_lv_pmos w=4.0u  l=0.5u        as=1.360p ad=1.360p ps=8.68u  pd=8.68u
 xvgp   vg   vg   VDD  VDD sg13_lv_pmos w=2.0u  l=0.5u        as=0.680p ad=0.680p ps=4.68u  pd=4.68u
 xvgn   vg   VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
 
 * ------------------------------------------------------------------
-* NMOS reference, five DAC unit fingers and a unit cascode
+* NMOS reference, five DAC unit fingers and five cascode fingers
 * ------------------------------------------------------------------
+* The 6u/6u bottom sets the 1% unit matching, and the 1u-long cascode
+* keeps the unit current within a few tenths of a percent over the
+* output range.
 xnrc   VBN  VBNC snr  VSS sg13_lv_nmos w=5.0u  l=1.0u ng=5   as=1.020p ad=1.020p ps=8.04u  pd=8.04u
 xnrb   snr  VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
 
@@ -35,12 +39,14 @@ xncn   vcd  vcd  VSS  VSS sg13_lv_nmos w=1.0u  l=1.0u        as=0.340p ad=0.340p
 * ------------------------------------------------------------------
 * PMOS reference, 2 of the 17 tail fingers
 * ------------------------------------------------------------------
+* VBP gives 10 uA per 4u/1u PMOS with its drain near VDD - 0.3 V. The
+* wide cascode leaves the tail about 0.3 V at 85 uA.
 xnpb   snp  VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
 xnpc   VBP  VBNC snp  VSS sg13_lv_nmos w=5.0u  l=1.0u ng=5   as=1.020p ad=1.020p ps=8.04u  pd=8.04u
 xprc   VBP  VBPC spr  VDD sg13_lv_pmos w=6.59u l=0.5u ng=2   as=1.680p ad=1.680p ps=10.90u pd=10.90u
 xprt   spr  VBP  VDD  VDD sg13_lv_pmos w=4.0u  l=1.0u ng=2   as=1.020p ad=1.020p ps=7.02u  pd=7.02u
 
-* PMOS cascode gate
+* PMOS cascode gate, narrow diode one overdrive above the cascode
 xcpn   VBPC VBN  VSS  VSS sg13_lv_nmos w=1.2u  l=1.2u        as=0.408p ad=0.408p ps=3.08u  pd=3.08u
 xcpp   VBPC VBPC VDD  VDD sg13_lv_pmos w=0.5u  l=0.5u        as=0.170p ad=0.170p ps=1.68u  pd=1.68u
 
