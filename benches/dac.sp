@@ -4,7 +4,7 @@ vdd   vdd 0 {vdd}
 iref  vdd iref 10u
 rref  vdd iref 10meg
 
-xbias iref vbp vbpc vbn vbnc vbs vdd 0 bias
+xbias iref vbp vbpc vbn vbnc vdd 0 bias
 xdac  inp inm tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7
 +     vbn vbnc vdd 0 dac
 
@@ -37,5 +37,13 @@ op
 let unit_ua = -i(vinp)*1e6
 let array_ua = -i(vinm)*1e6
 print unit_ua array_ua
+alter vinp dc = 0.35
+op
+let unit_035_ua = -i(vinp)*1e6
+print unit_035_ua
+alter vinp dc = 0.78
+op
+let unit_078_ua = -i(vinp)*1e6
+print unit_078_ua
 .endc
 .end

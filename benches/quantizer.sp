@@ -26,7 +26,7 @@ xq    clk pp0 pp1 pp2 pp3 pm0 pm1 pm2 pm3 dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3
 +     tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 vdd 0 quantizer
 
 * DAC as the load of the steering outputs, its nodes held at mid-range
-xbias iref vbp vbpc vbn vbnc vbs vdd 0 bias
+xbias iref vbp vbpc vbn vbnc vdd 0 bias
 xdac  inp inm tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7
 +     vbn vbnc vdd 0 dac
 vinp  inp 0 0.6

@@ -8,21 +8,23 @@
 
 .subckt cco_ring VIN CK VBP VBPC VDD VSS
 
-* PMOS cascode tail, 85 uA, 8.5 times the bias diode
-xpt  t   VBP  VDD VDD sg13_lv_pmos w=8.5u l=0.5u as=2.89p ad=2.89p ps=17.68u pd=17.68u
-xpc  VIN VBPC t   VDD sg13_lv_pmos w=8.5u l=0.5u as=2.89p ad=2.89p ps=17.68u pd=17.68u
+* PMOS cascode tail, 85 uA, 17 fingers against 2 in the bias reference,
+* 1u long for about 1% current sigma
+xpt  t   VBP  VDD VDD sg13_lv_pmos w=34u  l=1.0u ng=17 as=6.120p ad=6.120p ps=42.12u pd=42.12u
+xpc  VIN VBPC t   VDD sg13_lv_pmos w=56u  l=0.5u ng=17 as=9.520p ad=9.520p ps=45.72u pd=45.72u
 
-* five starved stages, width sets 130 MHz at 75 uA with loads
-xp1 n2 n1 VIN VIN sg13_lv_pmos w=24u l=0.3u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xn1 n2 n1 VSS VSS sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xp2 n3 n2 VIN VIN sg13_lv_pmos w=24u l=0.3u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xn2 n3 n2 VSS VSS sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xp3 n4 n3 VIN VIN sg13_lv_pmos w=24u l=0.3u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xn3 n4 n3 VSS VSS sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xp4 n5 n4 VIN VIN sg13_lv_pmos w=24u l=0.3u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xn4 n5 n4 VSS VSS sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xp5 n1 n5 VIN VIN sg13_lv_pmos w=24u l=0.3u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xn5 n1 n5 VSS VSS sg13_lv_nmos w=12u l=0.3u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* five starved stages, width sets 126 MHz at 75 uA as drawn, so that
+* the slow and fast corners sit 3% inside the frequency window
+xp1 n2 n1 VIN VIN sg13_lv_pmos w=30.4u l=0.3u as=10.336p ad=10.336p ps=61.48u pd=61.48u
+xn1 n2 n1 VSS VSS sg13_lv_nmos w=15.2u l=0.3u as=5.168p ad=5.168p ps=31.08u pd=31.08u
+xp2 n3 n2 VIN VIN sg13_lv_pmos w=30.4u l=0.3u as=10.336p ad=10.336p ps=61.48u pd=61.48u
+xn2 n3 n2 VSS VSS sg13_lv_nmos w=15.2u l=0.3u as=5.168p ad=5.168p ps=31.08u pd=31.08u
+xp3 n4 n3 VIN VIN sg13_lv_pmos w=30.4u l=0.3u as=10.336p ad=10.336p ps=61.48u pd=61.48u
+xn3 n4 n3 VSS VSS sg13_lv_nmos w=15.2u l=0.3u as=5.168p ad=5.168p ps=31.08u pd=31.08u
+xp4 n5 n4 VIN VIN sg13_lv_pmos w=30.4u l=0.3u as=10.336p ad=10.336p ps=61.48u pd=61.48u
+xn4 n5 n4 VSS VSS sg13_lv_nmos w=15.2u l=0.3u as=5.168p ad=5.168p ps=31.08u pd=31.08u
+xp5 n1 n5 VIN VIN sg13_lv_pmos w=30.4u l=0.3u as=10.336p ad=10.336p ps=61.48u pd=61.48u
+xn5 n1 n5 VSS VSS sg13_lv_nmos w=15.2u l=0.3u as=5.168p ad=5.168p ps=31.08u pd=31.08u
 
 * level shifter, NMOS driven by about 0.6 V of ring swing
 xla  la  n1  VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -33,14 +35,6 @@ xpb  lb  la  VDD VDD sg13_lv_pmos w=0.3u l=0.3u as=0.102p ad=0.102p ps=1.28u pd=
 * output buffer, CK rises when n1 rises
 xpo  CK  la  VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xno  CK  la  VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* estimated wire loads, removed once the block is drawn
-cw_n1 n1 VSS 5f
-cw_n2 n2 VSS 5f
-cw_n3 n3 VSS 5f
-cw_n4 n4 VSS 5f
-cw_n5 n5 VSS 5f
-cw_ck CK VSS 5f
 
 .ends cco_ring
 

@@ -6,10 +6,10 @@
 # Sizes (total width, length, fingers), as in circuits/cco_pair.sp;
 # tails and cascodes are drawn as two halves of the fingers given
 # ------------------------------------------------------------------
-set tail        {17.0 0.5  17}
+set tail        {34.0 1.0  17}
 set cascode     {56.0 0.5  17}
-set stage_p     {28.8 0.3  1}
-set stage_n     {14.4 0.3  1}
+set stage_p     {30.4 0.3  1}
+set stage_n     {15.2 0.3  1}
 set shift_n     {2.0  0.13 1}
 set shift_p     {0.3  0.3  1}
 set buffer_p    {1.2  0.13 1}
