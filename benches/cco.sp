@@ -9,8 +9,8 @@ xcco  inp inm ckp ckm vbp vbpc vdd 0 cco_pair
 xpfd  ckp ckm up dn vdd 0 pfd
 
 * bench sinks set the ring current to 85 uA less the sink
-isp inp 0 pwl(0 20u 240n 20u 241n 10u 330n 10u 331n 0)
-ism inm 0 pwl(0 20u 240n 20u 241n 10u 330n 10u 331n 0)
+isp inp 0 pwl(0 20u 330n 20u 331n 10u 430n 10u 431n 0)
+ism inm 0 pwl(0 20u 330n 20u 331n 10u 430n 10u 431n 0)
 
 * Tail copies on the same bias, each drain forced to its CCO node, so
 * the probe current is the tail current at the node voltage of the run.
@@ -25,18 +25,18 @@ etm   tmd 0 inm 0 1
 .control
 set num_threads=1
 save v(ckp) v(ckm) v(inp) v(inm) i(etp) i(etm)
-tran 20p 420n
-meas tran tp65 trig v(ckp) val=0.6 rise=1 td=170n targ v(ckp) val=0.6 rise=6 td=170n
-meas tran tm65 trig v(ckm) val=0.6 rise=1 td=170n targ v(ckm) val=0.6 rise=6 td=170n
-meas tran tp75 trig v(ckp) val=0.6 rise=1 td=285n targ v(ckp) val=0.6 rise=6 td=285n
-meas tran tm75 trig v(ckm) val=0.6 rise=1 td=285n targ v(ckm) val=0.6 rise=6 td=285n
-meas tran tp85 trig v(ckp) val=0.6 rise=1 td=375n targ v(ckp) val=0.6 rise=6 td=375n
-meas tran tm85 trig v(ckm) val=0.6 rise=1 td=375n targ v(ckm) val=0.6 rise=6 td=375n
-meas tran vinp_v avg v(inp) from=285n to=330n
-meas tran vinm_v avg v(inm) from=285n to=330n
-meas tran vinp85_v avg v(inp) from=375n to=420n
-meas tran itp avg i(etp) from=285n to=330n
-meas tran itm avg i(etm) from=285n to=330n
+tran 20p 525n
+meas tran tp65 trig v(ckp) val=0.6 rise=1 td=265n targ v(ckp) val=0.6 rise=6 td=265n
+meas tran tm65 trig v(ckm) val=0.6 rise=1 td=265n targ v(ckm) val=0.6 rise=6 td=265n
+meas tran tp75 trig v(ckp) val=0.6 rise=1 td=370n targ v(ckp) val=0.6 rise=6 td=370n
+meas tran tm75 trig v(ckm) val=0.6 rise=1 td=370n targ v(ckm) val=0.6 rise=6 td=370n
+meas tran tp85 trig v(ckp) val=0.6 rise=1 td=470n targ v(ckp) val=0.6 rise=6 td=470n
+meas tran tm85 trig v(ckm) val=0.6 rise=1 td=470n targ v(ckm) val=0.6 rise=6 td=470n
+meas tran vinp_v avg v(inp) from=370n to=430n
+meas tran vinm_v avg v(inm) from=370n to=430n
+meas tran vinp85_v avg v(inp) from=470n to=525n
+meas tran itp avg i(etp) from=370n to=430n
+meas tran itm avg i(etm) from=370n to=430n
 let tail_p_ua = itp*1e6
 let tail_m_ua = itm*1e6
 let fcco_mhz = 5/tp75/1e6
