@@ -15,16 +15,16 @@ xpc  VIN VBPC t   VDD sg13_lv_pmos w=56u  l=0.5u ng=17 as=9.520p ad=9.520p ps=45
 
 * five starved stages, width sets 126 MHz at 75 uA as drawn, so that
 * the slow and fast corners sit 3% inside the frequency window
-xp1 n2 n1 VIN VIN sg13_lv_pmos w=30.4u l=0.3u as=10.336p ad=10.336p ps=61.48u pd=61.48u
-xn1 n2 n1 VSS VSS sg13_lv_nmos w=15.2u l=0.3u as=5.168p ad=5.168p ps=31.08u pd=31.08u
-xp2 n3 n2 VIN VIN sg13_lv_pmos w=30.4u l=0.3u as=10.336p ad=10.336p ps=61.48u pd=61.48u
-xn2 n3 n2 VSS VSS sg13_lv_nmos w=15.2u l=0.3u as=5.168p ad=5.168p ps=31.08u pd=31.08u
-xp3 n4 n3 VIN VIN sg13_lv_pmos w=30.4u l=0.3u as=10.336p ad=10.336p ps=61.48u pd=61.48u
-xn3 n4 n3 VSS VSS sg13_lv_nmos w=15.2u l=0.3u as=5.168p ad=5.168p ps=31.08u pd=31.08u
-xp4 n5 n4 VIN VIN sg13_lv_pmos w=30.4u l=0.3u as=10.336p ad=10.336p ps=61.48u pd=61.48u
-xn4 n5 n4 VSS VSS sg13_lv_nmos w=15.2u l=0.3u as=5.168p ad=5.168p ps=31.08u pd=31.08u
-xp5 n1 n5 VIN VIN sg13_lv_pmos w=30.4u l=0.3u as=10.336p ad=10.336p ps=61.48u pd=61.48u
-xn5 n1 n5 VSS VSS sg13_lv_nmos w=15.2u l=0.3u as=5.168p ad=5.168p ps=31.08u pd=31.08u
+xp1 n2 n1 VIN VIN sg13_lv_pmos w=30.6u l=0.3u as=10.404p ad=10.404p ps=61.88u pd=61.88u
+xn1 n2 n1 VSS VSS sg13_lv_nmos w=15.3u l=0.3u as=5.202p ad=5.202p ps=31.28u pd=31.28u
+xp2 n3 n2 VIN VIN sg13_lv_pmos w=30.6u l=0.3u as=10.404p ad=10.404p ps=61.88u pd=61.88u
+xn2 n3 n2 VSS VSS sg13_lv_nmos w=15.3u l=0.3u as=5.202p ad=5.202p ps=31.28u pd=31.28u
+xp3 n4 n3 VIN VIN sg13_lv_pmos w=30.6u l=0.3u as=10.404p ad=10.404p ps=61.88u pd=61.88u
+xn3 n4 n3 VSS VSS sg13_lv_nmos w=15.3u l=0.3u as=5.202p ad=5.202p ps=31.28u pd=31.28u
+xp4 n5 n4 VIN VIN sg13_lv_pmos w=30.6u l=0.3u as=10.404p ad=10.404p ps=61.88u pd=61.88u
+xn4 n5 n4 VSS VSS sg13_lv_nmos w=15.3u l=0.3u as=5.202p ad=5.202p ps=31.28u pd=31.28u
+xp5 n1 n5 VIN VIN sg13_lv_pmos w=30.6u l=0.3u as=10.404p ad=10.404p ps=61.88u pd=61.88u
+xn5 n1 n5 VSS VSS sg13_lv_nmos w=15.3u l=0.3u as=5.202p ad=5.202p ps=31.28u pd=31.28u
 
 * level shifter, NMOS driven by about 0.6 V of ring swing
 xla  la  n1  VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -8,8 +8,8 @@
 # ------------------------------------------------------------------
 set tail        {34.0 1.0  17}
 set cascode     {56.0 0.5  17}
-set stage_p     {30.4 0.3  1}
-set stage_n     {15.2 0.3  1}
+set stage_p     {30.6 0.3  1}
+set stage_n     {15.3 0.3  1}
 set shift_n     {2.0  0.13 1}
 set shift_p     {0.3  0.3  1}
 set buffer_p    {1.2  0.13 1}

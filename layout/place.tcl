@@ -160,8 +160,9 @@ proc device {inst model w l nf x y nets {outer ""} {inner M}} {
     }
     rect metal1 $left $t1 $right $t2
 
-    # tall devices get a tap down the left side too, for latch-up
-    if {$y2 - $y1 > 15} {
+    # Devices over 20 um get a tap down the left side too, because
+    # LU.a allows 20 um from a tie.
+    if {$y2 - $y1 > 20} {
         set far [expr {$side > 0 ? $y + $y1 + 0.5 : $y + $y2 - 0.5}]
         set inner [expr {$left + 0.4}]
         if {$model eq "sg13_lv_pmos"} {
