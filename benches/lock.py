@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# lock.py  SRO rate lock from a supply ramp
+# ------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from linco import MeasurementError, read_raw  # noqa: E402
+from linco.lock import lock_figures, revolutions, worst_count  # noqa: E402
+
+# ------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------
+PERIOD      = 10e-9
+RAMP        = 20e-9
+FIRST_EDGE  = 20e-9
+CYCLES      = 150
+FINAL       = 50
+
+REPLICA_TAIL = "xlock.xnta.nsg13_lv_nmos"
+RING_TAILS   = {"p": "xsro.xsrop.xnt.nsg13_lv_nmos", "m": "xsro.xsrom.xnt.nsg13_lv_nmos"}
+
+DECK = """\
+* lock run
+.include {header}
+.include {netlist}
+
+* supply ramp, no initial conditions
+vdd   vdd  0 pwl(0 0 {ramp} {vdd})
+
+* bench reference, ideal 10 uA with 10 Mohm
+iref  vdd  iref 10u
+rref  vdd  iref 10meg
+
+* clock through 50 ohm, 50 ps edges
+vclk  clks 0    pulse(0 {vdd} {first_edge} 50p 50p 4.95n 10n)
+rclk  clks clk  50
+
+xbias iref vbp vbpc vbn vbnc vbs_open vdd 0 bias
+xlock clk vbs vdd 0 sro_lock
+
+* both rings held running by a driver
+xdp   gate 0 vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdn   gate 0 0   0   sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsro  gate gate vbs pp0 pp1 pp2 pp3 pm0 pm1 pm2 pm3 vdd 0 sro_pair
+
+xquant clk pp0 pp1 pp2 pp3 pm0 pm1 pm2 pm3 dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3
++      tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 vdd 0 quantizer
+
+.options method=gear
+
+.control
+set num_threads=1
+set filetype=binary
+save {saves}
+tran 10p {stop} 0 100p
+write {raw}
+quit
+.endc
+.end
+"""
+
+
+def write_deck(folder, vdd, stop):
+    saves = ["v(vdd)", "v(clk)", "v(vbs)", "v(gate)"]
+    saves += [f"v(pp{k})" for k in range(4)] + [f"v(pm{k})" for k in range(4)]
+    saves += [f"@n.{REPLICA_TAIL}[ids]"] + [f"@n.{tail}[ids]" for tail in RING_TAILS.values()]
+    text = DECK.format(
+        header=os.environ["SIGNOFF_HEADER"],
+        netlist=os.environ["SIGNOFF_NETLIST"],
+        ramp=f"{RAMP:.4g}",
+        vdd=vdd,
+        first_edge=f"{FIRST_EDGE:.4g}",
+        saves=" ".join(saves),
+        stop=f"{stop:.4g}",
+        raw=folder / "run.raw",
+    )
+    (folder / "run.sp").write_text(text)
+
+
+# ------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------
+
+def simulate(folder, vdd, stop):
+    folder.mkdir(parents=True, exist_ok=True)
+    write_deck(folder, vdd, stop)
+    with open(folder / "ngspice.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise MeasurementError(f"ngspice failed, see {folder / 'ngspice.log'}")
+    _, record = read_raw(folder / "run.raw")
+    if record["time"][-1] < stop - 1e-9:
+        raise MeasurementError(f"transient stopped at {record['time'][-1]:.4g} s of {stop:.4g} s")
+    return record, usage.ru_utime + usage.ru_stime
+
+
+def signal(record, name):
+    for key in (f"v({name})", name, f"i(@n.{name}[ids])"):
+        if key in record:
+            return np.asarray(record[key], dtype=float)
+    raise MeasurementError(f"signal {name} missing from the record")
+
+
+def final_mean(record, name, start):
+    t = record["time"]
+    inside = t >= start
+    return float(np.trapezoid(signal(record, name)[inside], t[inside]) / (t[-1] - start))
+
+
+# ------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------
+
+def main():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    work = Path(os.environ.get("SIGNOFF_DIR", "build/lock"))
+    stop = FIRST_EDGE + CYCLES * PERIOD
+    record, cpu = simulate(work, vdd, stop)
+
+    t = record["time"]
+    half = vdd / 2
+    ramp_done = 0.9 * RAMP
+    window_start = stop - FINAL * PERIOD
+
+    result = {}
+    for side in ("p", "m"):
+        ends, periods = revolutions(t, signal(record, f"p{side}0"), half)
+        result[side] = lock_figures(ends, periods, PERIOD, ramp_done, stop, FINAL)
+
+    printed = {
+        "settle_cycles":   max(result[side]["settle_cycles"] for side in result),
+        "ripple_pct":      max(result[side]["ripple_pct"] for side in result),
+        "sro_count":       worst_count(result[side]["sro_count"] for side in result),
+        "settle_cycles_p": result["p"]["settle_cycles"],
+        "settle_cycles_m": result["m"]["settle_cycles"],
+        "ripple_pct_p":    result["p"]["ripple_pct"],
+        "ripple_pct_m":    result["m"]["ripple_pct"],
+        "sro_count_p":     result["p"]["sro_count"],
+        "sro_count_m":     result["m"]["sro_count"],
+        "replica_tail_ua": final_mean(record, REPLICA_TAIL, window_start) * 1e6,
+        "ring_tail_p_ua":  final_mean(record, RING_TAILS["p"], window_start) * 1e6,
+        "ring_tail_m_ua":  final_mean(record, RING_TAILS["m"], window_start) * 1e6,
+        "vbs_v":           final_mean(record, "vbs", window_start),
+        "cpu_seconds":     cpu,
+    }
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"lock bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
