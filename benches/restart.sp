@@ -27,7 +27,7 @@ cl3 pp3 0 1.5f
 .control
 set num_threads=1
 save v(vdd) v(pp0) v(pp1) v(pp2) v(pp3) v(pm0) v(pm1) v(pm2) v(pm3) v(gate)
-+    v(xa.xsrop.t0)
+
 tran 1u 100.7u
 meas tran vdd_end find v(vdd) at=100u
 let half = vdd_end/2
@@ -75,7 +75,6 @@ end
 
 * both rings must also run after the hold
 meas tran restart_period trig v(pp0) val=$&half rise=2 td=100.31u targ v(pp0) val=$&half rise=6 td=100.31u
-meas tran hold_drift_v find v(xa.xsrop.t0) at=100.29u
 
 let edges_restart = (edges_restart + edges_restart_m + abs(edges_restart - edges_restart_m))/2
 let edges_powerup = (edges_powerup + edges_powerup_m + abs(edges_powerup - edges_powerup_m))/2
