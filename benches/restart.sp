@@ -27,7 +27,6 @@ cl3 pp3 0 1.5f
 .control
 set num_threads=1
 save v(vdd) v(pp0) v(pp1) v(pp2) v(pp3) v(pm0) v(pm1) v(pm2) v(pm3) v(gate)
-
 tran 1u 100.7u
 meas tran vdd_end find v(vdd) at=100u
 let half = vdd_end/2
