@@ -377,8 +377,17 @@ def converter(args, vdd, work):
     k_p = np.polyfit(np.array(currents_p) * 1e6, np.array(rates_p) / 1e6, 1)[0]
     k_m = np.polyfit(np.array(currents_m) * 1e6, np.array(rates_m) / 1e6, 1)[0]
 
-    delays = [clk_to_code(records[name], analysed[name]["clk"], half, ramp_done + 20 * PERIOD)
-              for name in runs]
+    # At zero input the code may rightly stay at 0 once settled, so a run
+    # without code changes is skipped; all three without any still fail.
+    delays = []
+    for name in runs:
+        try:
+            delays.append(clk_to_code(records[name], analysed[name]["clk"], half,
+                                      ramp_done + 20 * PERIOD))
+        except MeasurementError as error:
+            print(f"run {name}: {error}", file=sys.stderr)
+    if not delays:
+        raise MeasurementError("no code bit changed after start-up in any run")
 
     printed = {
         "gain_error_pct":          result["gain_error_pct"],
