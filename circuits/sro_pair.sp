@@ -42,21 +42,52 @@ cw_m M VSS 2f
 .ends sro_stage
 
 * ------------------------------------------------------------------
-* Stage with its output buffer
+* Stage with its restoring inverters
 * ------------------------------------------------------------------
-.subckt sro_cell IP IM P M S OUT UP UPB VN VK VDD VSS
+.subckt sro_cell IP IM P M S PB MB UP UPB VN VK VDD VSS
 xstage IP IM P M S UP UPB VN VK VDD VSS sro_stage
 
-* The ring low follows the tail node, up to 0.45 V at ff, so the
-* output is restored. The buffer reads M, so OUT follows P, and its
-* narrow NMOS keeps the threshold above that low.
-xpo  OUT M VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xno  OUT M VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* The ring low follows the tail node, up to 0.45 V at ff, so both nodes
+* are restored. The narrow NMOS keeps the threshold above that low, and
+* both nodes carry the same load.
+xpp  PB P VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnp  PB P VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpm  MB M VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnm  MB M VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+.ends sro_cell
+
+* ------------------------------------------------------------------
+* Output latch
+* ------------------------------------------------------------------
+* A stage is written by its falling node, and the other node rises about
+* 1.3 ns later through the weak latch PMOS. Both nodes are low in
+* between, whichever way the stage goes, so the direction is taken from
+* the input stage. SET (M restored) with SETQ (the input IM restored)
+* sets the latch, RST (P restored) with RSTQ (IP restored) resets it,
+* and OUT follows P from the write edge in both directions.
+.subckt sro_out SET SETQ RST RSTQ OUT VDD VSS
+
+* set and reset stacks, twice the latch NMOS to win against its PMOS
+xsa  qb   SET  sn   VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb  sn   SETQ VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xra  q    RST  rn   VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrb  rn   RSTQ VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* latch
+xlpa q    qb   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlna q    qb   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlpb qb   q    VDD  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlnb qb   q    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* output driver into the quantizer
+xpo  OUT  qb   VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xno  OUT  qb   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * estimated output wire load
 cw_o OUT VSS 3f
 
-.ends sro_cell
+.ends sro_out
 
 * ------------------------------------------------------------------
 * Edge-count correction
@@ -92,11 +123,17 @@ xnt  vn  VBS VSS VSS sg13_lv_nmos w=1.0u  l=4.0u  as=0.34p  ad=0.34p  ps=2.68u p
 xnk  vk  VBS VSS VSS sg13_lv_nmos w=0.15u l=10u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * four stages, twisted at the closure
-xs0  c3 t3 t0 c0 s0 P0 UP upb vn vk VDD VSS sro_cell
-xs1  t0 c0 t1 c1 s1 P1 UP upb vn vk VDD VSS sro_cell
-xs2  t1 c1 t2 c2 s2 P2 UP upb vn vk VDD VSS sro_cell
-xs3  t2 c2 t3 c3 s3 P3 UP upb vn vk VDD VSS sro_cell
+xs0  c3 t3 t0 c0 s0 pb0 mb0 UP upb vn vk VDD VSS sro_cell
+xs1  t0 c0 t1 c1 s1 pb1 mb1 UP upb vn vk VDD VSS sro_cell
+xs2  t1 c1 t2 c2 s2 pb2 mb2 UP upb vn vk VDD VSS sro_cell
+xs3  t2 c2 t3 c3 s3 pb3 mb3 UP upb vn vk VDD VSS sro_cell
 xfix c3 t3 t0 c0 s0 t1 c1 VSS sro_fix
+
+* output latches, the closure swaps the input nodes of stage 0
+xo0  mb0 pb3 pb0 mb3 P0 VDD VSS sro_out
+xo1  mb1 mb0 pb1 pb0 P1 VDD VSS sro_out
+xo2  mb2 mb1 pb2 pb1 P2 VDD VSS sro_out
+xo3  mb3 mb2 pb3 pb2 P3 VDD VSS sro_out
 
 .ends sro_ring
 
