@@ -52,9 +52,12 @@ DECK = """\
 vdd   vdd  0 pwl(0 0 {ramp} {vdd})
 
 * Bench bias, a ring tail's diode near the locked current. A resistor,
-* because an ideal current source into the diode stalls at -40 C.
+* because an ideal current source into the diode stalls at -40 C. The
+* capacitor stands for the lock's filter on VBS, without which the
+* gating edges kick VBS through the tail's gate and the rate moves.
 rbias vdd  vbs 200k
 xnd   vbs  vbs 0 0 sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+cbias vbs  0   0.5p
 
 * gates through 50 ohm and two inverters of the PFD's output size
 vup   ups  0   pwl({up_pwl})
@@ -217,7 +220,7 @@ def ring_figures(record, side, half):
 
 def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    work = Path(os.environ.get("SIGNOFF_DIR", "build/sro"))
+    work = Path(os.environ.get("SIGNOFF_DIR", "build/sro")).resolve()
     record, cpu = simulate(work, vdd)
 
     result = {side: ring_figures(record, side, vdd / 2) for side in RINGS}

@@ -119,8 +119,17 @@ xni  upb UP  VSS VSS sg13_lv_nmos w=0.5u  l=0.13u as=0.17p  ad=0.17p  ps=1.68u p
 * cut (0.25u x 1u) for matching at the same current density
 xnt  vn  VBS VSS VSS sg13_lv_nmos w=1.0u  l=4.0u  as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
-* keeper rail limit, about 150 nA, far below the write current
-xnk  vk  VBS VSS VSS sg13_lv_nmos w=0.15u l=10u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Keeper rail limit, about 150 nA, far below the write current. It is
+* switched off during a hold, because the keepers would otherwise pull
+* every low node down, and the tail recharges them in a burst that
+* speeds up the stage in transit at the next gate pulse.
+xnk  vkl VBS VSS VSS sg13_lv_nmos w=0.15u l=10u   as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnks vk  UP  vkl VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* During a hold the tail flows through a copy of a write path, so VN
+* stays up and a gate pulse starts without a burst of write current.
+xdsw vd  upb vn  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xdwr VDD VDD vd  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * four stages, twisted at the closure
 xs0  c3 t3 t0 c0 s0 pb0 mb0 UP upb vn vk VDD VSS sro_cell
