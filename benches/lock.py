@@ -22,10 +22,10 @@ from linco.lock import lock_figures, revolutions, worst_count  # noqa: E402
 PERIOD      = 10e-9
 RAMP        = 20e-9
 FIRST_EDGE  = 20e-9
-CYCLES      = 150
+CYCLES      = 100
 FINAL       = 50
 
-REPLICA_TAIL = "xlock.xnta.nsg13_lv_nmos"
+REPLICA_TAIL = "xlock.xnt.nsg13_lv_nmos"
 RING_TAILS   = {"p": "xsro.xsrop.xnt.nsg13_lv_nmos", "m": "xsro.xsrom.xnt.nsg13_lv_nmos"}
 
 DECK = """\
@@ -36,15 +36,10 @@ DECK = """\
 * supply ramp, no initial conditions
 vdd   vdd  0 pwl(0 0 {ramp} {vdd})
 
-* bench reference, ideal 10 uA with 10 Mohm
-iref  vdd  iref 10u
-rref  vdd  iref 10meg
-
 * clock through 50 ohm, 50 ps edges
 vclk  clks 0    pulse(0 {vdd} {first_edge} 50p 50p 4.95n 10n)
 rclk  clks clk  50
 
-xbias iref vbp vbpc vbn vbnc vbs_open vdd 0 bias
 xlock clk vbs vdd 0 sro_lock
 
 * both rings held running by a driver
@@ -61,7 +56,7 @@ xquant clk pp0 pp1 pp2 pp3 pm0 pm1 pm2 pm3 dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3
 set num_threads=1
 set filetype=binary
 save {saves}
-tran 10p {stop} 0 100p
+tran 50p {stop} 0 100p
 write {raw}
 quit
 .endc

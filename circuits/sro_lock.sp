@@ -1,13 +1,6 @@
 * ------------------------------------------------------------------
 * sro_lock.sp  delay-locked SRO bias from CLK
 * ------------------------------------------------------------------
-* Copies 2 to 5 of the SRO cell are held to exactly one CLK period,
-* so each sets four stage delays. The detector pairs every edge that
-* leaves copy 5 with the next edge that leaves copy 1. Its up side is
-* held in reset until its down side has fired once, which fixes that
-* pairing at power-up. VBS starts at VDD (largest current, shortest
-* delay), so the loop can never settle on two periods.
-*
 * lock_stage, lock_cell and lock_fix are copies of sro_stage, sro_cell
 * and sro_fix in sro_pair.sp, renamed because every block file must
 * stand alone. They must stay device for device equal to those.
@@ -77,127 +70,161 @@ xfd  pa NM S   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=
 .ends lock_fix
 
 * ------------------------------------------------------------------
+* Edge detector
+* ------------------------------------------------------------------
+* Tri-state detector on rising inputs. BU (active low) asks for more
+* tail current, DN for less. ENB high holds the up side in reset.
+.subckt lock_detector REF FB LATE ENB BU DN VDD VSS
+
+* reference side
+xpu1 xu   rst  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpu2 au   REF  xu   VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnu1 au   rst  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnu0 au   ENB  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpu3 BU   au   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnu2 BU   REF  yu   VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnu3 yu   au   zu   VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* A reference edge may raise the up flag only to close a down flag, or
+* while the feedback edge it pairs with is still inside the line (LATE
+* high). After a slip the wrong reference edge finds both low, so the
+* pairing mends itself within one cycle.
+xngl zu   LATE VSS  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xngd zu   DN   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* feedback side
+xpd1 xd   rst  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpd2 ad   FB   xd   VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnd1 ad   rst  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnd0 ad   VSS  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpd3 bd   ad   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnd2 bd   FB   yd   VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnd3 yd   ad   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpdn DN   bd   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xndn DN   bd   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* reset while both flags are low
+xpr1 xr   BU   VDD  VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpr2 rst  bd   xr   VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnr1 rst  BU   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnr2 rst  bd   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* Both flags follow VDD up and both armed nodes stay at VSS, so the
+* detector starts idle. At ff, 125 C the copy-5 buffers both sit high
+* during the supply ramp, and without the armed-node capacitors a false
+* down flag released the start latch and pulled VBS to 0.45 V. The off
+* device xnd0 gives the feedback side the load of xnu0.
+xcbu VDD  BU   cap_cmim w=3u l=3u
+xcbd VDD  bd   cap_cmim w=3u l=3u
+xcau au   VSS  cap_cmim w=2u l=2u
+xcad ad   VSS  cap_cmim w=2u l=2u
+
+.ends lock_detector
+
+* ------------------------------------------------------------------
 * Lock
 * ------------------------------------------------------------------
 .subckt sro_lock CLK VBS VDD VSS
 
 * ------------------------------------------------------------------
+* Half-rate drive
+* ------------------------------------------------------------------
+* One transition enters the line per CLK period, so at lock exactly
+* one edge is inside copies 2 to 5 and their shared tail hands over
+* from copy to copy as the ring tail does.
+xpa1 a1   half VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpa2 x1   CLK  a1   VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xna1 x1   half VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpa3 y1   CLK  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xna2 y1   x1   b1   VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xna3 b1   CLK  VSS  VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xpa4 half y1   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xna4 half CLK  c1   VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xna5 c1   y1   VSS  VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* true and complement drive for copy 1
+xpq  dp   half VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnq  dp   half VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpqb dm   dp   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnqb dm   dp   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ------------------------------------------------------------------
 * Replica line
 * ------------------------------------------------------------------
-* clock complement for the first copy
-xpc  clkb CLK  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnc  clkb CLK  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* Copy 1 only shapes the edge, so its tail is doubled to keep it
-* following CLK whatever VBS does.
-xnt1 vn1  VBS  VSS  VSS sg13_lv_nmos w=2.174u l=4.0u as=0.739p ad=0.739p ps=4.81u pd=4.81u
-
-* Replica tails, each 1/0.92 of a ring tail. Copies 2 and 3 share one
-* tail and copies 4 and 5 the other: at lock one copy of each pair is
-* always being written, so each tail hands over from copy to copy as
-* the ring tail does, and both deliver the same charge per write.
-xnta vna  VBS  VSS  VSS sg13_lv_nmos w=1.087u l=4.0u as=0.37p ad=0.37p ps=2.85u pd=2.85u
-xntb vnb  VBS  VSS  VSS sg13_lv_nmos w=1.087u l=4.0u as=0.37p ad=0.37p ps=2.85u pd=2.85u
+* Replica tails are 1/0.92 of a ring tail. Copy 1 only shapes the edge
+* into copy 2 and has a tail of its own, four times wider. It idles for
+* most of a period, its tail node and low side then fall to VSS, and
+* the next write fights a fully driven PMOS, which stalls a copy on the
+* replica current at typical below VBS = 0.5 V.
+xnt1 vn1  VBS  VSS  VSS sg13_lv_nmos w=4.348u l=4.0u as=1.48p ad=1.48p ps=8.70u pd=8.70u
+xnt  vn   VBS  VSS  VSS sg13_lv_nmos w=1.087u l=4.0u as=0.37p ad=0.37p ps=2.85u pd=2.85u
 
 * keeper rails, as in the ring
 xnk1 vk1  VBS  VSS  VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnka vka  VBS  VSS  VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnkb vkb  VBS  VSS  VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnk  vk   VBS  VSS  VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * five copies, never gated
-xc1  CLK  clkb p1 m1 s1 ref VDD VSS vn1 vk1 VDD VSS lock_cell
-xc2  p1   m1   p2 m2 s2 a2  VDD VSS vna vka VDD VSS lock_cell
-xc3  p2   m2   p3 m3 s3 a3  VDD VSS vna vka VDD VSS lock_cell
-xc4  p3   m3   p4 m4 s4 a4  VDD VSS vnb vkb VDD VSS lock_cell
-xc5  p4   m4   p5 m5 s5 fb  VDD VSS vnb vkb VDD VSS lock_cell
-
-* one of the four timed copies carries the correction paths, as one of
-* the four ring stages does
+xc1  dp   dm   p1 m1 s1 r1  VDD VSS vn1 vk1 VDD VSS lock_cell
+xc2  p1   m1   p2 m2 s2 o2  VDD VSS vn  vk  VDD VSS lock_cell
+xc3  p2   m2   p3 m3 s3 o3  VDD VSS vn  vk  VDD VSS lock_cell
+xc4  p3   m3   p4 m4 s4 o4  VDD VSS vn  vk  VDD VSS lock_cell
+xc5  p4   m4   p5 m5 s5 f5  VDD VSS vn  vk  VDD VSS lock_cell
 xfix p1   m1   p2 m2 s2 p3 m3 VSS lock_fix
+
+* The detector compares only falling stage nodes, each seen through
+* the same buffer, so the rise and fall skew of the buffer cancels.
+* Copies 1 and 5 get a second buffer on P for the other polarity.
+xpr  r1b  p1   VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnr  r1b  p1   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpf  f5b  p5   VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnf  f5b  p5   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * input load of a sixth copy
 xl1  VSS  p5   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xl2  VSS  m5   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * sampling flip-flop input of the ring outputs, estimated
-cw_a2 a2 VSS 1.5f
-cw_a3 a3 VSS 1.5f
-cw_a4 a4 VSS 1.5f
+cw_o2 o2 VSS 1.5f
+cw_o3 o3 VSS 1.5f
+cw_o4 o4 VSS 1.5f
+cw_r1b r1b VSS 3f
+cw_f5b f5b VSS 3f
 
 * ------------------------------------------------------------------
-* Phase detector
+* Detectors
 * ------------------------------------------------------------------
-* Each side arms while its input is low and fires on the rising edge.
-* bu and bd are the active-low up and down flags, and both fired
-* together discharge the armed nodes through rst.
+* Copy 5 rising pairs with the next copy-1 fall, copy 5 falling with
+* the next copy-1 rise.
+xdr  r1b  f5   f5b  enb  bur  dnr  VDD VSS lock_detector
+xdf  r1   f5b  f5   enb  buf  dnf  VDD VSS lock_detector
 
-* reference side, copy 1
-xpu1 xu   rst  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpu2 au   ref  xu   VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnu1 au   rst  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnu0 au   enb  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpu3 bu   au   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnu2 bu   ref  yu   VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnu3 yu   au   zu   VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* A copy-1 edge may raise the up flag only to close a down flag, or
-* while the edge sent one period earlier is still inside the line
-* (copy 3 or copy 4 output high), which holds for four stage delays
-* from 0.67 to 2 periods. An edge of the same period, the wrong pairing
-* after a lost or extra edge, finds both low, so the pairing mends
-* itself within a cycle.
-xng3 zu   a3   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xng4 zu   a4   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xngd zu   dn   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* feedback side, copy 5
-xpd1 xd   rst  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpd2 ad   fb   xd   VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnd1 ad   rst  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpd3 bd   ad   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnd2 bd   fb   yd   VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnd3 yd   ad   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpdn dn   bd   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xndn dn   bd   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* reset, both flags low
-xpr1 xr   bu   VDD  VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpr2 rst  bd   xr   VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xnr1 rst  bu   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnr2 rst  bd   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* Start latch. enb follows VDD up through its capacitor, so the up
-* side is held in reset from power-up until the first down flag.
+* Start latch. enb follows VDD up through its capacitor and holds both
+* up sides in reset until the first down flag, which fixes the pairing.
 xea  enb  en   VDD  VDD sg13_lv_pmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xeb  enb  en   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xec  en   enb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xed  en   enb  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xes  enb  dn   VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xesr enb  dnr  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xesf enb  dnf  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcen en   VSS  cap_cmim w=4u l=4u
 xceb VDD  enb  cap_cmim w=4u l=4u
-
-* Both flags follow VDD up, so the detector starts idle and cannot
-* drain the filter before CLK runs. Equal on both sides, so the
-* detector stays balanced.
-xcbu VDD  bu   cap_cmim w=3u l=3u
-xcbd VDD  bd   cap_cmim w=3u l=3u
 
 * ------------------------------------------------------------------
 * Charge pump and filter
 * ------------------------------------------------------------------
-* Both pump currents follow the tail current, about one ring tail. Each flag then moves the log of the tail current by about half
-* of the log of its period error, from any start, so the loop comes down
-* fast from VDD without overshooting to a stage delay of half a period,
-* where the line would drop pulses.
-xnsw VBS  dn   cpd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Both pump currents follow the tail current, so each flag moves the
+* log of the tail current by a fixed share of the period error.
+xnsr VBS  dnr  cpd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnsf VBS  dnf  cpd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xncs cpd  VBS  VSS  VSS sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xnum vum  VBS  VSS  VSS sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpum vum  vum  VDD  VDD sg13_lv_pmos w=1.0u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpcs cpu  vum  VDD  VDD sg13_lv_pmos w=1.0u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpsw VBS  bu   cpu  VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpsr VBS  bur  cpu  VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpsf VBS  buf  cpu  VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Start switch. VBS is held at VDD (largest current, shortest delay)
-* until the first down flag sets the start latch.
+* until the first down flag, so the loop cannot settle on two periods.
 xpst VBS  en   VDD  VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * the filter is this 0.5 pF and the tail gates

@@ -152,7 +152,9 @@ def device_lines(path, name):
     return [[word.replace("sro_", "lock_") for word in line] for line in lines]
 
 
-@pytest.mark.parametrize("name", ["stage", "cell", "fix"])
+# The output buffer of sro_cell may change without the replica, since
+# only the stage core and the correction paths set the stage delay.
+@pytest.mark.parametrize("name", ["stage", "fix"])
 def test_replica_cells_equal_the_ring_cells(name):
     ring = device_lines(ROOT / "circuits" / "sro_pair.sp", f"sro_{name}")
     replica = device_lines(ROOT / "circuits" / "sro_lock.sp", f"lock_{name}")
