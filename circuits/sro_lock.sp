@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------
 * lock_stage, lock_cell and lock_fix are copies of sro_stage, sro_cell
 * and sro_fix in sro_pair.sp, renamed because every block file must
-* stand alone. They must stay device for device equal to those.
+* stand alone. The stage and the correction paths must stay device for
+* device equal to the ring's, since they set the stage delay.
 
 * ------------------------------------------------------------------
 * Stage
@@ -184,9 +185,11 @@ xl1  VSS  p5   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98
 xl2  VSS  m5   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * sampling flip-flop input of the ring outputs, estimated
-cw_o2 o2 VSS 1.5f
-cw_o3 o3 VSS 1.5f
-cw_o4 o4 VSS 1.5f
+cw_o2  o2  VSS 1.5f
+cw_o3  o3  VSS 1.5f
+cw_o4  o4  VSS 1.5f
+
+* second buffers, output wire load as in lock_cell
 cw_r1b r1b VSS 3f
 cw_f5b f5b VSS 3f
 
@@ -222,6 +225,30 @@ xpum vum  vum  VDD  VDD sg13_lv_pmos w=1.0u l=0.5u as=0.34p ad=0.34p ps=2.68u pd
 xpcs cpu  vum  VDD  VDD sg13_lv_pmos w=1.0u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpsr VBS  bur  cpu  VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpsf VBS  buf  cpu  VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* Fast approach. A down flag longer than about 2.3 ns (2.8 ns at ss)
+* doubles the sink current for the rest of the flag, so the long flags
+* of the start come down fast while the short flags near lock see the
+* plain pump. A larger boost or a shorter delay overshoots into the
+* region beyond one period, where two edges share the tail.
+
+* flag delays
+xhr1 hrb  dnr  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhr2 hrb  dnr  VSS  VSS sg13_lv_nmos w=0.15u l=6.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhr3 hr   hrb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhr4 hr   hrb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xchr hrb  VSS  cap_cmim w=2u l=2u
+xhf1 hfb  dnf  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhf2 hfb  dnf  VSS  VSS sg13_lv_nmos w=0.15u l=6.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xhf3 hf   hfb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xhf4 hf   hfb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xchf hfb  VSS  cap_cmim w=2u l=2u
+* boost sink
+xfr1 VBS  dnr  fra  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfr2 fra  hr   cfd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xff1 VBS  dnf  ffa  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xff2 ffa  hf   cfd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfc1 cfd  VBS  VSS  VSS sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Start switch. VBS is held at VDD (largest current, shortest delay)
 * until the first down flag, so the loop cannot settle on two periods.
