@@ -156,13 +156,13 @@ xnqb dm   dp   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u
 * into copy 2 and has a tail of its own, four times wider. It idles for
 * most of a period, its tail node and low side then fall to VSS, and
 * the next write fights a fully driven PMOS, which stalls a copy on the
-* replica current at typical below VBS = 0.5 V.
-xnt1 vn1  VBS  VSS  VSS sg13_lv_nmos w=4.348u l=4.0u as=1.48p ad=1.48p ps=8.70u pd=8.70u
-xnt  vn   VBS  VSS  VSS sg13_lv_nmos w=1.087u l=4.0u as=0.37p ad=0.37p ps=2.85u pd=2.85u
+* replica current at typical below 0.5 V on the tail gates.
+xnt1 vn1  vbl  VSS  VSS sg13_lv_nmos w=4.348u l=4.0u as=1.48p ad=1.48p ps=8.70u pd=8.70u
+xnt  vn   vbl  VSS  VSS sg13_lv_nmos w=1.087u l=4.0u as=0.37p ad=0.37p ps=2.85u pd=2.85u
 
 * keeper rails, as in the ring
-xnk1 vk1  VBS  VSS  VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnk  vk   VBS  VSS  VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnk1 vk1  vbl  VSS  VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnk  vk   vbl  VSS  VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * five copies, never gated
 xc1  dp   dm   p1 m1 s1 r1  VDD VSS vn1 vk1 VDD VSS lock_cell
@@ -217,14 +217,14 @@ xceb VDD  enb  cap_cmim w=4u l=4u
 * ------------------------------------------------------------------
 * Both pump currents follow the tail current, so each flag moves the
 * log of the tail current by a fixed share of the period error.
-xnsr VBS  dnr  cpd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnsf VBS  dnf  cpd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xncs cpd  VBS  VSS  VSS sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnum vum  VBS  VSS  VSS sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnsr vbl  dnr  cpd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xnsf vbl  dnf  cpd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xncs cpd  vbl  VSS  VSS sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xnum vum  vbl  VSS  VSS sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpum vum  vum  VDD  VDD sg13_lv_pmos w=1.0u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpcs cpu  vum  VDD  VDD sg13_lv_pmos w=1.0u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpsr VBS  bur  cpu  VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpsf VBS  buf  cpu  VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpsr vbl  bur  cpu  VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpsf vbl  buf  cpu  VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Fast approach. A down flag longer than about 2.3 ns (2.8 ns at ss)
 * doubles the sink current for the rest of the flag, so the long flags
@@ -244,20 +244,27 @@ xhf3 hf   hfb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28
 xhf4 hf   hfb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xchf hfb  VSS  cap_cmim w=2u l=2u
 * boost sink
-xfr1 VBS  dnr  fra  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfr1 vbl  dnr  fra  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfr2 fra  hr   cfd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xff1 VBS  dnf  ffa  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xff1 vbl  dnf  ffa  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xff2 ffa  hf   cfd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc1 cfd  VBS  VSS  VSS sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfc1 cfd  vbl  VSS  VSS sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* Start switch. VBS is held at VDD (largest current, shortest delay)
+* Start switch. vbl is held at VDD (largest current, shortest delay)
 * until the first down flag, so the loop cannot settle on two periods.
-xpst VBS  en   VDD  VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpst vbl  en   VDD  VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * the filter is this 0.5 pF and the tail gates
-xcf  VBS  VSS  cap_cmim w=18.3u l=18.3u
+xcf  vbl  VSS  cap_cmim w=18.3u l=18.3u
+
+* The line and the pump kick the loop node by about 9 mV at every
+* transition. This 10 ns low-pass keeps those kicks out of the ring
+* tails, and it is outside the loop.
+xrf  vbl  VBS  VSS  rhigh w=0.5e-6 l=17e-6
+xco  VBS  VSS  cap_cmim w=10u l=10u
 
 * estimated wire loads, removed once the block is drawn
-cw_vbs VBS VSS 20f
+cw_vbl vbl VSS 10f
+cw_vbs VBS VSS 10f
 
 .ends sro_lock
