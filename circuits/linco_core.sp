@@ -7,7 +7,7 @@
 .subckt linco_core IIN IREF CLK DP0 DP1 DP2 DP3 DM0 DM1 DM2 DM3 VDD VSS
 
 xbias  IREF vbp vbpc vbn vbnc VDD VSS bias
-xsrob  vbp vbs VDD VSS sro_bias
+xlock  CLK vbs VDD VSS sro_lock
 
 xcco   IIN inm ckp ckm vbp vbpc VDD VSS cco_pair
 xpfd   ckp ckm up dn VDD VSS pfd

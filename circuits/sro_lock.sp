@@ -48,6 +48,10 @@ xstage IP IM P M S UP UPB VN VK VDD VSS lock_stage
 xpo  OUT M VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xno  OUT M VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
+* the same inverter on P, as in the ring, so both nodes are loaded alike
+xpp  pb  P VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnp  pb  P VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * estimated output wire load
 cw_o OUT VSS 3f
 
