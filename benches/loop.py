@@ -54,9 +54,11 @@ DECK = """\
 * supply ramp, no initial conditions
 vdd   vdd  0 pwl(0 0 {ramp} {vdd})
 
-* bench reference, ideal 10 uA with 10 Mohm
+* Bench reference, ideal 10 uA with 10 Mohm and 1 pF. Without the
+* capacitance the solver stalled on the reference input node.
 iref  vdd  iref 10u
 rref  vdd  iref 10meg
+cref  vdd  iref 1p
 
 * bench input, ideal current with 10 Mohm and 100 fF
 iin   0    iin  pwl({input})

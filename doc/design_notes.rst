@@ -28,6 +28,22 @@ dac            72        eight units of nine devices
 The PFD decode (96 devices in twelve four-input NANDs) and the quantizer
 gates are the places to cut when the count is revisited.
 
+The core after the corner work holds 1173 MOSFETs, counted from the
+subcircuits. The sampler, the SRO output latches and the lock account for
+most of the growth, and the count is well over the plan's 800.
+
+=============  ========  ==============================================
+Block          MOSFETs   Note
+=============  ========  ==============================================
+bias           13        low-voltage cascode references
+sro_lock       159       half-rate replica line, detectors and pump
+cco_pair       36        two five-stage rings with tails and restorers
+pfd            226       saturating, XNOR decode and counter hold
+sro_pair       198       output latches, restart correction, hold path
+quantizer      460       static master-slave samplers, toggle logic
+dac            81        eight units and the park driver
+=============  ========  ==============================================
+
 2 Design failures
 =================
 
@@ -191,6 +207,299 @@ checks UP and DN together only at the start of each comparison window;
 exclusivity at other times follows from the gates and was not checked
 point by point.
 
+2.12 PFD saturation
+-------------------
+
+The first PFD wrapped at a counter difference of three. The detector now
+decodes d = nP - nM by comparing each Johnson counter with the other one
+advanced by one and by two steps (six XNOR gates on counter bit pairs),
+and a counter reloads its own value while d sits at its own end (+2 for
+P, -2 for M). The reload keeps every TSPC node refreshed by the
+free-running CCO, which a gated clock would not. A state with both ends
+decoded, which only an unused Johnson state at power-up can give, holds
+neither counter, so the counters cannot lock each other up. The device
+count stays at 226. A square-wave pfd bench (CKP at 150 MHz, then
+110 MHz, against CKM at 130 MHz, loaded by the SRO pair) drives the
+machine into +2 and -2 and compares UP and DN with the ideal saturating
+machine. It counts no departure longer than 1.5 ns at typical, slow and
+fast (``signoff sim signoff/linco.toml pfd --corner typical``, and
+``slow`` and ``fast``, schematic), with UP and DN never high together
+after the supply ramp and an edge-to-output delay of at most 0.54, 0.85
+and 0.40 ns.
+
+2.13 Quantizer sampler at slow
+------------------------------
+
+The TSPC sampler left its output floating when a sample was taken while
+an SRO edge crossed CLK, and the slow loop run gave a CLK-to-code delay
+of 6.07 ns. A quantizer bench now bisects the offset of an input edge
+against the CLK edge (12 steps from +-500 ps, so the last step lies
+0.24 ps from the point where the sample moves to the next edge, for a
+rising and a falling input) and prints the longest CLK-to-code delay seen
+from the edge that took the sample.
+
+The first replacement was a StrongARM sense-amplifier flip-flop with a
+NAND latch. At slow (ss, 1.08 V, -40 C) its outputs stalled near 0.6 and
+0.54 V for about 3 ns after a close sample, because the threshold
+voltages of the cross-coupled NMOS and PMOS add up to about the supply
+and the NMOS sources sit on the partly discharged input pair drains. The
+bench gave 5.66 ns at slow. A static transmission-gate master-slave
+flip-flop regenerates through two inverters with no stack, and gave
+2.50 ns at slow in a 16-step hand bisection (0.015 ps from the switching
+point). The master loop was then widened and the slave moved behind an
+output buffer so that it hardly loads the loop, which gave 2.30 ns in a
+13-step hand bisection at slow (a hand copy of the bench deck, schematic).
+The delay grows by about 0.25 ns for each halving of the offset, so the
+regeneration time constant is about 0.36 ns at slow, and the bound is a
+bound at the bench's resolution, not an absolute one. The 12-step bench
+gives 0.62 ns at typical and 0.53 ns at fast with the first
+master-slave sizing (``signoff sim signoff/linco.toml quantizer --corner
+typical`` and ``fast``, schematic). The sampler has 24 devices against 9
+in the TSPC flip-flop, so the quantizer grows by 120 devices.
+
+2.14 CCO tail reference at slow
+-------------------------------
+
+With the tail reference at 10 uA per 1u/0.5u, the tail overdrive at slow
+was about 0.3 V. With V(INP) at 0.78 V and a 1.08 V supply, only 0.30 V
+was left for tail and cascode, so the tail went into triode and small
+differences of the cascode source became large current errors (69 uA at
+slow with a wide-cascode variant, hand deck). The tail now runs at half
+that current density (10 uA per 4u/1u) in 17 fingers of 2u/1u, with a
+56u/0.5u cascode, and the reference branch carries the same cascode. In a
+hand sweep of the drain over 0.35 to 0.80 V the tail holds 85.0 to
+83.7 uA at slow, within 0.5% at typical and 86.0 to 86.2 uA at fast. The
+fast corner is +1.4% against the 1% aim, because VBN is 0.43 V there and
+leaves about 0.14 V across the NMOS reference cascode. A level shift
+between that cascode's drain and VBN is the candidate fix (open).
+
+2.15 Zero-current bias state
+----------------------------
+
+The NMOS cascode gate VBNC was first fed from VBP, while the VBP reference
+branch needs VBNC. From the supply ramp the pair stayed off and the DAC
+units drew 6.7 nA (hand run of the clocked dac bench, typical). VBNC now
+takes its current from the reference input branch.
+
+2.16 DAC unit source node at slow
+---------------------------------
+
+A single short diode for VBNC left the unit source node at 0.13 V at slow.
+The unit's bottom device was in triode and the unit read 5.815 uA
+(``signoff sim signoff/linco.toml dac_clocked --corner slow``,
+schematic). VBNC now comes from a diode and a 10 kohm rppd drop, and the
+NMOS cascodes are 1u long. The source node sits at 0.20 to 0.29 V and the
+unit reads 5.995 uA at slow (dac bench, schematic).
+
+2.17 Reference input leakage
+----------------------------
+
+With IREF on the NMOS diode (about 0.55 V), the 10 Mohm of the bench
+reference would take 65 nA (0.65%) from the reference. A common-gate PMOS
+input now holds IREF 60 to 85 mV below VDD, so the loss is under 0.1%.
+
+2.18 DAC park node
+------------------
+
+Steering at the cascode gates from the VBNC rail was tried first. It drew
+5 to 10 uA on average from the rail, the rail fell 0.1 V during clocking,
+the unit current fell 8% and the error was -5.5 fC per event (hand deck,
+typical). The DAC went back to triode switches with a driven park node.
+
+An NMOS follower from VDD put the park node at 0.54 V at slow and 0.90 V
+at fast, against 0.6 V at INP, for +0.32 fC and -1.67 fC per event
+(``signoff sim signoff/linco.toml dac_clocked --corner fast``). A
+two-stage park driver in the dac block (nine MOSFETs and two MIM
+capacitors) now holds the park node at the mean of INP and INM within
+1.3 mV. Its only stability evidence is the response to the 24 uA load
+step of the first steer (dip 59 to 77 mV, overshoot 5 to 10 mV, settled
+in 19 to 22 ns at the three corners); no phase margin was computed.
+
+The clocked bench first read the reference unit current at 200 to 248 ns,
+before the bias had settled, and showed a false -0.45 fC at typical. The
+reference is now read after the steering pattern. The bias settles 150
+to 250 ns after the supply reaches 90%, which the start-up row must
+absorb.
+
+The charge error per INM event is -0.32 fC (-0.53% of 60 fC) at slow,
+over the 0.5% event budget (``signoff sim signoff/linco.toml
+dac_clocked --corner slow``, schematic). The suspected cause is gate
+feedthrough at the direct INM-to-INP handover, where the switch threshold
+sits near the top of the gate swing at slow. It is not proven, and the row
+is pending. Half-size dummy switches or a handover through the park node
+are the candidate fixes.
+
+2.19 CCO centre frequency and gain mismatch
+-------------------------------------------
+
+With true 85 uA tails, 12u/24u stages ran at 158.4 MHz at a 75 uA ring
+current (typical, schematic), against 129 MHz at the first core's 58 uA.
+The stages were widened to 14.4u/28.8u for 129.7 MHz, on the assumption
+that layout would slow the rings by about 4%. The drawn pair ran about 3%
+faster than the schematic with its 5 fF wire estimates instead (section
+5.5), 154.1 MHz at fast on the extracted pair. The stages are now
+15.3u/30.6u, which gives 114.95 MHz at slow and 143.0 MHz at fast on the
+extracted pair alone (``signoff run signoff/cco_pair.toml``), at least 3%
+inside 110 and 150 MHz. 15.2u/30.4u stages met the frequency too, but
+their contact rows broke Cnt.b in the drawn pair.
+
+Over 20 seeds at typical the gain difference between the rings had a sigma
+of 0.343% with 34u/1u tails and 0.349% with 17u/0.5u tails, against the
+0.3% of the cco_mismatch row (``signoff sim signoff/linco.toml cco
+--corner typical --samples 20``, schematic, 14.4u/28.8u stages). Halving
+the tail sigma hardly moved it, so the rest is in the ring devices. The
+row is pending, with larger ring devices as the next step.
+
+2.20 SRO rate lock, first attempt
+---------------------------------
+
+The first sro_lock drove five replica copies of the SRO stage from CLK,
+paired each copy-5 edge with the next copy-1 edge in a tri-state
+detector, and set the replica tail from a charge pump on a 0.5 pF MIM
+capacitor, with a start latch that holds VBS at VDD until the first
+down pulse. It does not lock (``signoff sim signoff/linco.toml lock
+--corner typical``, then slow and fast, schematic):
+
+=========  ==============  ==========  =========  ========================
+Corner     Settle cycles   Ripple      SRO count  VBS
+=========  ==============  ==========  =========  ========================
+typical    30.3            0.26%       7.76       1.149 V, pinned high
+slow       149.7 (never)   9.26%       4.38       0.587 V, limit cycle
+fast       27.3            0.30%       8.98       1.264 V, pinned high
+=========  ==============  ==========  =========  ========================
+
+A fixed 10 uA pump into about 1 pF first pulled VBS past lock. Near lock
+four stage delays moved from 6.8 to 8.2 to about 15.7 ns within 10 mV of
+VBS, the line dropped pulses, and the detector then paired each copy-1
+edge with the copy-5 edge of the same period, so VBS ran to VDD. Pump
+currents that follow the tail current gave a smooth approach, but the
+line still drops an edge at lock: replica tails shared by two copies are
+busy all the time there, charge carries from cycle to cycle and the line
+delay drifts at a fixed VBS. A tail for each copy was tried too. Its idle
+tail node collapses between writes, each write starts with a
+charge-sharing step, and four stage delays moved only from 4.7 to 8.4 ns
+while VBS fell from 1.0 to 0.44 V (hand decks, typical). A stage whose
+pull-ups are cut by their own write input was tried and reverted: both of
+its inputs are high during the previous stage's transit, so the two nodes
+share charge through the source node, and it has a DC state with every
+node low. In the ring itself one tail serves all four stages and exactly
+one stage writes at a time, which a line driven from both CLK edges does
+not reproduce. An open-loop SRO bias stood in for the lock during
+integration (section 2.24) until the second attempt locked (section
+2.22).
+
+2.21 SRO restart
+----------------
+
+A four-stage twisted ring forced into the three-edge state (0 1 0 0)
+stayed there for a whole 200 ns hand run (typical). The stage that
+differs from both neighbours now gets a second write path when the next
+stage already differs (sro_fix, on stage 0 of each ring), and the same
+forced state returns to one edge within 30 ns. The restart bench counts
+exactly one circulating edge after power-up and after a 100 us hold at
+slow, typical and fast (``signoff sim signoff/linco.toml restart
+--corner typical``, and slow and fast, schematic), with revolution
+periods of 26.4, 18.9 and 15.4 ns on the bench's diode bias. A second
+pair started by .ic in the three-edge state stopped the slow run with
+"timestep too small", so the forced-state case rests on the typical hand
+run. An ideal current into the bias diode, or 1 pF on VBS, also stopped
+the bench at slow; it uses a 200 kohm diode bias, gear and reltol 1e-4.
+
+2.22 SRO rate lock, second attempt
+----------------------------------
+
+The line is now driven at half rate. A divide-by-two flip-flop (the TSPC
+cell with its output fed back) launches one transition a period, so at
+lock exactly one edge is inside copies 2 to 5, which share one tail (1/0.92
+of a ring tail) and one keeper rail, as the four stages of a ring do. Copy
+1 has its own tail, four times the replica size, because on a
+replica-size tail it idled for most of a period and stalled (0.011 uA
+in its tail against 2.27 uA in the ring, hand run with VBS forced,
+typical). Copies 1 and 5 drive the detectors through a buffer reading
+the same node, so every compared edge is a falling stage node. Two
+tri-state detectors pair copy-5 rising with the next copy-1 fall and
+copy-5 falling with the next copy-1 rise. A mending gate allows an up
+flag only while a down flag is pending or the paired edge is still in the
+line, a start latch holds the up sides in reset until the first down
+flag, and 2u x 2u MIM capacitors keep the armed nodes at VSS during the
+supply ramp (without them a false down flag released the latch at fast,
+125 C). The pump currents follow the tail current onto 0.5 pF, an extra
+sink doubles the down current once a down flag has lasted about 2.3 ns,
+and VBS is taken through a 10 ns rhigh and MIM low-pass, which cut the
+ripple from the line's 9 mV kicks on the loop node from 1.30% to 0.55%.
+
+The lock bench (``signoff sim signoff/linco.toml lock --corner
+typical``, and slow and fast, schematic, before the ring cells gained the
+P-side inverter of section 2.23) gave:
+
+=============================  ========  ======  =========  ========
+Corner                         Settle    Ripple  SRO count  VBS
+=============================  ========  ======  =========  ========
+typical                        15.87     0.553%  3.694      0.479 V
+slow                           15.59     0.124%  3.637      0.541 V
+fast                           11.63     0.281%  3.827      0.422 V
+fast at 1.08 V (crossing)      19.92     0.125%  3.794      0.417 V
+slow at 125 C (crossing)       42.86     1.709%  3.821      0.738 V
+=============================  ========  ======  =========  ========
+
+The replica and ring tails carry 3.06 and 2.82 uA at typical. Once four
+stage delays exceed a period, copies 5 and 2 write on the shared tail
+together and both slow down, so every extra push of loop gain overshot
+(a 0.6x tail capacitor rang, an earlier or stronger extra sink ran away
+or lost edges). Half up current gave a limit cycle with 15% ripple, and
+double up current a 20-cycle creep. At lock the up flags are about twice
+as long as the down flags, for a reason not yet found. At ss, 1.08 V,
+125 C the start latch lets go during the ramp and the lock is still
+creeping after 1 us (42.9 cycles against 20), so that crossing is open.
+The settling misses the 10-cycle aim at every corner.
+
+2.23 SRO outputs and gate-pulse gain
+------------------------------------
+
+Both stage nodes are low between a write and the slow PMOS rise,
+whichever way the stage goes, so a latch of the two nodes alone cannot
+tell the direction. Each stage now restores both nodes with inverters of
+equal size, and a small latch per stage is set by the restored M with
+the restored input IM and reset by the restored P with the restored
+input IP. Both output edges then follow a falling node through the same
+gates, and the skew is one regeneration delay of the latch: 0.059, 0.094
+and 0.050 ns at typical, slow and fast against 0.2 ns (``signoff sim
+signoff/linco.toml sro --corner typical``, and slow and fast,
+schematic, on a 200 kohm diode bias with 0.5 pF on VBS). The pair has
+214 MOSFETs against 96.
+
+Probing the tail node during pulse trains showed three causes of the
+excess advance per gate pulse (0.33 edge for 1.05 ns pulses and 0.22 for
+0.35 ns pulses, typical). The tail discharged its node to 0 during every
+hold, so each pulse began with a burst of write current. The keeper limit
+pulled every low node from 0.26 to 0.18 V within 10 ns of a hold, and the
+tail recharged them at the next pulse. The gating edges kicked VBS by
+20 mV through the tail's gate. During a hold the tail current is now
+steered into a copy of a write path, which holds the tail node near
+0.5 V, and the keeper limit is switched off. The error is 0.039, -0.024
+and 0.062 edge a pulse at typical, slow and fast (sro bench), and 0.031
+and 0.060 for the two widths in a fast hand run biased to g = 3.76, so
+the row misses at fast and is pending. The rest comes at the gating edges
+themselves. Aligning the NMOS and PMOS switches through a second inverter
+made it worse, and halving the PMOS switch changed nothing. The restart
+bench still counts one edge after power-up and after the hold at every
+corner, and stopped at typical with "timestep too small" after the hold
+until the keeper limit was switched as well.
+
+2.24 Loop at typical during integration
+---------------------------------------
+
+During integration the core ran on an open-loop SRO bias copied from the
+CCO tail reference, sized by estimate for g = 3.7. The typical loop run
+(``signoff sim signoff/linco.toml loop --corner typical``, extracted
+CCO pair and DAC, before the output latch) measured g = 4.54 and 4.35,
+22 SRO overflows after the step, a gain error of +2.27% and a tracking
+error of 1.25% FS, with 450 uW. The open-loop bias was dropped when the
+second lock locked. The same run first stopped the bench: at zero input
+the loop settled with no code change after start-up, and the CLK-to-code
+measurement took that as a failure. A run without code changes is now
+skipped for that figure, and the bench fails only when no run has one.
+
 3 Simulation rate
 =================
 
@@ -238,3 +547,136 @@ the gain error of +0.59%. About 0.06 uA of the loss is the bench's 10 Mohm
 at the INP voltage. The rest is not yet traced. The -FS point carries the
 tracking error of 0.978% FS, close to the 1% limit of the specification's
 typical function row.
+
+5 Layout
+========
+
+The CCO pair and the DAC array are drawn by layout/cco_pair.tcl and
+layout/dac.tcl from the kit's device generators, with plain metal2 stubs,
+metal3 tracks and metal4 risers, and built by ``make layout``. Every
+figure below is from the extracted layout unless a hand run is named.
+
+5.1 Device placement in batch Magic
+-----------------------------------
+
+``magic::gencell`` with an instance name placed nothing under -dnull and
+left the box in the generated cell. The scripts call
+``magic::gencell_makecell``, reload the top cell and place the device with
+``getcell NAME child 0 0 parent X Y``.
+
+5.2 Narrow fingers and strip vias
+---------------------------------
+
+The kit's strip vias on the 0.3 um level-shifter PMOS crowded the gate
+contact (8 M1.b, 8 M1.d and 48 M2.b errors, ``signoff run
+signoff/cco_pair.toml --only drc``). Fingers under 0.58 um now get no
+strip via, and a metal1 extension with its own via beyond the diffusion.
+On the 0.5 um-long tails the full-length strip vias came within 0.15 um of
+the gate bar (48 M2.b errors), so strip vias cover 80% of the finger, at
+the end away from the gate.
+
+5.3 Latch-up taps
+-----------------
+
+A 24 um single-finger PMOS with its tap at one end left P+ more than 20 um
+from a tie (10 LU.a errors), so tall devices got a tap down one side as
+well. With the first threshold of 15 um, the 15.2 um stage NMOS got a side
+tap too, which broke Act.b, pSD.d and M1.e. Side taps now go on devices
+over 20 um only, the distance LU.a allows.
+
+5.4 Fingering changes the ring
+------------------------------
+
+The first layout folded the 24 um stage PMOS into 8 fingers of 3 um. In a
+hand run of the schematic at typical with ng=8 and ng=4 (pre_layout=0), the
+ring ran at 192 MHz instead of 142 MHz at 65 uA, and its swing fell from
+0.62 to 0.56 V, at which the level shifter stopped flipping. The stage
+devices are therefore drawn as single fingers, as the schematic has them.
+A device folded in layout must carry the same ng in its schematic.
+
+5.5 Layout loading of the rings
+-------------------------------
+
+Magic's netlist sets pre_layout=0, which removes the model's own fringe
+and overlap capacitance. With the first-core sizes that alone raised the
+ring from 115.7 to 142 MHz at 65 uA (hand runs, typical). The extracted
+wiring, 23 to 42 fF a node, restores about the same: the drawn pair with
+14.4u/28.8u stages gave 137.76 MHz against 137.49 MHz for the schematic
+without its wire loads (``signoff sim signoff/linco.toml cco --corner
+typical``, with and without --schematic). The drawn pair is therefore
+about 3% faster than the schematic with its 5 fF estimates.
+
+5.6 Ring symmetry
+-----------------
+
+The first placement (P1 M1 M2 P2 M3, tails, P3 P4 M4 P5 M5, one shifter at
+each end) gave ring M three full-width nets against two for ring P, 129 fF
+against 123 fF of wiring on the five nodes, and gains of 1.799 and
+1.767 MHz/uA (1.77% apart, cco bench, typical). Ring M is now the mirror
+image of ring P (M5 P1 P2 M4 M3, tails, P3 P4 M2 M1 P5), and the shifter
+offsets are mirrored too. The gains then differ by 0.004 to 0.124% over the
+three corners, nominal devices (``signoff run signoff/cco_pair.toml``).
+The stage centroids of the two rings lie 0.2 column either side of the
+centre, because an exact centroid together with a mirror image is
+impossible with five single devices a ring, and the 17-finger tails split
+8 and 9, so their centroids are about 0.2 column apart.
+
+5.7 Level-shifter load
+----------------------
+
+With every net on its own track, la and lb carried 16 to 21 fF, 5.3 fF of
+it between their adjacent risers, and CKP stayed at VDD (cco bench,
+typical). Deleting the la and lb capacitors from the extracted deck
+restored it. The shifter nets now share the tracks nearest each row, and
+risers are 2 um apart, which leaves about 15 and 12 fF. With the old 63 uA
+tails, the 65 uA point at slow still failed to flip (hand run of the
+extracted deck). With 85 uA tails every corner toggles, but the shifter
+has little margin and should be strengthened in the schematic (open).
+
+5.8 Park driver rows
+--------------------
+
+Channel depths were first taken from the unit devices alone, so the park
+driver's 4 um PMOS reached into the middle channel (M2.b at the driver).
+Row extents now include every device. The DAC mirror's reference devices
+are still in the bias block, so they are not part of the unit row, and
+the park driver and its two MIM capacitors sit beyond the right-hand
+dummy.
+
+5.9 Planted layout fault
+------------------------
+
+tests/faults/dac_switch_gate.patch is a deliberate test bug applied to a
+copy by signoff: it draws every INM steering switch with its gate on TP,
+as if copied from the INP switch line above it. The layout still builds,
+and LVS fails because TP0 to TP7 gain an extra gate
+(``signoff run signoff/dac.toml``, faults check).
+
+6 Crossings
+===========
+
+The crossings were run on each block's shortest bench with extra corners
+in a scratch copy of signoff/linco.toml (slow and hot: ss, 1.08 V, 125 C;
+fast and cold: ff, 1.32 V, -40 C; fast and hot at low supply: ff, 1.08 V,
+125 C), or with ``--at`` on the lock bench, all on the schematic before
+the CCO stages took their drawn widths. The table gives the figures.
+
+==================  =========  =========  =========  =========  =========
+Figure              slow hot   fast cold  fast 1.08  limit      status
+==================  =========  =========  =========  =========  =========
+CCO tail (uA)       84.66      85.49      85.71      85 +-1%    met
+fcco (MHz)          128.51     133.64     148.21     110 - 150  met
+CCO gain (MHz/uA)   1.294      1.416      1.415      1.2 - 2.5  met
+DAC unit, 0.6 V     5.995      6.016      6.041      6 +-0.5%   met
+DAC unit, 0.35 V    5.808      5.997      5.879      6 +-0.5%   missed
+INP event (fC)      -0.091     +0.031     -0.045     +-0.3      met
+INM event (fC)      -0.206     +0.078     -0.091     +-0.3      met
+lock settle (cyc)   42.86      not run    19.92      20         missed
+lock ripple (%)     1.709      not run    0.125      2          met
+lock SRO count      3.821      not run    3.794      3.45-3.95  met
+==================  =========  =========  =========  =========  =========
+
+The two misses are listed in signoff/pending (items bias_accuracy and
+corner_crossings). The pfd, quantizer, sro and restart benches and the
+lock with its MIM capacitor at the corner opposite to its transistors
+were not run at the crossings yet.

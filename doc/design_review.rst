@@ -125,18 +125,18 @@ the design as built. The table keeps the ones that held.
        invalid ring state and restart with three edges circulating.
      - Breaks the code after long one-sided inputs
      - Weak static keepers on every SRO stage.
-     - Restart after an unlimited hold and a forced power-up state are not
-       benched yet (pending item sro_restart).
-     - Keepers yes, bench no
+     - Restart bench: one circulating edge after power-up and after a
+       100 us hold at every corner. A forced three-edge state clears in
+       30 ns (hand run, design notes 2.21).
+     - Yes
    * - 3
      - An open-loop SRO bias moves g by about 20% over the corners, past
        the 3.4 to 4.0 window, and the optional lock has no clock or budget.
      - Breaks the range at the corners
-     - Open. The first cut uses the open-loop mirror. The delay-locked
-       bias is the pending item sro_lock.
-     - Measured g printed by the loop bench at every corner: 2.09 at
-       slow, 3.57 at typical and 4.84 at fast in the CI run.
-     - Print yes, lock no
+     - The delay-locked SRO bias (sro_lock), on a half-rate replica line.
+     - Lock bench and the sro_count row at every corner (3.64 to 3.83,
+       design notes 2.22); g printed by the loop bench.
+     - Yes
    * - 4
      - The PFD overflow figure replays edge times through an ideal machine,
        so a cycle lost by the real PFD is not counted.
@@ -154,8 +154,129 @@ the design as built. The table keeps the ones that held.
      - Wrong output with every row passing
      - The decimator captures on the falling edge, and its input delays
        are the CLK-to-code delays printed by the loop bench.
-     - Loop bench prints the delays: 0.27 to 1.15 ns at fast and 0.38
-       to 0.77 ns at typical; the slow run, with its loop out of range,
-       gives up to 6.07 ns, not yet explained. The decimator is not built
-       yet (pending item decimator).
-     - Print yes, decimator no
+     - The quantizer bench bounds CLK to code with a sample taken on a
+       crossing input (row quantizer_delay, 3 ns); the 6.07 ns of the
+       first core was a TSPC sampler resolving while floating (design
+       notes 2.13). The decimator is not built yet (pending item
+       decimator).
+     - Bench yes, decimator no
+
+3 Findings on the revised plan
+==============================
+
+The plan was revised after the first transistor core and read again by a
+reader who had only the specification and the revised plan. The table
+keeps each finding with its failing case, severity, fix and coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R9
+     - A lock that compares the fifth replica copy with CLK holds the
+       first copy's delay as well, so g settles at 4.2 to 4.6 and the XOR
+       overflows from g = 4.23 at K = 2.5 MHz/uA.
+     - Breaks the SRO count, then the overflow rows
+     - The detector compares copy 5 with copy 1 one period later, so that
+       exactly copies 2 to 5 are in the loop.
+     - lock.sro_count (project row sro_count, 3.45 to 3.95, every corner
+       and 20 seeds at typical); the overflow rows.
+     - Yes, at three corners; the 20 seeds are not run (pending
+       item sro_count_seeds)
+   * - R10
+     - At -FS the loop holds the phase near -0.9 and SRO_P never toggles,
+       so a rule that both SROs toggle in every run fails run A1.
+     - Breaks CI
+     - Both CCOs must toggle in every run, and the SRO of the input's sign
+       in every segment (SRO_M in A1, SRO_P after the step of A2).
+     - Loop bench. tests/test_measure.py, the idle SRO of the other sign
+       passes and a dead active SRO fails, for both signs.
+     - Yes
+   * - R11
+     - Parking units at VDD swings the node between the unit cascode and
+       its switches by 0.3 to 0.9 V at each turn-on, a gain error of +1 to
+       +3% that the static dac bench cannot see.
+     - Breaks gain_error at fast
+     - Park into a node held near the CCO node voltage by a driver in the
+       dac block. A clocked dac bench prints the charge error per steering
+       event at 100 MHz in rotation order.
+     - dac_clocked bench (project row dac_event_charge) and gain_error at
+       every corner.
+     - Yes; the INM event misses at slow (pending)
+   * - R12
+     - At 2.3 ns of transient per CPU-second, nine loop runs on eight cores
+       and the lock seeds do not fit a 30-minute CI.
+     - Breaks the CI aim
+     - The loop bench is split into runs A1, A2 and B side by side, each
+       printing its CPU seconds.
+     - The CPU seconds of every loop run and the CI wall time, recorded in
+       the README and the design notes.
+     - Printed yes; 30 minutes not reached (pending item ci_time)
+   * - R13
+     - 0.27 to 0.39 uA are lost from INP beyond INM, of which the bench's
+       10 Mohm explains 0.06 uA, so the offset budget has no cause for
+       most of the measured offset.
+     - Breaks offset at fast, then model_agreement
+     - Trace the cause with one zero-input run with INM loaded like INP
+       and one with the phase detector fed from the other ring, before
+       sizing.
+     - ``make trace`` (runs outside CI), recorded in the design notes.
+       The offset row at every corner.
+     - Target yes, not yet run on the final core (pending item
+       overload_run)
+
+4 Cases of the corner work
+==========================
+
+The corner work added the checks below. Each names the bench or run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Case
+     - Coverage
+     - Status
+   * - CCO tails at 85 uA within 1%, DAC unit at 6.000 uA within 0.5%
+     - cco bench prints each tail current; dac bench; hand sweeps of the
+       drain over 0.35 to 0.80 V (design notes 2.14)
+     - Tail +1.4% and unit +0.8% at fast (pending item bias_accuracy)
+   * - PFD saturating at +-2, UP and DN exclusive
+     - pfd bench and rows pfd_saturation, pfd_exclusive and the two
+       stimulus rows, at every corner
+     - Met
+   * - Overload of +-30 uA for 50 cycles recovers within 30 cycles with
+       no code of the wrong sign
+     - ``make overload``, outside CI
+     - Not yet run on the final core
+   * - SRO outputs switch on the write edge, pulse gain within 0.05
+     - sro bench, rows sro_skew and sro_pulse_gain
+     - Skew met; pulse gain misses at fast (pending)
+   * - SRO restart with one edge after any hold and after power-up
+     - restart bench, rows sro_restart_powerup and sro_restart_hold
+     - Met
+   * - Static regenerative sampler, falling-edge capture with 2 ns margin
+     - quantizer bench, row quantizer_delay
+     - Met, 2.3 to 2.56 ns at slow
+   * - DAC park node near the CCO node, event charge within 0.5%
+     - dac_clocked bench, rows dac_event_charge_p and dac_event_charge_m
+     - INM events miss at slow (pending)
+   * - Rings drawn in common centroid for a gain mismatch of 0.3%
+     - cco_pair configuration (nominal pair match), row cco_mismatch over
+       20 seeds
+     - Nominal met; seeds miss (pending)
+   * - Drawn CCO pair and DAC array, DRC, LVS, extracted capacitance
+     - signoff/cco_pair.toml and signoff/dac.toml, and the layout keys in
+       signoff/linco.toml
+     - Met
+   * - Planted layout fault
+     - tests/faults/dac_switch_gate.patch, faults check of
+       signoff/dac.toml
+     - Caught
