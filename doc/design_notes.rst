@@ -500,6 +500,18 @@ the loop settled with no code change after start-up, and the CLK-to-code
 measurement took that as a failure. A run without code changes is now
 skipped for that figure, and the bench fails only when no run has one.
 
+2.25 Solver stall on the bench reference
+----------------------------------------
+
+The first clean-clone CI run of the core with the lock stopped run A1 of
+the loop bench at typical (0.84 us) and at fast (1.04 us) with "timestep
+too small" on the bias reference input (xcore.xbias.vg, then iref). The
+reference input is a common-gate PMOS fed by the bench's ideal 10 uA
+with 10 Mohm, so nothing but device capacitance held that node. The bench
+reference now carries 1 pF across it, as a real reference source would.
+The block benches had run through with the same reference.
+
+
 3 Simulation rate
 =================
 

@@ -13,68 +13,76 @@ nodes.
 ## 1 Block diagram
 
 ```
- IREF -->[bias]-- VBP,VBPC ---------------------------+ (CCO tails)
-           |  +-- VBN,VBNC ----------+ (DAC units)   |
-           +----- VBS -----------+   |               |
- IIN -->(INP)--------------------|---+-->[cco_pair]--+-- CKP --+         +-- UP -->[sro_pair]-- PP[3:0] --+
-        (INM)--------------------|---+-->[ CCO_M  ]----- CKM --+-->[pfd]-+-- DN -->[ SRO_M  ]-- PM[3:0] --+
-          ^ ^                    +--------------------------------------------> (gated current)           |
-          | |                                                                                              |
-          +-+-- 8 units <-- TP[7:0],TM[7:0] <--[quantizer: sample at CLK, XOR with the last sample, <------+
-                [dac]                           rise of stage k -> unit k, fall -> unit k+4] --> DP[3:0], DM[3:0]
-                                                      ^ CLK (100 MHz)
+ IREF -->[bias]-- VBP,VBPC ---------------------------+ (CCO tails, 85 uA)
+           +----- VBN,VBNC -----------+ (DAC units)   |
+ CLK --->[sro_lock]-- VBS --------+   |               |
+ IIN -->(INP)---------------------|---+-->[cco_pair]--+-- CKP --+         +-- UP -->[sro_pair]-- PP[3:0] --+
+        (INM)---------------------|---+-->[ CCO_M  ]----- CKM --+-->[pfd]-+-- DN -->[ SRO_M  ]-- PM[3:0] --+
+          ^ ^                     +---------------------------------------------> (gated current)          |
+          | |                                                                                               |
+          +-+-- 8 units <-- TP[7:0],TM[7:0] <--[quantizer: sample at CLK, XOR with the last sample, <-------+
+                [dac, park driver]                rise of stage k -> unit k, fall -> unit k+4] --> DP[3:0], DM[3:0]
+                                                        ^ CLK (100 MHz)
 ```
 
 The code is D = sum(DP) - sum(DM), from -4 to +4, with an LSB of 6 uA.
-Full scale (+-20 uA) is 3.333 LSB.
+Full scale (+-20 uA) is 3.333 LSB. The SRO tail current comes from
+sro_lock, which locks a half-rate replica line of SRO stages to CLK so
+that the SRO count g = 8 f_H T_s stays near 3.7 at every corner. The PFD
+saturates at +-2 CCO cycles. The DAC parks unused units on a node held at
+the mean CCO node voltage. The CCO pair and the DAC array are drawn in
+Magic from the kit's device generators and simulated extracted.
 
 ## 2 Results
 
-The table gives the figures of the first transistor core. Every figure is
-from transistors (schematic blocks with junction areas and estimated wire
-loads, no layout) unless stated, and names the run that made it. A figure
-that misses its limit is listed in signoff/pending with its reason.
-
-The typical and slow columns of the converter rows come from single
-typical and slow runs of the loop bench after the PFD output fix
-(`signoff sim signoff/linco.toml loop --corner typical`, and `--corner
-slow`), the fast column from the loop bench in the CI run recorded in
-section 3. The block rows come from `signoff sim` of the cco and dac
-benches at each corner, and the CI run gave the same figures. No figure
-here comes from the model or from an extracted layout; neither exists
-yet. At slow and fast the open-loop SRO bias gives SRO
-counts of 2.09 and about 4.8, outside the 3.4 to 4.0 that the loop needs;
-the delay-locked SRO bias is not built yet.
+The table gives the block figures of the core after the corner work,
+from the two clean-clone runs of `.ci/run` made while this revision was
+prepared: the run of the commit before "Loop bench: 1 pF on the bench
+reference", whose loop stopped on a solver stall (design notes 2.25),
+and the run of that commit, whose blocks did not change. The CCO pair
+and the DAC array are simulated extracted from their drawn layouts, and
+every other block is simulated from its schematic with junction areas
+and estimated wire loads. No figure comes from a model, which is not
+built yet. The loop runs of that revision had not finished when this
+table was written, so the converter rows have no figure on this core yet.
+They stand under the pending row linco:spec:*, and the CI report names
+each row that fails.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| tracking error (function_typ, function) | 1% FS typ, 2% FS | 0.958% FS | 39.0% FS | 0.977% FS | schematic (transistors), loop bench |
-| gain error | +-2% | +0.57% | -75.9% | +0.06% | schematic (transistors), loop bench |
-| offset | +-1% FS | -0.68% FS | -0.55% FS | -0.98% FS | schematic (transistors), loop bench |
-| PFD overflows after the step | 0 | 0 | 196 | 0 | schematic (transistors), loop bench |
-| SRO overflows after the step | 0 | 5 | 5 | 2 | schematic (transistors), loop bench |
-| start-up | 30 cycles | 4 | never settles | 205 | schematic (transistors), loop bench |
-| power | 800 uW | 351 uW | 290 uW | 460 uW | schematic (transistors), loop bench |
-| CCO gain | 1.2 to 2.5 MHz/uA | 1.72 | 1.67 | 1.77 | schematic, cco bench |
-| CCO centre frequency | 110 to 150 MHz | 129.4 | 109.8 | 154.1 | schematic, cco bench |
-| DAC unit sigma/mean, 40 seeds | 1.5% | 0.91% | | | schematic, dac bench |
-| model agreement, SNDR, decimator | | not built | | | |
+| converter rows (function, gain, offset, overflows, start-up, power) | specification | not yet known | not yet known | not yet known | loop bench |
+| CCO gain (MHz/uA) | 1.2 to 2.5 | 1.330 | 1.286 | 1.398 | cco bench, extracted pair |
+| CCO centre frequency (MHz) | 110 to 150 | 125.5 | 114.3 | 144.7 | cco bench, extracted pair |
+| CCO tail current (uA) | 85 +-1% (aim) | 85.24 | 84.43 | 86.25 | cco bench, extracted pair |
+| CCO gain difference, 20 seeds at typical (sigma) | 0.3% | 1.45% | | | cco bench, extracted pair |
+| DAC unit current (uA) | 6.000 +-0.5% (aim) | 6.014 | 5.995 | 6.046 | dac_clocked bench, extracted DAC |
+| charge error per INP / INM event (% of 60 fC) | +-0.5% | -0.09 / -0.30 | -0.20 / -0.47 | +0.20 / +0.04 | dac_clocked bench, extracted DAC |
+| PFD against the saturating machine (departures) | 0 | 0 | 0 | 0 | pfd bench, schematic |
+| SRO lock settling (cycles) | 20 | 15.2 | 19.1 | 8.9 | lock bench, schematic |
+| SRO lock ripple | 2% | 0.77% | 0.76% | 0.90% | lock bench, schematic |
+| SRO count g | 3.45 to 3.95 | 3.69 | 3.67 | 3.80 | lock bench, schematic |
 
-Other figures of the same typical loop run: measured SRO counts g of 3.57
-(SRO_P) and 3.58 (SRO_M), CCO gains of 1.72 and 1.70 MHz/uA in the loop,
-and CLK-to-code delays of 0.38 to 0.77 ns. The slow run gives SRO counts
-of 2.09 and 2.06 and CLK-to-code delays of 0.72 to 6.07 ns, and the fast
-run of CI SRO counts of 4.84 and 4.66 and delays of 0.27 to 1.15 ns. The
-slow loop does not reach full scale, so its converter figures describe a
-loop out of range rather than the converter.
+The drawn blocks pass their own configurations (signoff/cco_pair.toml and
+signoff/dac.toml): zero DRC errors, an LVS match, 645 fF of extracted
+wiring in the CCO pair and a DAC unit sigma of 0.96% over 40 seeds. The
+pfd figures also hold at every corner in the runs of `signoff sim
+signoff/linco.toml pfd`. The figures of the quantizer, sro and restart
+benches come from single `signoff sim` runs and are given in the design
+notes, sections 2.13, 2.21 and 2.23.
 
 ## 3 Use
 
-The Python measurements need numpy, scipy and pytest. The sign-off
+The Python measurements need numpy, scipy and pytest, listed in
+requirements.txt, which `make dc` and `make test` install. The sign-off
 command `signoff` is a required tool: it supplies the kit models and the
 cells to every bench and judges every figure against the specification.
 Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every failure is on the pending list, which `.ci/run` prints.
+Magic, ngspice and KLayout are taken from the machine.
+
+Build the layouts of the CCO pair and the DAC array into build/layout/:
+
+    make layout
 
 Run the converter at typical on DC inputs (-20, +20 and 0 uA) and print
 the sinc2-averaged codes (average_negative, average_positive,
@@ -82,26 +90,30 @@ average_zero) with the other loop figures:
 
     make dc
 
-Run the tests (pytest, then `signoff run` on every configuration in
-signoff/):
+Run the tests (pytest, the layouts, then `signoff run` on every
+configuration in signoff/):
 
     make test
 
-`.ci/run` installs what it uses and runs `make test`. On a clean clone
-with an empty HOME, after the PFD output fix, it took 2245 s of wall time
-on this machine (8 cores), almost all of it the loop bench at the three
-corners, and ended green with SIGNOFF OPEN: every open row is on the
-pending list. The fast column of the results table comes from that run.
-A repeat on the tree with only this section's wall time still to be
-written took 2210 s, ended the same way and gave the same figures.
+Two runs stay outside CI and keep their results in the design notes:
+`make overload` (+-30 uA for 50 cycles, then zero input) and `make trace`
+(zero-input runs with INM loaded like INP and with the phase detector fed
+from the other ring). `make pictures` redraws the layout PNGs in doc/.
+
+`.ci/run` installs what it uses, builds the layouts and runs `make
+test`. On a clean clone with an empty HOME, the run of this revision had
+not finished after 47 minutes on this machine (8 cores): the slow loop
+runs take the longest, and the core has 1173 MOSFETs against the 800
+planned. Reaching the 30-minute aim is a pending item.
 
 ## 4 Files
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block |
-| benches/ | cco and dac decks, and the loop command bench (runs A and B) |
+| benches/ | block decks and command benches (cco, dac, dac_clocked, pfd, quantizer, sro, restart, lock, loop) |
 | linco/ | raw-file reading and the converter measurements |
 | tests/ | pytest of the measurements, with cases in tests/cases/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| signoff/ | sign-off configurations (converter, drawn CCO pair, drawn DAC), the locked limits and the pending list; extra/ holds runs outside CI |
+| layout/ | Magic scripts of the CCO pair and the DAC array, and the PNG script |
+| doc/ | design review table, design notes and layout pictures |
