@@ -511,6 +511,11 @@ with 10 Mohm, so nothing but device capacitance held that node. The bench
 reference now carries 1 pF across it, as a real reference source would.
 The block benches had run through with the same reference.
 
+The second clean-clone run got past that point, but stopped run A2 at
+fast at 1.09 us with "timestep too small" on node xcore.xlock.dp of the
+SRO lock. It is not mended yet and is listed in signoff/pending (item
+loop_solver_stall).
+
 
 3 Simulation rate
 =================
