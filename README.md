@@ -102,8 +102,10 @@ from the other ring). `make pictures` redraws the layout PNGs in doc/.
 
 `.ci/run` installs what it uses, builds the layouts and runs `make
 test`. On a clean clone with an empty HOME, the run of this revision had
-not finished after 47 minutes on this machine (8 cores): the slow loop
-runs take the longest, and the core has 1173 MOSFETs against the 800
+not finished after 55 minutes on this machine (8 cores), and it had
+stopped loop run A2 at fast on a solver stall in the SRO lock (design
+notes 2.25, pending item loop_solver_stall). The slow loop runs take the
+longest, and the core has 1173 MOSFETs against the 800
 planned. Reaching the 30-minute aim is a pending item.
 
 ## 4 Files
