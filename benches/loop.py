@@ -5,6 +5,7 @@
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -74,7 +75,7 @@ xcore iin iref clk dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3 vdd 0 linco_core
 * Looser reltol than the block benches, because the whole core would
 * otherwise run several times slower. The 100 ps step cap holds the
 * edge timing.
-.options reltol=3e-3 method=gear
+.options reltol=3e-3 method={method}
 
 .control
 set num_threads=1
@@ -125,7 +126,7 @@ def core_file(folder, variant):
     return copy
 
 
-def write_deck(folder, name, segments, vdd, variant=None):
+def write_deck(folder, name, segments, vdd, variant=None, method="trap"):
     wave, stop = input_wave(segments)
     saves = ["v(vdd)", "i(vdd)", "v(clk)"]
     saves += [f"v(xcore.{node})" for node in PROBES]
@@ -142,6 +143,7 @@ def write_deck(folder, name, segments, vdd, variant=None):
         saves=" ".join(saves),
         stop=f"{stop:.4g}",
         raw=folder / "run.raw",
+        method=method,
     )
     (folder / "run.sp").write_text(text)
     return stop
@@ -151,15 +153,16 @@ def write_deck(folder, name, segments, vdd, variant=None):
 # Simulation
 # ------------------------------------------------------------------
 
-def simulate(folder, name, segments, vdd, variant=None):
+def simulate(folder, name, segments, vdd, variant=None, method="trap"):
     folder.mkdir(parents=True, exist_ok=True)
-    stop = write_deck(folder, name, segments, vdd, variant)
+    stop = write_deck(folder, name, segments, vdd, variant, method)
     with open(folder / "ngspice.log", "w") as log:
         process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
                                    stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
+    (folder / "cpu_seconds").write_text(f"{cpu:.1f}\n")
     if process.returncode != 0:
         raise MeasurementError(f"run {name}: ngspice exited with {process.returncode}, "
                                f"see {folder / 'ngspice.log'}")
@@ -168,6 +171,29 @@ def simulate(folder, name, segments, vdd, variant=None):
         raise MeasurementError(f"run {name}: transient stopped at {record['time'][-1]:.4g} s "
                                f"of {stop:.4g} s")
     return record, cpu, stop
+
+
+def simulate_or_retry(folder, name, segments, vdd, variant=None):
+    """One run on trapezoidal integration, and once more on gear if it stalls.
+
+    The kit's PSP devices stop a long run now and then with "timestep
+    too small" at nodes that differ from run to run. The stalled run is
+    kept beside the retry, and the retry is counted in the figures.
+    """
+    try:
+        record, cpu, stop = simulate(folder, name, segments, vdd, variant, "trap")
+        return record, cpu, stop, 0
+    except MeasurementError as error:
+        if "transient stopped" not in str(error):
+            raise
+        print(f"{error}; run again on gear integration", file=sys.stderr)
+    stalled = folder.with_name(folder.name + "_stalled")
+    if stalled.exists():
+        shutil.rmtree(stalled)
+    folder.rename(stalled)
+    spent = float((stalled / "cpu_seconds").read_text())
+    record, cpu, stop = simulate(folder, name, segments, vdd, variant, "gear")
+    return record, cpu + spent, stop, 1
 
 
 def signal(record, name):
@@ -301,8 +327,8 @@ def run_all(work, runs, vdd, variants=None):
     """Simulate the runs side by side, one ngspice process each."""
     variants = variants or {}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = {name: pool.submit(simulate, work / f"run_{name.lower()}", name, segments, vdd,
-                                     variants.get(name))
+        futures = {name: pool.submit(simulate_or_retry, work / f"run_{name.lower()}", name,
+                                     segments, vdd, variants.get(name))
                    for name, segments in runs.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -324,7 +350,7 @@ def converter(args, vdd, work):
 
     analysed, records = {}, {}
     for name, segments in runs.items():
-        record, _, _ = results[name]
+        record, _, _, _ = results[name]
         bounds = run_segments(segments)
         # every segment but A2's short lead is averaged
         marked = [(start, stop, sign, not (name == "A2" and index == 0))
@@ -415,8 +441,9 @@ def converter(args, vdd, work):
         "clk_to_code_max_ns":      max(delay[1] for delay in delays) * 1e9,
     }
     for name in runs:
-        _, cpu, stop = results[name]
+        _, cpu, stop, retried = results[name]
         printed[f"cpu_seconds_{name.lower()}"] = cpu
+        printed[f"solver_retries_{name.lower()}"] = retried
         printed[f"rate_ns_per_cpu_s_{name.lower()}"] = stop * 1e9 / cpu
     return printed
 
@@ -431,7 +458,7 @@ def overload(args, vdd, work):
     half = vdd / 2
     printed = {}
     for name, segments in runs.items():
-        record, cpu, _ = results[name]
+        record, cpu, _, _ = results[name]
         (start, release, sign), (_, stop, _) = run_segments(segments)
         run = analyse(record, vdd, [(start, release, sign, False), (release, stop, 0, False)])
         codes, times = run["codes"], run["code_edges"]
@@ -458,7 +485,7 @@ def trace(args, vdd, work):
     results = run_all(work, runs, vdd, {"BAL": "balanced", "SWP": "swapped"})
     printed = {}
     for name, label in (("B", "plain"), ("BAL", "balanced"), ("SWP", "swapped")):
-        record, cpu, _ = results[name]
+        record, cpu, _, _ = results[name]
         marked = [(start, stop, sign, True) for start, stop, sign in run_segments(runs[name])]
         run = analyse(record, vdd, marked)
         printed[f"offset_pct_fs_{label}"] = 100 * run["averages"][0] / (2 * FULL_SCALE / LSB)

@@ -513,8 +513,40 @@ The block benches had run through with the same reference.
 
 The second clean-clone run got past that point, but stopped run A2 at
 fast at 1.09 us with "timestep too small" on node xcore.xlock.dp of the
-SRO lock. It is not mended yet and is listed in signoff/pending (item
-loop_solver_stall).
+SRO lock, and run A1 at typical at 0.969 us on the bench input node. Both
+were taken up in section 2.26.
+
+2.26 Solver stalls in the loop runs
+-----------------------------------
+
+The two decks that stalled in the second clean-clone run were run again by
+hand, cut at 1.3 us, eight at a time on the machine. Each stalled again at
+the same time and node, so a stall is repeatable for a given deck. The
+table gives what each change of the solver settings did.
+
+=======================================  ======================  ======================
+Setting (gear and reltol 3e-3 unless     Run A1, typical         Run A2, fast
+named)                                   (stall at 0.969 us)     (stall at 1.092 us)
+=======================================  ======================  ======================
+as in the bench (100 ps step cap)        stall, 0.969 us, iin    stall, 1.092 us, dp
+itl4 = 100                               same stall              same stall
+gmin = 1e-11                             passes                  same stall
+rshunt = 1e12                            passes                  stall, 1.224 us, half
+abstol = 1e-10, vntol = 1e-5             stall, 0.618 us, clk    not run to the end
+200 ps step cap                          not run to the end      stall, 0.103 us, a1
+400 ps step cap                          stall, 0.208 us, dm     stall, 0.107 us, clk
+trapezoidal integration                  passes                  passes
+=======================================  ======================  ======================
+
+The stalls come at nodes that change with every setting (the bench input,
+the lock's divider and its buffer, CLK), and a larger step cap brings them
+within the first 0.2 us, so they follow rejected steps rather than any one
+node of the design. Trapezoidal integration, which every block bench
+already uses, ran both decks through and took 796 and 900 CPU-seconds for
+1.3 us against 694 s for 0.969 us and 805 s for 1.092 us on gear. The loop
+bench now runs on trapezoidal integration and, if a run still stalls,
+keeps the stalled run beside a second one on gear and prints
+solver_retries for each run, with both runs' CPU seconds added.
 
 
 3 Simulation rate
