@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from linco import MeasurementError, read_raw  # noqa: E402
+from linco import MeasurementError, run_ngspice, signal  # noqa: E402
 from linco.lock import lock_figures, revolutions, worst_count  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -88,23 +87,7 @@ def write_deck(folder, vdd, stop):
 def simulate(folder, vdd, stop):
     folder.mkdir(parents=True, exist_ok=True)
     write_deck(folder, vdd, stop)
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise MeasurementError(f"ngspice failed, see {folder / 'ngspice.log'}")
-    _, record = read_raw(folder / "run.raw")
-    if record["time"][-1] < stop - 1e-9:
-        raise MeasurementError(f"transient stopped at {record['time'][-1]:.4g} s of {stop:.4g} s")
-    return record, usage.ru_utime + usage.ru_stime
-
-
-def signal(record, name):
-    for key in (f"v({name})", name, f"i(@n.{name}[ids])"):
-        if key in record:
-            return np.asarray(record[key], dtype=float)
-    raise MeasurementError(f"signal {name} missing from the record")
+    return run_ngspice(folder, stop)
 
 
 def final_mean(record, name, start):

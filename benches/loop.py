@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,16 +17,18 @@ sys.path.insert(0, str(ROOT))
 from linco import (  # noqa: E402
     MeasurementError,
     check_segment_activity,
-    crossings,
+    edges,
     figures,
     five_state_overflows,
     pfd_disagreements,
-    read_raw,
+    run_ngspice,
     sample_code,
+    signal,
     sinc2_average,
     sro_overflows,
     startup_cycles,
     supply_power,
+    toggles,
 )
 
 # ------------------------------------------------------------------
@@ -154,38 +155,11 @@ def write_deck(folder, name, segments, vdd, variant=None):
 def simulate(folder, name, segments, vdd, variant=None):
     folder.mkdir(parents=True, exist_ok=True)
     stop = write_deck(folder, name, segments, vdd, variant)
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    if process.returncode != 0:
-        raise MeasurementError(f"run {name}: ngspice exited with {process.returncode}, "
-                               f"see {folder / 'ngspice.log'}")
-    _, record = read_raw(folder / "run.raw")
-    if record["time"][-1] < stop - 1e-9:
-        raise MeasurementError(f"run {name}: transient stopped at {record['time'][-1]:.4g} s "
-                               f"of {stop:.4g} s")
+    try:
+        record, cpu = run_ngspice(folder, stop)
+    except MeasurementError as error:
+        raise MeasurementError(f"run {name}: {error}") from None
     return record, cpu, stop
-
-
-def signal(record, name):
-    keys = (name, f"v({name})", name.replace("i(", "").replace(")", "#branch"))
-    for key in keys:
-        if key in record:
-            return np.asarray(record[key], dtype=float)
-    raise MeasurementError(f"signal {name} missing from the record")
-
-
-def edges(record, name, threshold, direction="rise"):
-    return crossings(record["time"], signal(record, name), threshold, direction)
-
-
-def toggles(record, name, threshold):
-    both = np.concatenate((edges(record, name, threshold, "rise"),
-                           edges(record, name, threshold, "fall")))
-    return np.sort(both)
 
 
 # ------------------------------------------------------------------

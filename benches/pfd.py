@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -15,10 +14,11 @@ sys.path.insert(0, str(ROOT))
 
 from linco import (  # noqa: E402
     MeasurementError,
-    crossings,
+    edges,
     five_state_overflows,
     pfd_disagreements,
-    read_raw,
+    run_ngspice,
+    signal,
 )
 
 # ------------------------------------------------------------------
@@ -98,21 +98,14 @@ def main():
         raw=work / "run.raw",
     )
     (work / "run.sp").write_text(text)
-    with open(work / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work,
-                                stdout=log, stderr=subprocess.STDOUT).returncode
-    if status != 0:
-        raise MeasurementError(f"ngspice exited with {status}, see {work / 'ngspice.log'}")
+    record, _ = run_ngspice(work, STOP)
 
-    _, record = read_raw(work / "run.raw")
     t = record["time"]
-    if t[-1] < STOP - 1e-9:
-        raise MeasurementError(f"transient stopped at {t[-1]:.4g} s")
     half = vdd / 2
-    up = np.asarray(record["v(up)"], float)
-    dn = np.asarray(record["v(dn)"], float)
-    ckp = crossings(t, record["v(ckp)"], half, "rise")
-    ckm = crossings(t, record["v(ckm)"], half, "rise")
+    up = signal(record, "up")
+    dn = signal(record, "dn")
+    ckp = edges(record, "ckp", half)
+    ckm = edges(record, "ckm", half)
 
     # The stimulus must drive the ideal machine into both ends
     t_from, t_to = START + SETTLE, STOP - 1e-9
@@ -129,7 +122,7 @@ def main():
     both = int(np.sum((up[powered] > half) & (dn[powered] > half)))
     disagreements = pfd_disagreements(t, up, dn, half, ckp, ckm, t_from, t_to,
                                       min_width=1.5e-9)
-    delays = [crossings(t, up, half, "rise"), crossings(t, dn, half, "rise")]
+    delays = [edges(record, "up", half), edges(record, "dn", half)]
     lags = []
     for rises, clock in zip(delays, (ckp, ckm)):
         rises = rises[rises > t_from]

@@ -4,7 +4,6 @@
 # ------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from linco import MeasurementError, crossings, read_raw  # noqa: E402
+from linco import MeasurementError, edges, run_ngspice, signal, toggles  # noqa: E402
 from linco.sro import (  # noqa: E402
     pulse_gain_error,
     pulse_widths,
@@ -138,23 +137,7 @@ def write_deck(folder, vdd):
 def simulate(folder, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     write_deck(folder, vdd)
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    if os.waitstatus_to_exitcode(status) != 0:
-        raise MeasurementError(f"ngspice failed, see {folder / 'ngspice.log'}")
-    _, record = read_raw(folder / "run.raw")
-    if record["time"][-1] < STOP - 1e-9:
-        raise MeasurementError(f"transient stopped at {record['time'][-1]:.4g} s of {STOP:.4g} s")
-    return record, usage.ru_utime + usage.ru_stime
-
-
-def signal(record, name):
-    for key in (f"v({name})", name, f"i(@n.{name}[ids])", f"@n.{name}[ids]"):
-        if key in record:
-            return np.asarray(record[key], dtype=float)
-    raise MeasurementError(f"signal {name} missing from the record")
+    return run_ngspice(folder, STOP)
 
 
 def window_mean(record, name, start, stop):
@@ -168,40 +151,35 @@ def window_mean(record, name, start, stop):
 # ------------------------------------------------------------------
 
 def ring_figures(record, side, half):
-    t = record["time"]
     ring = RINGS[side]
     outputs = [f"p{side}{k}" for k in range(4)]
 
     # skew over the free-running window before the hold
     worst = 0.0
     for (node_p, node_m), output in zip(stage_nodes(ring), outputs):
-        v_out = signal(record, output)
         inside = lambda times: times[(times >= RATE_START) & (times <= HOLD - SETTLE)]
-        rises = inside(crossings(t, v_out, half, "rise"))
-        falls = inside(crossings(t, v_out, half, "fall"))
-        m_writes = crossings(t, signal(record, node_m), half, "fall")
-        p_writes = crossings(t, signal(record, node_p), half, "fall")
+        rises = inside(edges(record, output, half, "rise"))
+        falls = inside(edges(record, output, half, "fall"))
+        m_writes = edges(record, node_m, half, "fall")
+        p_writes = edges(record, node_p, half, "fall")
         rise_delays = write_delays(m_writes, rises, SAMPLE / 2)
         fall_delays = write_delays(p_writes, falls, SAMPLE / 2)
         worst = max(worst, skew(rise_delays, fall_delays))
 
-    marks = crossings(t, signal(record, outputs[0]), half, "rise")
+    marks = edges(record, outputs[0], half, "rise")
     rate = revolution_rate(marks, RATE_START, HOLD - SETTLE)
     late_rate = revolution_rate(marks, RELEASE + SETTLE, STOP)
-    edges = np.sort(np.concatenate(
-        [crossings(t, signal(record, output), half, direction)
-         for output in outputs for direction in ("rise", "fall")]))
+    ring_edges = np.sort(np.concatenate([toggles(record, output, half) for output in outputs]))
 
-    gate = signal(record, GATES[side])
-    widths = pulse_widths(crossings(t, gate, half, "rise"), crossings(t, gate, half, "fall"),
-                          HOLD + EDGE, RELEASE - EDGE)
+    gate = GATES[side]
+    gate_rises = edges(record, gate, half, "rise")
+    gate_falls = edges(record, gate, half, "fall")
+    widths = pulse_widths(gate_rises, gate_falls, HOLD + EDGE, RELEASE - EDGE)
     if len(widths) != PULSES:
-        raise MeasurementError(f"{len(widths)} gate pulses of {PULSES} on {GATES[side]}")
-    hold = crossings(t, gate, half, "fall")
-    hold = hold[hold >= HOLD - EDGE][0]
-    release = crossings(t, gate, half, "rise")
-    release = release[release >= RELEASE - EDGE][0]
-    error = pulse_gain_error(edges, marks, hold, release, widths, rate, SETTLE)
+        raise MeasurementError(f"{len(widths)} gate pulses of {PULSES} on {gate}")
+    hold = gate_falls[gate_falls >= HOLD - EDGE][0]
+    release = gate_rises[gate_rises >= RELEASE - EDGE][0]
+    error = pulse_gain_error(ring_edges, marks, hold, release, widths, rate, SETTLE)
 
     tail = window_mean(record, f"{ring}.xnt.nsg13_lv_nmos", RATE_START, HOLD - SETTLE)
     return {

@@ -17,6 +17,7 @@ from .measure import (
     startup_cycles,
     supply_power,
 )
+from .spice import edges, run_ngspice, signal, toggles
 
 __all__ = [
     "MeasurementError",
@@ -32,4 +33,8 @@ __all__ = [
     "sro_overflows",
     "startup_cycles",
     "supply_power",
+    "edges",
+    "run_ngspice",
+    "signal",
+    "toggles",
 ]

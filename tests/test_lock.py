@@ -3,23 +3,20 @@
 # ------------------------------------------------------------------
 
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from linco import MeasurementError  # noqa: E402
-from linco.lock import (  # noqa: E402
+from linco import MeasurementError
+from linco.lock import (
     circulating_edges,
     lock_figures,
     revolutions,
     worst_count,
 )
 
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 10e-9
 
 

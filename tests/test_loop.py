@@ -2,19 +2,11 @@
 # test_loop.py  loop bench decks and simulation failures
 # ------------------------------------------------------------------
 
-import os
-import stat
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
-
-import loop  # noqa: E402
-from linco import MeasurementError  # noqa: E402
+import loop
+from linco import MeasurementError
 
 
 @pytest.fixture
@@ -26,15 +18,6 @@ def signoff_env(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     return header, netlist
-
-
-def fake_ngspice(tmp_path, monkeypatch, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body)
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
 
 # ------------------------------------------------------------------
@@ -82,23 +65,23 @@ def test_deck_takes_the_signoff_netlist(tmp_path, signoff_env):
 # Failed simulations
 # ------------------------------------------------------------------
 
-def test_failed_ngspice_fails(tmp_path, monkeypatch, signoff_env):
-    fake_ngspice(tmp_path, monkeypatch, "exit 1\n")
-    with pytest.raises(MeasurementError, match="exited"):
+def test_failed_ngspice_fails(tmp_path, fake_ngspice, signoff_env):
+    fake_ngspice("exit 1\n")
+    with pytest.raises(MeasurementError, match="run A: ngspice exited with 1"):
         loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)
 
 
-def test_missing_raw_fails(tmp_path, monkeypatch, signoff_env):
-    fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+def test_missing_raw_fails(tmp_path, fake_ngspice, signoff_env):
+    fake_ngspice("exit 0\n")
     with pytest.raises(MeasurementError):
         loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)
 
 
-def test_short_transient_fails(cases, tmp_path, monkeypatch, signoff_env):
+def test_short_transient_fails(cases, tmp_path, fake_ngspice, signoff_env):
     # a raw file that ends at 50 ns of a 120 ns run
     raw = cases / "good_ascii.raw"
     text = raw.read_text().replace("e-09", "e-08")
     (tmp_path / "short.raw").write_text(text)
-    fake_ngspice(tmp_path, monkeypatch, f"cp {tmp_path / 'short.raw'} run.raw\n")
-    with pytest.raises(MeasurementError, match="stopped"):
+    fake_ngspice(f"cp {tmp_path / 'short.raw'} run.raw\n")
+    with pytest.raises(MeasurementError, match="run A: transient stopped"):
         loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)

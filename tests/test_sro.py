@@ -2,17 +2,11 @@
 # test_sro.py  SRO skew and gate-pulse gain measurement
 # ------------------------------------------------------------------
 
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from linco import MeasurementError  # noqa: E402
-from linco.sro import (  # noqa: E402
+from linco import MeasurementError
+from linco.sro import (
     pulse_gain_error,
     pulse_widths,
     revolution_rate,

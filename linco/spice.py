@@ -1,0 +1,72 @@
+# ------------------------------------------------------------------
+# spice.py  ngspice batch runs and record lookups
+# ------------------------------------------------------------------
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasurementError
+from .measure import crossings
+from .rawfile import read_raw
+
+
+# ------------------------------------------------------------------
+# Batch run
+# ------------------------------------------------------------------
+
+def run_ngspice(folder, stop):
+    """Run run.sp in folder and read the run.raw it writes.
+
+    The transient must reach stop to within 1 ns. Returns the record
+    and the CPU seconds of the ngspice process.
+    """
+    folder = Path(folder)
+    log_path = folder / "ngspice.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        # wait4 rather than wait, for the child's own CPU time
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {process.returncode}, see {log_path}")
+
+    _, record = read_raw(folder / "run.raw")
+    end = record["time"][-1]
+    if end < stop - 1e-9:
+        raise MeasurementError(f"transient stopped at {end:.4g} s of {stop:.4g} s")
+    return record, usage.ru_utime + usage.ru_stime
+
+
+# ------------------------------------------------------------------
+# Record lookups
+# ------------------------------------------------------------------
+
+def signal(record, name):
+    """The trace of a node, device or source, by any key ngspice writes.
+
+    name is tried as given, as a node voltage, as a MOSFET drain current
+    (the device's instance path) and, for i(source), as a branch.
+    """
+    keys = [name, f"v({name})", f"i(@n.{name}[ids])", f"@n.{name}[ids]"]
+    if name.startswith("i(") and name.endswith(")"):
+        keys.append(f"{name[2:-1]}#branch")
+    for key in keys:
+        if key in record:
+            return np.asarray(record[key], dtype=float)
+    raise MeasurementError(f"signal {name} missing from the record")
+
+
+def edges(record, name, threshold, direction="rise"):
+    """Crossing times of one signal through threshold."""
+    return crossings(record["time"], signal(record, name), threshold, direction)
+
+
+def toggles(record, name, threshold):
+    """Rising and falling crossing times of one signal, sorted."""
+    both = np.concatenate((edges(record, name, threshold, "rise"),
+                           edges(record, name, threshold, "fall")))
+    return np.sort(both)

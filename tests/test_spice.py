@@ -1,0 +1,96 @@
+# ------------------------------------------------------------------
+# test_spice.py  ngspice batch runs and record lookups
+# ------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from linco import MeasurementError, edges, read_raw, run_ngspice, signal, toggles
+
+TIME = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+CKP  = np.array([0.0, 0.9, 1.8, 0.9, 0.0])
+
+
+# ------------------------------------------------------------------
+# Batch run
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["good_ascii.raw", "good_binary.raw"])
+def test_good_run_reads(cases, tmp_path, fake_ngspice, name):
+    fake_ngspice(f"cp {cases / name} run.raw\n")
+    record, cpu = run_ngspice(tmp_path, 4e-9)
+    np.testing.assert_allclose(record["time"], TIME, rtol=1e-12)
+    np.testing.assert_allclose(record["v(ckp)"], CKP, rtol=1e-12)
+    assert cpu >= 0.0
+    assert (tmp_path / "ngspice.log").exists()
+
+
+def test_run_within_a_nanosecond_of_stop_passes(cases, tmp_path, fake_ngspice):
+    fake_ngspice(f"cp {cases / 'good_ascii.raw'} run.raw\n")
+    record, _ = run_ngspice(tmp_path, 4.9e-9)
+    assert record["time"][-1] == pytest.approx(4e-9)
+
+
+def test_short_run_fails(cases, tmp_path, fake_ngspice):
+    fake_ngspice(f"cp {cases / 'good_ascii.raw'} run.raw\n")
+    with pytest.raises(MeasurementError, match="transient stopped at 4e-09 s of 1.2e-07 s"):
+        run_ngspice(tmp_path, 120e-9)
+
+
+def test_failed_exit_fails(tmp_path, fake_ngspice):
+    fake_ngspice("exit 3\n")
+    with pytest.raises(MeasurementError, match="ngspice exited with 3, see .*ngspice.log"):
+        run_ngspice(tmp_path, 4e-9)
+
+
+def test_missing_raw_fails(tmp_path, fake_ngspice):
+    fake_ngspice("exit 0\n")
+    with pytest.raises(MeasurementError, match="cannot read"):
+        run_ngspice(tmp_path, 4e-9)
+
+
+def test_run_is_logged(tmp_path, fake_ngspice):
+    fake_ngspice('echo "ngspice $*"\nexit 1\n')
+    with pytest.raises(MeasurementError):
+        run_ngspice(tmp_path, 4e-9)
+    assert (tmp_path / "ngspice.log").read_text() == "ngspice -b run.sp\n"
+
+
+# ------------------------------------------------------------------
+# Record lookups
+# ------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, key", [
+    ("ckp",                     "v(ckp)"),
+    ("v(ckp)",                  "v(ckp)"),
+    ("i(vdd)",                  "vdd#branch"),
+    ("xsro.xnt.nsg13_lv_nmos",  "i(@n.xsro.xnt.nsg13_lv_nmos[ids])"),
+    ("xlock.xnt.nsg13_lv_nmos", "@n.xlock.xnt.nsg13_lv_nmos[ids]"),
+])
+def test_signal_key_forms(name, key):
+    record = {"time": TIME, key: CKP}
+    trace = signal(record, name)
+    assert trace.dtype == np.float64
+    np.testing.assert_array_equal(trace, CKP)
+
+
+def test_exact_key_comes_first():
+    record = {"time": TIME, "i(vdd)": CKP, "vdd#branch": -CKP}
+    np.testing.assert_array_equal(signal(record, "i(vdd)"), CKP)
+
+
+def test_missing_key_fails(cases):
+    _, record = read_raw(cases / "good_ascii.raw")
+    with pytest.raises(MeasurementError, match="signal ckm missing from the record"):
+        signal(record, "ckm")
+    with pytest.raises(MeasurementError):
+        edges(record, "ckm", 0.9)
+
+
+def test_edges_and_toggles(cases):
+    _, record = read_raw(cases / "good_ascii.raw")
+    rise = 1e-9 + 1e-9 / 9
+    fall = 2e-9 + 8e-9 / 9
+    np.testing.assert_allclose(edges(record, "ckp", 1.0), [rise], rtol=1e-12)
+    np.testing.assert_allclose(edges(record, "ckp", 1.0, "fall"), [fall], rtol=1e-12)
+    np.testing.assert_allclose(toggles(record, "ckp", 1.0), [rise, fall], rtol=1e-12)
