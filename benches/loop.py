@@ -6,7 +6,6 @@
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,16 +18,18 @@ sys.path.insert(0, str(ROOT))
 from linco import (  # noqa: E402
     MeasurementError,
     check_segment_activity,
-    crossings,
+    edges,
     figures,
     five_state_overflows,
     pfd_disagreements,
-    read_raw,
+    run_ngspice,
     sample_code,
+    signal,
     sinc2_average,
     sro_overflows,
     startup_cycles,
     supply_power,
+    toggles,
 )
 
 # ------------------------------------------------------------------
@@ -156,20 +157,10 @@ def write_deck(folder, name, segments, vdd, variant=None, method="trap"):
 def simulate(folder, name, segments, vdd, variant=None, method="trap"):
     folder.mkdir(parents=True, exist_ok=True)
     stop = write_deck(folder, name, segments, vdd, variant, method)
-    with open(folder / "ngspice.log", "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder,
-                                   stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    cpu = usage.ru_utime + usage.ru_stime
-    (folder / "cpu_seconds").write_text(f"{cpu:.1f}\n")
-    if process.returncode != 0:
-        raise MeasurementError(f"run {name}: ngspice exited with {process.returncode}, "
-                               f"see {folder / 'ngspice.log'}")
-    _, record = read_raw(folder / "run.raw")
-    if record["time"][-1] < stop - 1e-9:
-        raise MeasurementError(f"run {name}: transient stopped at {record['time'][-1]:.4g} s "
-                               f"of {stop:.4g} s")
+    try:
+        record, cpu = run_ngspice(folder, stop)
+    except MeasurementError as error:
+        raise MeasurementError(f"run {name}: {error}", error.cpu_seconds) from None
     return record, cpu, stop
 
 
@@ -187,31 +178,13 @@ def simulate_or_retry(folder, name, segments, vdd, variant=None):
         if "transient stopped" not in str(error):
             raise
         print(f"{error}; run again on gear integration", file=sys.stderr)
+        spent = error.cpu_seconds
     stalled = folder.with_name(folder.name + "_stalled")
     if stalled.exists():
         shutil.rmtree(stalled)
     folder.rename(stalled)
-    spent = float((stalled / "cpu_seconds").read_text())
     record, cpu, stop = simulate(folder, name, segments, vdd, variant, "gear")
     return record, cpu + spent, stop, 1
-
-
-def signal(record, name):
-    keys = (name, f"v({name})", name.replace("i(", "").replace(")", "#branch"))
-    for key in keys:
-        if key in record:
-            return np.asarray(record[key], dtype=float)
-    raise MeasurementError(f"signal {name} missing from the record")
-
-
-def edges(record, name, threshold, direction="rise"):
-    return crossings(record["time"], signal(record, name), threshold, direction)
-
-
-def toggles(record, name, threshold):
-    both = np.concatenate((edges(record, name, threshold, "rise"),
-                           edges(record, name, threshold, "fall")))
-    return np.sort(both)
 
 
 # ------------------------------------------------------------------
