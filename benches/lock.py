@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from linco import MeasurementError, run_ngspice, signal  # noqa: E402
+from linco import bench_main, print_figures, run_ngspice, signal  # noqa: E402
 from linco.lock import lock_figures, revolutions, worst_count  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -132,13 +132,8 @@ def main():
         "vbs_v":           final_mean(record, "vbs", window_start),
         "cpu_seconds":     cpu,
     }
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(printed)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"lock bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "lock")

@@ -17,11 +17,13 @@ sys.path.insert(0, str(ROOT))
 
 from linco import (  # noqa: E402
     MeasurementError,
+    bench_main,
     check_segment_activity,
     edges,
     figures,
     five_state_overflows,
     pfd_disagreements,
+    print_figures,
     run_ngspice,
     sample_code,
     signal,
@@ -489,13 +491,8 @@ def main():
         printed = trace(args, vdd, work)
     else:
         printed = converter(args, vdd, work)
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(printed)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "loop")

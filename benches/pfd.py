@@ -13,10 +13,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from linco import (  # noqa: E402
-    MeasurementError,
+    bench_main,
     edges,
     five_state_overflows,
     pfd_disagreements,
+    print_figures,
     run_ngspice,
     signal,
 )
@@ -137,13 +138,8 @@ def main():
         "reached_minus_two": reached_minus,
         "delay_max_ns":      float(lags.max()) * 1e9 if len(lags) else float("nan"),
     }
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(printed)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"pfd bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "pfd")

@@ -12,7 +12,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from linco import MeasurementError, edges, run_ngspice, signal, toggles  # noqa: E402
+from linco import (  # noqa: E402
+    MeasurementError,
+    bench_main,
+    edges,
+    print_figures,
+    run_ngspice,
+    signal,
+    toggles,
+)
 from linco.sro import (  # noqa: E402
     pulse_gain_error,
     pulse_widths,
@@ -222,13 +230,8 @@ def main():
         "vbs_v":               window_mean(record, "vbs", RATE_START, HOLD - SETTLE),
         "cpu_seconds":         cpu,
     }
-    for name, value in printed.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(printed)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"sro bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench_main(main, "sro")

@@ -17,10 +17,12 @@ from .measure import (
     startup_cycles,
     supply_power,
 )
-from .spice import edges, run_ngspice, signal, toggles
+from .spice import bench_main, edges, print_figures, run_ngspice, signal, toggles
 
 __all__ = [
     "MeasurementError",
+    "bench_main",
+    "print_figures",
     "read_raw",
     "check_activity",
     "check_segment_activity",

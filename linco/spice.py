@@ -4,6 +4,7 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -74,3 +75,22 @@ def toggles(record, name, threshold):
     both = np.concatenate((edges(record, name, threshold, "rise"),
                            edges(record, name, threshold, "fall")))
     return np.sort(both)
+
+
+# ------------------------------------------------------------------
+# Bench output
+# ------------------------------------------------------------------
+
+def print_figures(printed):
+    """One `name = value` line a figure, as the sign-off reads them."""
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+
+
+def bench_main(main, bench):
+    """Run a bench's main, and exit 1 with the reason if a measurement fails."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{bench} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
