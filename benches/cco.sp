@@ -8,9 +8,13 @@ xbias iref vbp vbpc vbn vbnc vdd 0 bias
 xcco  inp inm ckp ckm vbp vbpc vdd 0 cco_pair
 xpfd  ckp ckm up dn vdd 0 pfd
 
-* bench sinks set the ring current to 85 uA less the sink
-isp inp 0 pwl(0 20u 330n 20u 331n 10u 430n 10u 431n 0)
-ism inm 0 pwl(0 20u 330n 20u 331n 10u 430n 10u 431n 0)
+* Bench sinks set the ring current to 85 uA less the sink. The two rings
+* step through 65, 75 and 85 uA in a different order, so they are always
+* 10 or 20 uA apart. Two rings near one frequency pull each other through
+* the shared supply, bias and wiring, and a gain taken then is the pulled
+* one (design notes 2.27).
+isp inp 0 pwl(0 20u 365n 20u 366n 10u 475n 10u 476n 0)
+ism inm 0 pwl(0 0   365n 0   366n 20u 475n 20u 476n 10u)
 
 * Tail copies on the same bias, each drain forced to its CCO node, so
 * the probe current is the tail current at the node voltage of the run.
@@ -25,24 +29,26 @@ etm   tmd 0 inm 0 1
 .control
 set num_threads=1
 save v(ckp) v(ckm) v(inp) v(inm) i(etp) i(etm)
-tran 20p 525n
-meas tran tp65 trig v(ckp) val=0.6 rise=1 td=265n targ v(ckp) val=0.6 rise=6 td=265n
-meas tran tm65 trig v(ckm) val=0.6 rise=1 td=265n targ v(ckm) val=0.6 rise=6 td=265n
-meas tran tp75 trig v(ckp) val=0.6 rise=1 td=370n targ v(ckp) val=0.6 rise=6 td=370n
-meas tran tm75 trig v(ckm) val=0.6 rise=1 td=370n targ v(ckm) val=0.6 rise=6 td=370n
-meas tran tp85 trig v(ckp) val=0.6 rise=1 td=470n targ v(ckp) val=0.6 rise=6 td=470n
-meas tran tm85 trig v(ckm) val=0.6 rise=1 td=470n targ v(ckm) val=0.6 rise=6 td=470n
-meas tran vinp_v avg v(inp) from=370n to=430n
-meas tran vinm_v avg v(inm) from=370n to=430n
-meas tran vinp85_v avg v(inp) from=470n to=525n
-meas tran itp avg i(etp) from=370n to=430n
-meas tran itm avg i(etm) from=370n to=430n
+tran 20p 590n
+
+* eight periods a point, each window inside its current step
+meas tran tp65 trig v(ckp) val=0.6 rise=1 td=265n targ v(ckp) val=0.6 rise=9 td=265n
+meas tran tm85 trig v(ckm) val=0.6 rise=1 td=265n targ v(ckm) val=0.6 rise=9 td=265n
+meas tran tp75 trig v(ckp) val=0.6 rise=1 td=390n targ v(ckp) val=0.6 rise=9 td=390n
+meas tran tm65 trig v(ckm) val=0.6 rise=1 td=390n targ v(ckm) val=0.6 rise=9 td=390n
+meas tran tp85 trig v(ckp) val=0.6 rise=1 td=500n targ v(ckp) val=0.6 rise=9 td=500n
+meas tran tm75 trig v(ckm) val=0.6 rise=1 td=500n targ v(ckm) val=0.6 rise=9 td=500n
+meas tran vinp_v avg v(inp) from=390n to=475n
+meas tran vinm_v avg v(inm) from=500n to=585n
+meas tran vinp85_v avg v(inp) from=500n to=585n
+meas tran itp avg i(etp) from=390n to=475n
+meas tran itm avg i(etm) from=500n to=585n
 let tail_p_ua = itp*1e6
 let tail_m_ua = itm*1e6
-let fcco_mhz = 5/tp75/1e6
-let fcco_m_mhz = 5/tm75/1e6
-let gain_mhz_per_ua = (5/tp85-5/tp65)/20/1e6
-let gain_m_mhz_per_ua = (5/tm85-5/tm65)/20/1e6
+let fcco_mhz = 8/tp75/1e6
+let fcco_m_mhz = 8/tm75/1e6
+let gain_mhz_per_ua = (8/tp85-8/tp65)/20/1e6
+let gain_m_mhz_per_ua = (8/tm85-8/tm65)/20/1e6
 let gain_diff_pct = 100*(gain_mhz_per_ua-gain_m_mhz_per_ua)/gain_mhz_per_ua
 print tail_p_ua tail_m_ua vinp_v vinm_v vinp85_v fcco_mhz fcco_m_mhz gain_mhz_per_ua gain_m_mhz_per_ua gain_diff_pct
 .endc

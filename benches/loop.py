@@ -5,7 +5,6 @@
 
 import argparse
 import os
-import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -24,7 +23,7 @@ from linco import (  # noqa: E402
     five_state_overflows,
     pfd_disagreements,
     print_figures,
-    run_ngspice,
+    run_ngspice_retry,
     sample_code,
     signal,
     sinc2_average,
@@ -156,37 +155,16 @@ def write_deck(folder, name, segments, vdd, variant=None, method="trap"):
 # Simulation
 # ------------------------------------------------------------------
 
-def simulate(folder, name, segments, vdd, variant=None, method="trap"):
+def simulate(folder, name, segments, vdd, variant=None):
+    """One run, retried once on gear integration if the solver stalls."""
     folder.mkdir(parents=True, exist_ok=True)
-    stop = write_deck(folder, name, segments, vdd, variant, method)
+    _, stop = input_wave(segments)
     try:
-        record, cpu = run_ngspice(folder, stop)
+        record, cpu, retried = run_ngspice_retry(
+            folder, stop, lambda method: write_deck(folder, name, segments, vdd, variant, method))
     except MeasurementError as error:
         raise MeasurementError(f"run {name}: {error}", error.cpu_seconds) from None
-    return record, cpu, stop
-
-
-def simulate_or_retry(folder, name, segments, vdd, variant=None):
-    """One run on trapezoidal integration, and once more on gear if it stalls.
-
-    The kit's PSP devices stop a long run now and then with "timestep
-    too small" at nodes that differ from run to run. The stalled run is
-    kept beside the retry, and the retry is counted in the figures.
-    """
-    try:
-        record, cpu, stop = simulate(folder, name, segments, vdd, variant, "trap")
-        return record, cpu, stop, 0
-    except MeasurementError as error:
-        if "transient stopped" not in str(error):
-            raise
-        print(f"{error}; run again on gear integration", file=sys.stderr)
-        spent = error.cpu_seconds
-    stalled = folder.with_name(folder.name + "_stalled")
-    if stalled.exists():
-        shutil.rmtree(stalled)
-    folder.rename(stalled)
-    record, cpu, stop = simulate(folder, name, segments, vdd, variant, "gear")
-    return record, cpu + spent, stop, 1
+    return record, cpu, stop, retried
 
 
 # ------------------------------------------------------------------
@@ -302,7 +280,7 @@ def run_all(work, runs, vdd, variants=None):
     """Simulate the runs side by side, one ngspice process each."""
     variants = variants or {}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = {name: pool.submit(simulate_or_retry, work / f"run_{name.lower()}", name,
+        futures = {name: pool.submit(simulate, work / f"run_{name.lower()}", name,
                                      segments, vdd, variants.get(name))
                    for name, segments in runs.items()}
         return {name: future.result() for name, future in futures.items()}

@@ -17,7 +17,7 @@ from linco import (  # noqa: E402
     bench_main,
     edges,
     print_figures,
-    run_ngspice,
+    run_ngspice_retry,
     signal,
     toggles,
 )
@@ -88,7 +88,7 @@ rclk  clks clk  50
 xquant clk pp0 pp1 pp2 pp3 pm0 pm1 pm2 pm3 dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3
 +      tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 vdd 0 quantizer
 
-.options method=gear reltol=1e-4
+.options method={method} reltol=1e-4
 
 .control
 set num_threads=1
@@ -117,7 +117,7 @@ def stage_nodes(ring):
     return [(f"{ring}.t{k}", f"{ring}.c{k}") for k in range(4)]
 
 
-def write_deck(folder, vdd):
+def write_deck(folder, vdd, method):
     saves = ["v(vdd)", "v(vbs)", "v(up)", "v(dn)"]
     saves += [f"v(pp{k})" for k in range(4)] + [f"v(pm{k})" for k in range(4)]
     for ring in RINGS.values():
@@ -134,6 +134,7 @@ def write_deck(folder, vdd):
         saves=" ".join(saves),
         stop=f"{STOP:.4g}",
         raw=folder / "run.raw",
+        method=method,
     )
     (folder / "run.sp").write_text(text)
 
@@ -143,9 +144,7 @@ def write_deck(folder, vdd):
 # ------------------------------------------------------------------
 
 def simulate(folder, vdd):
-    folder.mkdir(parents=True, exist_ok=True)
-    write_deck(folder, vdd)
-    return run_ngspice(folder, STOP)
+    return run_ngspice_retry(folder, STOP, lambda method: write_deck(folder, vdd, method))
 
 
 def window_mean(record, name, start, stop):
@@ -207,7 +206,7 @@ def ring_figures(record, side, half):
 def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     work = Path(os.environ.get("SIGNOFF_DIR", "build/sro")).resolve()
-    record, cpu = simulate(work, vdd)
+    record, cpu, retried = simulate(work, vdd)
 
     result = {side: ring_figures(record, side, vdd / 2) for side in RINGS}
     worst_error = max((result[side]["pulse_gain_error"] for side in result), key=abs)
@@ -229,6 +228,7 @@ def main():
         "pulse_width_long_ns": result["m"]["pulse_width_ns"],
         "vbs_v":               window_mean(record, "vbs", RATE_START, HOLD - SETTLE),
         "cpu_seconds":         cpu,
+        "solver_retries":      retried,
     }
     print_figures(printed)
 

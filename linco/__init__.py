@@ -17,7 +17,15 @@ from .measure import (
     startup_cycles,
     supply_power,
 )
-from .spice import bench_main, edges, print_figures, run_ngspice, signal, toggles
+from .spice import (
+    bench_main,
+    edges,
+    print_figures,
+    run_ngspice,
+    run_ngspice_retry,
+    signal,
+    toggles,
+)
 
 __all__ = [
     "MeasurementError",
@@ -37,6 +45,7 @@ __all__ = [
     "supply_power",
     "edges",
     "run_ngspice",
+    "run_ngspice_retry",
     "signal",
     "toggles",
 ]

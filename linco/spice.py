@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -44,6 +45,40 @@ def run_ngspice(folder, stop):
     if end < stop - 1e-9:
         raise MeasurementError(f"transient stopped at {end:.4g} s of {stop:.4g} s", cpu)
     return record, cpu
+
+
+def run_ngspice_retry(folder, stop, write_deck):
+    """A run on trapezoidal integration, and once more on gear if it stalls.
+
+    The kit's PSP devices stop a long run now and then with "timestep
+    too small" at nodes that differ from run to run. write_deck(method)
+    writes run.sp into folder. The stalled run is kept beside the retry
+    as folder_stalled. Returns the record, the CPU seconds of both runs
+    and the number of retries.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_deck("trap")
+    try:
+        record, cpu = run_ngspice(folder, stop)
+        return record, cpu, 0
+    except MeasurementError as error:
+        if "transient stopped" not in str(error):
+            raise
+        print(f"{error}; run again on gear integration", file=sys.stderr)
+        spent = error.cpu_seconds
+
+    stalled = folder.with_name(folder.name + "_stalled")
+    if stalled.exists():
+        shutil.rmtree(stalled)
+    folder.rename(stalled)
+    folder.mkdir()
+    write_deck("gear")
+    try:
+        record, cpu = run_ngspice(folder, stop)
+    except MeasurementError as error:
+        raise MeasurementError(str(error), error.cpu_seconds + spent) from None
+    return record, cpu + spent, 1
 
 
 # ------------------------------------------------------------------

@@ -103,7 +103,7 @@ def stalling_ngspice(cases, tmp_path, fake_ngspice, gear_stalls):
 
 def test_stall_runs_again_on_gear(cases, tmp_path, fake_ngspice, signoff_env):
     stalling_ngspice(cases, tmp_path, fake_ngspice, gear_stalls=False)
-    record, _, stop, retried = loop.simulate_or_retry(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
+    record, _, stop, retried = loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
     assert retried == 1
     assert record["time"][-1] >= stop - 1e-9
     assert "method=gear" in (tmp_path / "run_a" / "run.sp").read_text()
@@ -113,11 +113,19 @@ def test_stall_runs_again_on_gear(cases, tmp_path, fake_ngspice, signoff_env):
 def test_stall_on_both_methods_fails(cases, tmp_path, fake_ngspice, signoff_env):
     stalling_ngspice(cases, tmp_path, fake_ngspice, gear_stalls=True)
     with pytest.raises(MeasurementError, match="run A: transient stopped"):
-        loop.simulate_or_retry(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
+        loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
 
 
 def test_failed_ngspice_is_not_retried(tmp_path, fake_ngspice, signoff_env):
     fake_ngspice("exit 1\n")
-    with pytest.raises(MeasurementError, match="ngspice exited with 1"):
-        loop.simulate_or_retry(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
+    with pytest.raises(MeasurementError, match="run A: ngspice exited with 1"):
+        loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
     assert not (tmp_path / "run_a_stalled").exists()
+
+
+def test_short_run_on_both_methods_keeps_the_stalled_one(cases, tmp_path, fake_ngspice,
+                                                         signoff_env):
+    stalling_ngspice(cases, tmp_path, fake_ngspice, gear_stalls=True)
+    with pytest.raises(MeasurementError):
+        loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
+    assert (tmp_path / "run_a_stalled" / "run.raw").exists()
