@@ -5,7 +5,7 @@ PYTHON    ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 MAGIC     ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test deps pytest layout signoff dc overload trace pictures
+.PHONY: test deps pytest layout signoff dc overload trace crossings pictures
 
 test: deps pytest signoff
 
@@ -50,3 +50,12 @@ overload: deps layout
 # phase detector fed from the other ring. Outside CI, at typical.
 trace: deps layout
 	signoff sim signoff/extra/diagnostics.toml trace --corner typical
+
+# The block benches at the crossings (slow and hot, fast and cold, fast
+# and hot at low supply) and the lock with its MIM capacitors at the
+# corner opposite to its transistors. Outside CI.
+crossings: deps layout
+	signoff sim signoff/extra/crossings.toml cco dac dac_clocked lock --samples 0 \
+	  --corner slow_hot,fast_cold,fast_hot_low --out build/crossings/blocks
+	signoff sim signoff/extra/crossings.toml lock --samples 0 \
+	  --corner slow_cap_fast,fast_cap_slow --out build/crossings/lock_caps

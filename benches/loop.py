@@ -403,19 +403,23 @@ def converter(args, vdd, work):
 
 def overload(args, vdd, work):
     """Overload of each sign, then release to zero input."""
+    # The converter starts at zero input, so that start-up codes are not
+    # taken for overload codes.
+    lead = (0.0, args.overload_lead_cycles)
     runs = {
-        "OP": [(args.overload_ua * 1e-6, args.overload_cycles), (0.0, args.release_cycles)],
-        "OM": [(-args.overload_ua * 1e-6, args.overload_cycles), (0.0, args.release_cycles)],
+        "OP": [lead, (args.overload_ua * 1e-6, args.overload_cycles), (0.0, args.release_cycles)],
+        "OM": [lead, (-args.overload_ua * 1e-6, args.overload_cycles), (0.0, args.release_cycles)],
     }
     results = run_all(work, runs, vdd)
     half = vdd / 2
     printed = {}
     for name, segments in runs.items():
         record, cpu, _, _ = results[name]
-        (start, release, sign), (_, stop, _) = run_segments(segments)
-        run = analyse(record, vdd, [(start, release, sign, False), (release, stop, 0, False)])
+        (first, start, _), (_, release, sign), (_, stop, _) = run_segments(segments)
+        run = analyse(record, vdd, [(first, start, 0, False), (start, release, sign, False),
+                                    (release, stop, 0, False)])
         codes, times = run["codes"], run["code_edges"]
-        during = (times > start + 5 * PERIOD) & (times <= release)
+        during = (times > start) & (times <= release)
         after = times > release
         suffix = name.lower()
         printed[f"wrong_sign_codes_{suffix}"] = int(np.sum(codes[during] * sign < 0))
@@ -457,6 +461,7 @@ def main():
     parser.add_argument("--overload", action="store_true",
                         help="overload and release runs in place of A1, A2 and B")
     parser.add_argument("--overload-ua", type=float, default=30.0)
+    parser.add_argument("--overload-lead-cycles", type=int, default=30)
     parser.add_argument("--overload-cycles", type=int, default=50)
     parser.add_argument("--release-cycles", type=int, default=100)
     args = parser.parse_args()
