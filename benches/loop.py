@@ -75,15 +75,14 @@ rclk  clks clk  50
 xcore iin iref clk dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3 vdd 0 linco_core
 
 * Looser reltol than the block benches, because the whole core would
-* otherwise run several times slower. The 100 ps step cap holds the
-* edge timing.
+* otherwise run several times slower. The step cap holds the edge timing.
 .options reltol=3e-3 method={method}
 
 .control
 set num_threads=1
 set filetype=binary
 save {saves}
-tran 10p {stop} 0 100p
+tran 10p {stop} 0 {step_cap}
 write {raw}
 quit
 .endc
@@ -128,7 +127,7 @@ def core_file(folder, variant):
     return copy
 
 
-def write_deck(folder, name, segments, vdd, variant=None, method="trap"):
+def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p")):
     wave, stop = input_wave(segments)
     saves = ["v(vdd)", "i(vdd)", "v(clk)"]
     saves += [f"v(xcore.{node})" for node in PROBES]
@@ -145,7 +144,8 @@ def write_deck(folder, name, segments, vdd, variant=None, method="trap"):
         saves=" ".join(saves),
         stop=f"{stop:.4g}",
         raw=folder / "run.raw",
-        method=method,
+        method=setting[0],
+        step_cap=setting[1],
     )
     (folder / "run.sp").write_text(text)
     return stop
@@ -155,13 +155,20 @@ def write_deck(folder, name, segments, vdd, variant=None, method="trap"):
 # Simulation
 # ------------------------------------------------------------------
 
+# Solver settings (integration, step cap) in the order they are tried.
+# A stall is repeatable for one deck, so each retry changes the step
+# sequence, and a smaller cap stalls less often.
+SETTINGS = [("trap", "100p"), ("trap", "80p"), ("gear", "60p")]
+
+
 def simulate(folder, name, segments, vdd, variant=None):
-    """One run, retried once on gear integration if the solver stalls."""
-    folder.mkdir(parents=True, exist_ok=True)
+    """One run, retried with the next solver setting if the solver stalls."""
     _, stop = input_wave(segments)
     try:
         record, cpu, retried = run_ngspice_retry(
-            folder, stop, lambda method: write_deck(folder, name, segments, vdd, variant, method))
+            folder, stop,
+            lambda setting: write_deck(folder, name, segments, vdd, variant, setting),
+            SETTINGS)
     except MeasurementError as error:
         raise MeasurementError(f"run {name}: {error}", error.cpu_seconds) from None
     return record, cpu, stop, retried

@@ -143,8 +143,12 @@ def write_deck(folder, vdd, method):
 # Simulation
 # ------------------------------------------------------------------
 
+# Solver settings in the order they are tried after a stall
+SETTINGS = ["trap", "gear"]
+
+
 def simulate(folder, vdd):
-    return run_ngspice_retry(folder, STOP, lambda method: write_deck(folder, vdd, method))
+    return run_ngspice_retry(folder, STOP, lambda method: write_deck(folder, vdd, method), SETTINGS)
 
 
 def window_mean(record, name, start, stop):

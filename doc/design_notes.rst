@@ -549,6 +549,36 @@ keeps the stalled run beside a second one on gear and prints
 solver_retries for each run, with both runs' CPU seconds added.
 
 
+2.27 Ring pulling in the cco bench
+----------------------------------
+
+The gain difference over 20 seeds had a sigma of 1.45% on the extracted
+pair against 0.343% on the schematic. The seeds split into two groups. In
+10 of the 20 the two rings ran within 0.05% of each other at all three
+currents, where the seeds' own frequency spread is about 1.2%, so those
+rings were locked to each other. In the other 10 the difference between
+the rings moved by up to 1% from one current to the next, as a pulled
+pair beating in a five-period window does. Both rings had been given the
+same current, so the bench took the pulled gains (clean-clone CI run of
+the revision before this change, ``cco`` at typical with 20 samples,
+extracted pair).
+
+The bench now steps the rings through 65, 75 and 85 uA in different
+orders, so that they are always 10 or 20 uA (13 to 27 MHz) apart, and
+times eight periods a point. The sigma fell to 0.345% over the same 20
+seeds, with a fcco sigma of 1.49 MHz and a tail current sigma of 1.15 uA
+(``signoff sim signoff/linco.toml cco --corner typical --samples 20``,
+extracted pair). The row still misses 0.3%.
+
+The locking itself is a property of the drawn pair, and it matters to the
+converter. At a small input the rings run at nearly one frequency, and if
+they lock the phase detector sees no edges to count, so the code stays at
+zero. The unlocked seeds differed by 0.2 to 1.3%, and half of the seeds
+locked, so the lock range is estimated at 0.3 to 0.4% of the frequency
+(about 0.4 MHz, 0.3 uA or 1.5% FS at 1.33 MHz/uA). That estimate bounds a
+dead zone of the same order. The loop bench runs no input that small, so
+the dead zone is not measured yet (pending item cco_pulling).
+
 3 Simulation rate
 =================
 

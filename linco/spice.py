@@ -47,38 +47,37 @@ def run_ngspice(folder, stop):
     return record, cpu
 
 
-def run_ngspice_retry(folder, stop, write_deck):
-    """A run on trapezoidal integration, and once more on gear if it stalls.
+def run_ngspice_retry(folder, stop, write_deck, settings):
+    """A run on the first solver setting, and on the next ones if it stalls.
 
     The kit's PSP devices stop a long run now and then with "timestep
-    too small" at nodes that differ from run to run. write_deck(method)
-    writes run.sp into folder. The stalled run is kept beside the retry
-    as folder_stalled. Returns the record, the CPU seconds of both runs
-    and the number of retries.
+    too small", at a time and node that are repeatable for one deck and
+    change with any change of the solver's step sequence. write_deck(
+    setting) writes run.sp into folder for one entry of settings. Each
+    stalled run is kept beside the next as folder_stalled1, 2 and so on.
+    Returns the record, the CPU seconds of every attempt and the number
+    of retries. A failure other than a stall is not retried.
     """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    write_deck("trap")
-    try:
-        record, cpu = run_ngspice(folder, stop)
-        return record, cpu, 0
-    except MeasurementError as error:
-        if "transient stopped" not in str(error):
-            raise
-        print(f"{error}; run again on gear integration", file=sys.stderr)
-        spent = error.cpu_seconds
-
-    stalled = folder.with_name(folder.name + "_stalled")
-    if stalled.exists():
-        shutil.rmtree(stalled)
-    folder.rename(stalled)
-    folder.mkdir()
-    write_deck("gear")
-    try:
-        record, cpu = run_ngspice(folder, stop)
-    except MeasurementError as error:
-        raise MeasurementError(str(error), error.cpu_seconds + spent) from None
-    return record, cpu + spent, 1
+    spent = 0.0
+    for attempt, setting in enumerate(settings):
+        if attempt:
+            stalled = folder.with_name(f"{folder.name}_stalled{attempt}")
+            if stalled.exists():
+                shutil.rmtree(stalled)
+            folder.rename(stalled)
+        folder.mkdir(parents=True, exist_ok=True)
+        write_deck(setting)
+        try:
+            record, cpu = run_ngspice(folder, stop)
+            return record, cpu + spent, attempt
+        except MeasurementError as error:
+            spent += error.cpu_seconds
+            last = attempt == len(settings) - 1
+            if "transient stopped" not in str(error) or last:
+                raise MeasurementError(str(error), spent) from None
+            print(f"{error}; run again with {settings[attempt + 1]}", file=sys.stderr)
+    raise MeasurementError("no solver setting given")
 
 
 # ------------------------------------------------------------------

@@ -91,41 +91,37 @@ def test_short_transient_fails(cases, tmp_path, fake_ngspice, signoff_env):
 # Retry after a solver stall
 # ------------------------------------------------------------------
 
-def stalling_ngspice(cases, tmp_path, fake_ngspice, gear_stalls):
-    """An ngspice that stops short on trapezoidal integration."""
+def stalling_ngspice(cases, tmp_path, fake_ngspice, always):
+    """An ngspice that stops short with the first solver setting, or always."""
     text = (cases / "good_ascii.raw").read_text()
     (tmp_path / "short.raw").write_text(text.replace("e-09", "e-08"))
     (tmp_path / "long.raw").write_text(text.replace("e-09", "e-07"))
-    gear = "short" if gear_stalls else "long"
-    fake_ngspice(f"if grep -q 'method=trap' run.sp; then cp {tmp_path / 'short.raw'} run.raw; "
-                 f"else cp {tmp_path / (gear + '.raw')} run.raw; fi\n")
+    later = "short" if always else "long"
+    fake_ngspice(f"if grep -q ' 100p$' run.sp; then cp {tmp_path / 'short.raw'} run.raw; "
+                 f"else cp {tmp_path / (later + '.raw')} run.raw; fi\n")
 
 
-def test_stall_runs_again_on_gear(cases, tmp_path, fake_ngspice, signoff_env):
-    stalling_ngspice(cases, tmp_path, fake_ngspice, gear_stalls=False)
+def test_stall_runs_again_with_the_next_setting(cases, tmp_path, fake_ngspice, signoff_env):
+    stalling_ngspice(cases, tmp_path, fake_ngspice, always=False)
     record, _, stop, retried = loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
     assert retried == 1
     assert record["time"][-1] >= stop - 1e-9
-    assert "method=gear" in (tmp_path / "run_a" / "run.sp").read_text()
-    assert "method=trap" in (tmp_path / "run_a_stalled" / "run.sp").read_text()
+    deck = (tmp_path / "run_a" / "run.sp").read_text()
+    assert "method=trap" in deck and deck.count(" 80p\n") == 1
+    assert " 100p\n" in (tmp_path / "run_a_stalled1" / "run.sp").read_text()
 
 
-def test_stall_on_both_methods_fails(cases, tmp_path, fake_ngspice, signoff_env):
-    stalling_ngspice(cases, tmp_path, fake_ngspice, gear_stalls=True)
+def test_stall_with_every_setting_fails(cases, tmp_path, fake_ngspice, signoff_env):
+    stalling_ngspice(cases, tmp_path, fake_ngspice, always=True)
     with pytest.raises(MeasurementError, match="run A: transient stopped"):
         loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
+    for attempt in range(1, len(loop.SETTINGS)):
+        assert (tmp_path / f"run_a_stalled{attempt}" / "run.raw").exists()
+    assert "method=gear" in (tmp_path / "run_a" / "run.sp").read_text()
 
 
 def test_failed_ngspice_is_not_retried(tmp_path, fake_ngspice, signoff_env):
     fake_ngspice("exit 1\n")
     with pytest.raises(MeasurementError, match="run A: ngspice exited with 1"):
         loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
-    assert not (tmp_path / "run_a_stalled").exists()
-
-
-def test_short_run_on_both_methods_keeps_the_stalled_one(cases, tmp_path, fake_ngspice,
-                                                         signoff_env):
-    stalling_ngspice(cases, tmp_path, fake_ngspice, gear_stalls=True)
-    with pytest.raises(MeasurementError):
-        loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
-    assert (tmp_path / "run_a_stalled" / "run.raw").exists()
+    assert not (tmp_path / "run_a_stalled1").exists()
