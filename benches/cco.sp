@@ -8,13 +8,14 @@ xbias iref vbp vbpc vbn vbnc vdd 0 bias
 xcco  inp inm ckp ckm vbp vbpc vdd 0 cco_pair
 xpfd  ckp ckm up dn vdd 0 pfd
 
-* Bench sinks set the ring current to 85 uA less the sink. The two rings
-* step through 65, 75 and 85 uA in a different order, so they are always
-* 10 or 20 uA apart. Two rings near one frequency pull each other through
-* the shared supply, bias and wiring, and a gain taken then is the pulled
-* one (design notes 2.27).
-isp inp 0 pwl(0 20u 365n 20u 366n 10u 475n 10u 476n 0)
-ism inm 0 pwl(0 0   365n 0   366n 20u 475n 20u 476n 10u)
+* Bench sinks set the ring current to 85 uA less the sink. CCO_P steps
+* through 65, 75 and 85 uA while CCO_M runs at 45 uA, and then CCO_M
+* steps while CCO_P runs at 45 uA. The idle ring stays 20 uA below the
+* measured one, because two rings near one frequency pull each other
+* (design notes 2.27), and because the PFD's input load depends on its
+* state, which then stays at +2 or -2 through each ring's three points.
+isp inp 0 pwl(0 20u 365n 20u 366n 10u 475n 10u 476n 0  585n 0   586n 40u)
+ism inm 0 pwl(0 40u 585n 40u 586n 20u 695n 20u 696n 10u 805n 10u 806n 0)
 
 * Tail copies on the same bias, each drain forced to its CCO node, so
 * the probe current is the tail current at the node voltage of the run.
@@ -29,20 +30,20 @@ etm   tmd 0 inm 0 1
 .control
 set num_threads=1
 save v(ckp) v(ckm) v(inp) v(inm) i(etp) i(etm)
-tran 20p 590n
+tran 20p 915n
 
 * eight periods a point, each window inside its current step
 meas tran tp65 trig v(ckp) val=0.6 rise=1 td=265n targ v(ckp) val=0.6 rise=9 td=265n
-meas tran tm85 trig v(ckm) val=0.6 rise=1 td=265n targ v(ckm) val=0.6 rise=9 td=265n
 meas tran tp75 trig v(ckp) val=0.6 rise=1 td=390n targ v(ckp) val=0.6 rise=9 td=390n
-meas tran tm65 trig v(ckm) val=0.6 rise=1 td=390n targ v(ckm) val=0.6 rise=9 td=390n
 meas tran tp85 trig v(ckp) val=0.6 rise=1 td=500n targ v(ckp) val=0.6 rise=9 td=500n
-meas tran tm75 trig v(ckm) val=0.6 rise=1 td=500n targ v(ckm) val=0.6 rise=9 td=500n
+meas tran tm65 trig v(ckm) val=0.6 rise=1 td=610n targ v(ckm) val=0.6 rise=9 td=610n
+meas tran tm75 trig v(ckm) val=0.6 rise=1 td=720n targ v(ckm) val=0.6 rise=9 td=720n
+meas tran tm85 trig v(ckm) val=0.6 rise=1 td=830n targ v(ckm) val=0.6 rise=9 td=830n
 meas tran vinp_v avg v(inp) from=390n to=475n
-meas tran vinm_v avg v(inm) from=500n to=585n
+meas tran vinm_v avg v(inm) from=720n to=805n
 meas tran vinp85_v avg v(inp) from=500n to=585n
 meas tran itp avg i(etp) from=390n to=475n
-meas tran itm avg i(etm) from=500n to=585n
+meas tran itm avg i(etm) from=720n to=805n
 let tail_p_ua = itp*1e6
 let tail_m_ua = itm*1e6
 let fcco_mhz = 8/tp75/1e6

@@ -540,13 +540,31 @@ trapezoidal integration                  passes                  passes
 
 The stalls come at nodes that change with every setting (the bench input,
 the lock's divider and its buffer, CLK), and a larger step cap brings them
-within the first 0.2 us, so they follow rejected steps rather than any one
-node of the design. Trapezoidal integration, which every block bench
-already uses, ran both decks through and took 796 and 900 CPU-seconds for
-1.3 us against 694 s for 0.969 us and 805 s for 1.092 us on gear. The loop
-bench now runs on trapezoidal integration and, if a run still stalls,
-keeps the stalled run beside a second one on gear and prints
-solver_retries for each run, with both runs' CPU seconds added.
+within the first 0.2 us. Trapezoidal integration, which every block bench
+already uses, ran both decks through 1.3 us and took 796 and 900
+CPU-seconds, against 694 s for 0.969 us and 805 s for 1.092 us on gear.
+
+Trapezoidal integration only moved the stalls. In the next loop runs
+(``signoff sim signoff/linco.toml loop --corner typical``, and fast) run
+A1 at typical stopped at 1.525 us, again on the bench input node, and run
+A2 at fast at 2.902 us on the lock's divider output. A retry on gear
+stopped exactly where the hand runs had, so a stall is repeatable for one
+deck and moves with any change of the step sequence. A hand run of the
+typical deck that saved every node shows what precedes it. The solver had
+taken 100 ps steps through a PFD transition, and dynamic nodes of the PFD
+counter sat at -0.27 V and stacked nodes in the quantizer gates at 1.35 V,
+with their junctions forward biased, at the last accepted point. The
+cause inside the device models is not found.
+
+The benches now share one run function that tries a list of solver
+settings in turn and keeps each stalled run beside the next (run_a1,
+run_a1_stalled1 and so on). The loop bench tries trapezoidal integration
+with a 100 ps step cap, then an 80 ps cap, then gear with a 60 ps cap,
+and prints solver_retries and the CPU seconds of every attempt for each
+run. The sro bench tries trapezoidal integration and then gear, because
+its fast run stopped at 72 ns on gear (reltol 1e-4) and ran through on
+trapezoidal integration. A deck that stalls on every setting still fails
+the bench.
 
 
 2.27 Ring pulling in the cco bench
