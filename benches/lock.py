@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from linco import bench_main, print_figures, run_ngspice, signal  # noqa: E402
+from linco import bench_main, print_figures, run_ngspice_retry, signal  # noqa: E402
 from linco.lock import lock_figures, revolutions, worst_count  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -49,7 +49,7 @@ xsro  gate gate vbs pp0 pp1 pp2 pp3 pm0 pm1 pm2 pm3 vdd 0 sro_pair
 xquant clk pp0 pp1 pp2 pp3 pm0 pm1 pm2 pm3 dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3
 +      tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tm0 tm1 tm2 tm3 tm4 tm5 tm6 tm7 vdd 0 quantizer
 
-.options method=gear
+.options method={method}
 
 .control
 set num_threads=1
@@ -63,7 +63,7 @@ quit
 """
 
 
-def write_deck(folder, vdd, stop):
+def write_deck(folder, vdd, stop, method):
     saves = ["v(vdd)", "v(clk)", "v(vbs)", "v(gate)"]
     saves += [f"v(pp{k})" for k in range(4)] + [f"v(pm{k})" for k in range(4)]
     saves += [f"@n.{REPLICA_TAIL}[ids]"] + [f"@n.{tail}[ids]" for tail in RING_TAILS.values()]
@@ -76,6 +76,7 @@ def write_deck(folder, vdd, stop):
         saves=" ".join(saves),
         stop=f"{stop:.4g}",
         raw=folder / "run.raw",
+        method=method,
     )
     (folder / "run.sp").write_text(text)
 
@@ -84,10 +85,13 @@ def write_deck(folder, vdd, stop):
 # Simulation
 # ------------------------------------------------------------------
 
+# Solver settings in the order they are tried after a stall
+SETTINGS = ["gear", "trap"]
+
+
 def simulate(folder, vdd, stop):
-    folder.mkdir(parents=True, exist_ok=True)
-    write_deck(folder, vdd, stop)
-    return run_ngspice(folder, stop)
+    return run_ngspice_retry(folder, stop, lambda method: write_deck(folder, vdd, stop, method),
+                             SETTINGS)
 
 
 def final_mean(record, name, start):
@@ -104,7 +108,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     work = Path(os.environ.get("SIGNOFF_DIR", "build/lock"))
     stop = FIRST_EDGE + CYCLES * PERIOD
-    record, cpu = simulate(work, vdd, stop)
+    record, cpu, retried = simulate(work, vdd, stop)
 
     t = record["time"]
     half = vdd / 2
@@ -131,6 +135,7 @@ def main():
         "ring_tail_m_ua":  final_mean(record, RING_TAILS["m"], window_start) * 1e6,
         "vbs_v":           final_mean(record, "vbs", window_start),
         "cpu_seconds":     cpu,
+        "solver_retries":  retried,
     }
     print_figures(printed)
 

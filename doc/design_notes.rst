@@ -581,12 +581,18 @@ same current, so the bench took the pulled gains (clean-clone CI run of
 the revision before this change, ``cco`` at typical with 20 samples,
 extracted pair).
 
-The bench now steps the rings through 65, 75 and 85 uA in different
-orders, so that they are always 10 or 20 uA (13 to 27 MHz) apart, and
-times eight periods a point. The sigma fell to 0.345% over the same 20
-seeds, with a fcco sigma of 1.49 MHz and a tail current sigma of 1.15 uA
-(``signoff sim signoff/linco.toml cco --corner typical --samples 20``,
-extracted pair). The row still misses 0.3%.
+A first change stepped the rings through 65, 75 and 85 uA in different
+orders, so that they were always 10 or 20 uA apart, and timed eight
+periods a point. The sigma fell to 0.345% over the same 20 seeds, but the
+two nominal rings then differed in gain by +0.97% at fast and +0.98% at
+slow against -0.08% at typical. The PFD was driven to +2 at some points
+and to -2 at others, and its input load depends on its state, so the
+ring frequency moved with the order of the points. The bench now steps
+CCO_P through the three currents while CCO_M idles at 45 uA, then CCO_M
+while CCO_P idles, so the PFD stays at one end through each ring's three
+points. The nominal gain difference is then -0.08%, -0.15% and -0.20% at
+typical, slow and fast, and the sigma over the 20 seeds is given in
+section 7.
 
 The locking itself is a property of the drawn pair, and it matters to the
 converter. At a small input the rings run at nearly one frequency, and if
