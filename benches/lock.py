@@ -108,7 +108,7 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     work = Path(os.environ.get("SIGNOFF_DIR", "build/lock"))
     stop = FIRST_EDGE + CYCLES * PERIOD
-    record, cpu, retried = simulate(work, vdd, stop)
+    record, cpu, retried = simulate(work / "run", vdd, stop)
 
     t = record["time"]
     half = vdd / 2

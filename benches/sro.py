@@ -210,7 +210,7 @@ def ring_figures(record, side, half):
 def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     work = Path(os.environ.get("SIGNOFF_DIR", "build/sro")).resolve()
-    record, cpu, retried = simulate(work, vdd)
+    record, cpu, retried = simulate(work / "run", vdd)
 
     result = {side: ring_figures(record, side, vdd / 2) for side in RINGS}
     worst_error = max((result[side]["pulse_gain_error"] for side in result), key=abs)
