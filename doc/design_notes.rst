@@ -603,6 +603,30 @@ locked, so the lock range is estimated at 0.3 to 0.4% of the frequency
 dead zone of the same order. The loop bench runs no input that small, so
 the dead zone is not measured yet (pending item cco_pulling).
 
+2.28 Full-scale accuracy of the locked core
+-------------------------------------------
+
+The loop runs of the core with the SRO lock (``signoff sim
+signoff/linco.toml loop`` at each corner, extracted CCO pair and DAC,
+with the stalled runs repeated as section 2.26 describes) read the -FS
+point too large in magnitude. The sinc2 averages were -3.4174 at typical
+and -3.4952 at slow against -3.3333, and -3.3121 at fast. The +FS point at
+typical was +3.3629. The ring frequencies locate the error. At -FS at slow
+both rings ran at 101.07 to 101.09 MHz, which the cco bench places at
+64.3 and 64.4 uA of ring current, so the DAC sank 20.0 uA from INM as the
+balance requires. The code then carries 20.0 uA in 3.4952 units, 5.72 uA
+a unit against the 5.995 uA of the unit itself. The dac_clocked bench
+steers the units from ideal sources and finds the charge of an INM event
+within 0.47% at slow, so the missing 4.7% comes with the quantizer's own
+steering drive or with the pattern of events in the loop. Neither is
+measured yet.
+
+At -FS the supply current was also 635 uA against 392 uA at zero input
+and 407 uA at +FS (typical, averaged over 0.2 us windows of the same
+runs), so 762.6 uW against the 800 uW of the power row. The extra 243 uA
+flows only while the rings run at 65 uA and is not traced yet.
+
+
 3 Simulation rate
 =================
 
