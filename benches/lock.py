@@ -85,8 +85,9 @@ def write_deck(folder, vdd, stop, method):
 # Simulation
 # ------------------------------------------------------------------
 
-# Solver settings in the order they are tried after a stall
-SETTINGS = ["gear", "trap"]
+# Solver settings in the order they are tried after a stall, each the
+# text after method= on the options line
+SETTINGS = ["gear", "trap", "gear reltol=1e-4"]
 
 
 def simulate(folder, vdd, stop):

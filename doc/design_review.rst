@@ -208,7 +208,9 @@ keeps each finding with its failing case, severity, fix and coverage.
        event at 100 MHz in rotation order.
      - dac_clocked bench (project row dac_event_charge) and gain_error at
        every corner.
-     - Yes; the INM event misses at slow (pending)
+     - Event charge met at every corner (INM -0.47% at slow); the loop's
+       -FS point reads 4.7% too large at slow (design notes 2.28, rows
+       function and gain_error pending)
    * - R12
      - At 2.3 ns of transient per CPU-second, nine loop runs on eight cores
        and the lock seeds do not fit a 30-minute CI.
@@ -228,8 +230,8 @@ keeps each finding with its failing case, severity, fix and coverage.
        sizing.
      - ``make trace`` (runs outside CI), recorded in the design notes.
        The offset row at every corner.
-     - Target yes, not yet run on the final core (pending item
-       overload_run)
+     - Target yes, not run on the final core, whose zero-input code is
+       exactly 0 at every corner (pending item offset_trace)
 
 4 Cases of the corner work
 ==========================
@@ -254,8 +256,8 @@ covers it.
      - Met
    * - Overload of +-30 uA for 50 cycles recovers within 30 cycles with
        no code of the wrong sign
-     - ``make overload``, outside CI
-     - Not yet run on the final core
+     - ``make overload``, outside CI (design notes 2.29)
+     - Met at typical: no wrong-sign code, recovery in 7 and 6 cycles
    * - SRO outputs switch on the write edge, pulse gain within 0.05
      - sro bench, rows sro_skew and sro_pulse_gain
      - Skew met; pulse gain misses at fast (pending)
@@ -264,14 +266,15 @@ covers it.
      - Met
    * - Static regenerative sampler, falling-edge capture with 2 ns margin
      - quantizer bench, row quantizer_delay
-     - Met, 2.3 to 2.56 ns at slow
+     - Met, 2.23 ns at slow
    * - DAC park node near the CCO node, event charge within 0.5%
      - dac_clocked bench, rows dac_event_charge_p and dac_event_charge_m
-     - INM events miss at slow (pending)
+     - Met (INM -0.47% at slow)
    * - Rings drawn in common centroid for a gain mismatch of 0.3%
      - cco_pair configuration (nominal pair match), row cco_mismatch over
        20 seeds
-     - Nominal met; seeds miss (pending)
+     - Nominal met; 0.312% over the seeds once the bench keeps the rings
+       apart (pending, design notes 2.27)
    * - Drawn CCO pair and DAC array, DRC, LVS, extracted capacitance
      - signoff/cco_pair.toml and signoff/dac.toml, and the layout keys in
        signoff/linco.toml
@@ -280,3 +283,12 @@ covers it.
      - tests/faults/dac_switch_gate.patch, faults check of
        signoff/dac.toml
      - Caught
+   * - Rings that pull each other at equal currents
+     - cco bench measures each ring while the other idles 20 uA lower
+       (design notes 2.27)
+     - The lock range of about 0.3 to 0.4% is estimated, and the dead zone
+       near zero input is not measured (pending item cco_pulling)
+   * - Solver stalls in long runs
+     - the loop, sro and lock benches retry a stalled run with other solver
+       settings and print solver_retries (design notes 2.26)
+     - Worked around; cause not found (pending item solver_stalls)

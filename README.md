@@ -35,40 +35,68 @@ Magic from the kit's device generators and simulated extracted.
 
 ## 2 Results
 
-The table gives the block figures of the core after the corner work,
-from the two clean-clone runs of `.ci/run` made while this revision was
-prepared: the run of the commit before "Loop bench: 1 pF on the bench
-reference", whose loop stopped on a solver stall (design notes 2.25),
-and the run of that commit, whose blocks did not change. The CCO pair
-and the DAC array are simulated extracted from their drawn layouts, and
-every other block is simulated from its schematic with junction areas
-and estimated wire loads. No figure comes from a model, which is not
-built yet. The loop runs of that revision had not finished when this
-table was written, so the converter rows have no figure on this core yet.
-They stand under the pending row linco:spec:*, and the CI report names
-each row that fails.
+The tables give the figures of this revision at the three corners of the
+specification. The CCO pair and the DAC array are simulated extracted
+from their drawn layouts, and every other block from its schematic with
+junction areas and estimated wire loads. No figure comes from a model,
+which is not built yet. Each figure comes from a `signoff sim
+signoff/linco.toml BENCH --corner CORNER --samples 0` run of this
+revision's benches (20 samples for the mismatch row), named in the last
+column.
 
-| Row | Limit | Typical | Slow | Fast | Source |
+The converter rows come from the loop bench, runs A1 (-FS), A2 (-FS, then
++FS) and B (zero input) side by side. Run A1 at typical and run A2 at
+fast stopped on a solver stall with the first solver setting and were
+run again from the same deck with the bench's second setting (80 ps step
+cap), as the bench itself does (design notes 2.26). At slow, runs A1 and
+B ended, and run A2 was stopped by the bench's former 100-minute
+time-out, so the slow figures that need it are not measured yet.
+
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| tracking error (% FS) | 1 at typical, 2 | 1.26 | 2.43 (-FS alone) | 1.15 |
+| gain error (%) | +-2 | +1.70 | not measured | -1.47 |
+| offset (% FS) | +-1 | 0.00 | 0.00 | 0.00 |
+| -FS, zero and +FS averages (codes, ideal -+3.3333) | | -3.4174, 0, +3.3629 | -3.4952, 0, not measured | -3.3121, 0, +3.2566 |
+| PFD overflows after the step | 0 | 0 | not measured | 0 |
+| SRO overflows after the step | 0 | 0 | not measured | 0 |
+| start-up (cycles) | 30 | 19 | 11 | 9 |
+| power (uW), largest segment | 800 at typical | 762.6 | 538.1 | 797.9 |
+| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.59, 3.61 | 3.61 (M) | 3.64, 3.73 |
+| CLK to code in the loop (ns) | | 0.44 to 0.68 | 0.70 to 1.19 | 0.27 to 0.47 |
+
+The zero-input code is exactly 0 at every corner, because the nominal
+rings stay in phase and the PFD sees no edge to count. The -FS point
+reads too large in magnitude, most at slow, and the supply current rises
+by 243 uA at -FS (design notes 2.28).
+
+The block rows come from the block benches, with the bench named in each
+row.
+
+| Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| converter rows (function, gain, offset, overflows, start-up, power) | specification | not yet known | not yet known | not yet known | loop bench |
-| CCO gain (MHz/uA) | 1.2 to 2.5 | 1.330 | 1.286 | 1.398 | cco bench, extracted pair |
-| CCO centre frequency (MHz) | 110 to 150 | 125.5 | 114.3 | 144.7 | cco bench, extracted pair |
-| CCO tail current (uA) | 85 +-1% (aim) | 85.24 | 84.43 | 86.25 | cco bench, extracted pair |
-| CCO gain difference, 20 seeds at typical (sigma) | 0.3% | 1.45% | | | cco bench, extracted pair |
-| DAC unit current (uA) | 6.000 +-0.5% (aim) | 6.014 | 5.995 | 6.046 | dac_clocked bench, extracted DAC |
-| charge error per INP / INM event (% of 60 fC) | +-0.5% | -0.09 / -0.30 | -0.20 / -0.47 | +0.20 / +0.04 | dac_clocked bench, extracted DAC |
-| PFD against the saturating machine (departures) | 0 | 0 | 0 | 0 | pfd bench, schematic |
-| SRO lock settling (cycles) | 20 | 15.2 | 19.1 | 8.9 | lock bench, schematic |
-| SRO lock ripple | 2% | 0.77% | 0.76% | 0.90% | lock bench, schematic |
-| SRO count g | 3.45 to 3.95 | 3.69 | 3.67 | 3.80 | lock bench, schematic |
+| CCO gain (MHz/uA) | 1.2 to 2.5 | 1.330 | 1.283 | 1.393 | cco |
+| CCO centre frequency (MHz) | 110 to 150 | 125.37 | 114.24 | 144.55 | cco |
+| CCO tail current (uA) | 85 +-1% (aim) | 85.25 | 84.39 | 86.24 | cco |
+| CCO gain difference, 20 seeds at typical (sigma) | 0.3% | 0.312% | | | cco |
+| DAC unit current (uA) | 6.000 +-0.5% (aim) | 6.014 | 5.995 | 6.046 | dac_clocked |
+| charge error per INP / INM event (%) | +-0.5 | -0.09 / -0.30 | -0.20 / -0.47 | +0.20 / +0.04 | dac_clocked |
+| PFD against the saturating machine (departures) | 0 | 0 | 0 | 0 | pfd |
+| SRO lock settling (cycles) | 20 | 15.2 | 19.1 | 8.9 | lock |
+| SRO lock ripple | 2% | 0.77% | 0.76% | 0.90% | lock |
+| SRO count g | 3.45 to 3.95 | 3.69 | 3.67 | 3.80 | lock |
+| CLK to code with a metastable sample (ns) | 3 | 0.85 | 2.23 | 0.53 | quantizer |
+| SRO output skew (ns) | 0.2 | 0.077 | 0.096 | 0.069 | sro |
+| SRO gate-pulse gain (edge a pulse) | +-0.05 | 0.038 | 0.025 | 0.062 | sro |
+| circulating edges after power-up and after a hold | 1 | 1, 1 | 1, 1 | 1, 1 | restart |
 
-The drawn blocks pass their own configurations (signoff/cco_pair.toml and
+The DAC, pfd and lock figures come from the clean-clone CI run of the
+commit before this work began, whose blocks did not change. The drawn
+blocks pass their own configurations (signoff/cco_pair.toml and
 signoff/dac.toml): zero DRC errors, an LVS match, 645 fF of extracted
 wiring in the CCO pair and a DAC unit sigma of 0.96% over 40 seeds. The
-pfd figures also hold at every corner in the runs of `signoff sim
-signoff/linco.toml pfd`. The figures of the quantizer, sro and restart
-benches come from single `signoff sim` runs and are given in the design
-notes, sections 2.13, 2.21 and 2.23.
+overload run (`make overload`, typical) gave no code of the wrong sign
+during +-30 uA and recovered within 7 and 6 cycles of release.
 
 ## 3 Use
 
