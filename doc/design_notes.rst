@@ -625,9 +625,12 @@ costs about 1.3% of the charge of an event at slow, by shortening the
 time each select line holds its switch on and lengthening the overlap
 with the park switch. The rest of the 4.7% (the gates' real loads and
 inputs, the INM voltage of about 0.7 V at -FS, the PFD's state-dependent
-load on the rings) is not yet measured. Buffered select lines with equal
-rise and fall times are the first fix to try, with the dac_clocked bench
-driven through the quantizer's gates.
+load on the rings) is not yet measured. With two inverters (1.2u/0.6u,
+then 2.4u/1.2u) after each q_nor3 in the same hand copy, the errors came
+back to -0.27% and -0.57%, so buffered select lines are the first fix.
+It is not in the core yet, because every loop run would have to be
+repeated, and the dac_clocked bench should then drive the units through
+the quantizer's own gates.
 
 At -FS the supply current was also 635 uA against 392 uA at zero input
 and 407 uA at +FS (typical, averaged over 0.2 us windows of the same
