@@ -864,8 +864,13 @@ transistors, and the lock then gave the figures below.
 Corner                                  Settle  Ripple  SRO count
 ======================================  ======  ======  =========
 ss, 1.08 V, -40 C, capacitors bcs       16.92   0.80%   3.675
-ff, 1.32 V, 125 C, capacitors wcs       FCS_SETTLE  FCS_RIPPLE  FCS_COUNT
+ff, 1.32 V, 125 C, capacitors wcs       stall   stall   stall
 ======================================  ======  ======  =========
+
+At ff with wcs capacitors the lock run stopped with "timestep too small"
+at 0.964 us on gear and at 0.306 us on trapezoidal integration, and its
+third setting (gear, reltol 1e-4) had not ended when the bench's
+30-minute time-out stopped it, so that crossing is not measured.
 
 The two misses of the first table are listed in signoff/pending (items
 bias_accuracy and corner_crossings). The pfd, quantizer and sro benches
