@@ -610,8 +610,9 @@ The loop runs of the core with the SRO lock (``signoff sim
 signoff/linco.toml loop`` at each corner, extracted CCO pair and DAC,
 with the stalled runs repeated as section 2.26 describes) read the -FS
 point too large in magnitude. The sinc2 averages were -3.4174 at typical
-and -3.4952 at slow against -3.3333, and -3.3121 at fast. The +FS point at
-typical was +3.3629. The ring frequencies locate the error. At -FS at slow
+and -3.4952 at slow against -3.3333, and -3.3121 at fast. The +FS point
+was +3.3629 at typical, +3.4441 at slow and +3.2566 at fast, so the gain
+error is +4.09% at slow. The ring frequencies locate the error. At -FS at slow
 both rings ran at 101.07 to 101.09 MHz, which the cco bench places at
 64.3 and 64.4 uA of ring current, so the DAC sank 20.0 uA from INM as the
 balance requires. The code then carries 20.0 uA in 3.4952 units, 5.72 uA
@@ -707,8 +708,13 @@ A1, slow         2.32 us    3825         0.61
 B, slow          2.32 us    2751         0.84
 ===============  =========  ===========  =================
 
+The clean-clone CI run of commit 33ef98a (``.ci/run``, empty HOME, 106
+minutes in all) printed 1982, 1834 and 961 CPU-seconds for runs A1 (with
+one retry), A2 and B at typical, and 3306, 5153 and 2247 at slow (0.70,
+0.68 and 1.03 ns per CPU-second).
+
 At slow the rate is under a third of the 2.9 ns per CPU-second that the
-20-minute budget of run A2 needs, so that run alone takes about 95
+20-minute budget of run A2 needs, so that run alone takes 86
 CPU-minutes, and the loop bench's time-out is now 300 minutes. The CI
 time is a pending item (ci_time).
 

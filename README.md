@@ -48,21 +48,21 @@ The converter rows come from the loop bench, runs A1 (-FS), A2 (-FS, then
 +FS) and B (zero input) side by side. Run A1 at typical and run A2 at
 fast stopped on a solver stall with the first solver setting and were
 run again from the same deck with the bench's second setting (80 ps step
-cap), as the bench itself does (design notes 2.26). At slow, runs A1 and
-B ended, and run A2 was stopped by the bench's former 100-minute
-time-out, so the slow figures that need it are not measured yet.
+cap), as the bench itself does (design notes 2.26). The slow figures
+come from the clean-clone CI run of this revision, whose typical and fast
+figures agree with the hand runs to every printed digit.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| tracking error (% FS) | 1 at typical, 2 | 1.26 | 2.43 (-FS alone) | 1.15 |
-| gain error (%) | +-2 | +1.70 | not measured | -1.47 |
+| tracking error (% FS) | 1 at typical, 2 | 1.26 | 2.43 | 1.15 |
+| gain error (%) | +-2 | +1.70 | +4.09 | -1.47 |
 | offset (% FS) | +-1 | 0.00 | 0.00 | 0.00 |
-| -FS, zero and +FS averages (codes, ideal -+3.3333) | | -3.4174, 0, +3.3629 | -3.4952, 0, not measured | -3.3121, 0, +3.2566 |
-| PFD overflows after the step | 0 | 0 | not measured | 0 |
-| SRO overflows after the step | 0 | 0 | not measured | 0 |
+| -FS, zero and +FS averages (codes, ideal -+3.3333) | | -3.4174, 0, +3.3629 | -3.4952, 0, +3.4441 | -3.3121, 0, +3.2566 |
+| PFD overflows after the step | 0 | 0 | 0 | 0 |
+| SRO overflows after the step | 0 | 0 | 0 | 0 |
 | start-up (cycles) | 30 | 19 | 11 | 9 |
 | power (uW), largest segment | 800 at typical | 762.6 | 538.1 | 797.9 |
-| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.59, 3.61 | 3.61 (M) | 3.64, 3.73 |
+| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.59, 3.61 | 3.60, 3.61 | 3.64, 3.73 |
 | CLK to code in the loop (ns) | | 0.44 to 0.68 | 0.70 to 1.19 | 0.27 to 0.47 |
 
 The zero-input code is exactly 0 at every corner, because the nominal
@@ -123,18 +123,19 @@ configuration in signoff/):
 
     make test
 
-Two runs stay outside CI and keep their results in the design notes:
-`make overload` (+-30 uA for 50 cycles, then zero input) and `make trace`
-(zero-input runs with INM loaded like INP and with the phase detector fed
-from the other ring). `make pictures` redraws the layout PNGs in doc/.
+Three targets stay outside CI and keep their results in the design
+notes: `make overload` (30 cycles at zero input, +-30 uA for 50 cycles,
+then zero input), `make trace` (zero-input runs with INM loaded like INP
+and with the phase detector fed from the other ring, not yet run on this
+core) and `make crossings` (the block benches at the crossing corners of
+signoff/extra/crossings.toml). `make pictures` redraws the layout PNGs in
+doc/.
 
 `.ci/run` installs what it uses, builds the layouts and runs `make
-test`. On a clean clone with an empty HOME, the run of this revision had
-not finished after 55 minutes on this machine (8 cores), and it had
-stopped loop run A2 at fast on a solver stall in the SRO lock (design
-notes 2.25, pending item loop_solver_stall). The slow loop runs take the
-longest, and the core has 1173 MOSFETs against the 800
-planned. Reaching the 30-minute aim is a pending item.
+test`. On a clean clone of commit 33ef98a with an empty HOME, `.ci/run` exited 0 in 106 minutes on this machine (8 cores) with SIGNOFF OPEN for the converter, every failure on the pending list, and SIGNOFF PASS for the drawn CCO pair and DAC. The later commits change documents, pending reasons and the lock bench's third solver setting, which runs only after two stalls. The slow loop runs take the longest (run A2 86
+CPU-minutes), solver retries add whole runs (design notes 2.26), and the
+core has 1173 MOSFETs against the 800 planned, so the 30-minute aim is a
+pending item.
 
 ## 4 Files
 
@@ -142,7 +143,7 @@ planned. Reaching the 30-minute aim is a pending item.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block |
 | benches/ | block decks and command benches (cco, dac, dac_clocked, pfd, quantizer, sro, restart, lock, loop) |
-| linco/ | raw-file reading and the converter measurements |
+| linco/ | raw-file reading, ngspice runs with solver retries, and the converter measurements |
 | tests/ | pytest of the measurements, with cases in tests/cases/ |
 | signoff/ | sign-off configurations (converter, drawn CCO pair, drawn DAC), the locked limits and the pending list; extra/ holds runs outside CI |
 | layout/ | Magic scripts of the CCO pair and the DAC array, and the PNG script |
