@@ -157,7 +157,8 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
 
 # Solver settings (integration, step cap) in the order they are tried.
 # A stall is repeatable for one deck, so each retry changes the step
-# sequence, and a smaller cap stalls less often.
+# sequence. A 200 or 400 ps cap stalled within 0.2 us in hand runs, so the
+# retries lower the cap.
 SETTINGS = [("trap", "100p"), ("trap", "80p"), ("gear", "60p")]
 
 

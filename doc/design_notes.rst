@@ -549,7 +549,7 @@ Trapezoidal integration only moved the stalls. In the next loop runs
 A1 at typical stopped at 1.525 us, again on the bench input node, and run
 A2 at fast at 2.902 us on the lock's divider output. A retry on gear
 stopped exactly where the hand runs had, so a stall is repeatable for one
-deck and moves with any change of the step sequence. A hand run of the
+deck and moved with every change of the solver settings that was tried. A hand run of the
 typical deck that saved every node shows what precedes it. The solver had
 taken 100 ps steps through a PFD transition, and dynamic nodes of the PFD
 counter sat at -0.27 V and stacked nodes in the quantizer gates at 1.35 V,
@@ -619,7 +619,7 @@ balance requires. The code then carries 20.0 uA in 3.4952 units, 5.72 uA
 a unit against the 5.995 uA of the unit itself. The dac_clocked bench
 steers the units from ideal sources with 50 ps edges and finds the
 charge of an INM event within 0.47% at slow. A hand copy of that bench
-at slow, with each select line driven instead by a q_nor3 gate of the
+at slow (extracted DAC, schematic bias), with each select line driven instead by a q_nor3 gate of the
 quantizer from an inverted copy of the same pulse, gave -1.03% for INP
 and -1.82% for INM events, so the slow rising edge of the steering gates
 costs about 1.3% of the charge of an event at slow, by shortening the

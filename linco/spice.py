@@ -52,7 +52,7 @@ def run_ngspice_retry(folder, stop, write_deck, settings):
 
     The kit's PSP devices stop a long run now and then with "timestep
     too small", at a time and node that are repeatable for one deck and
-    change with any change of the solver's step sequence. write_deck(
+    that changed with every solver setting tried. write_deck(
     setting) writes run.sp into folder for one entry of settings. Each
     stalled run is kept beside the next as folder_stalled1, 2 and so on,
     so folder must be a run folder of its own, never the bench's folder.

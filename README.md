@@ -50,7 +50,8 @@ fast stopped on a solver stall with the first solver setting and were
 run again from the same deck with the bench's second setting (80 ps step
 cap), as the bench itself does (design notes 2.26). The slow figures
 come from the clean-clone CI run of this revision, whose typical and fast
-figures agree with the hand runs to every printed digit.
+figures agree with the hand runs in every converter figure (only the CPU
+seconds differ).
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
