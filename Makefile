@@ -5,7 +5,7 @@ PYTHON    ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 MAGIC     ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test deps pytest layout signoff dc overload trace crossings pictures
+.PHONY: test deps pytest layout signoff dc overload trace select crossings pictures
 
 test: deps pytest signoff
 
@@ -50,6 +50,12 @@ overload: deps layout
 # phase detector fed from the other ring. Outside CI, at typical.
 trace: deps layout
 	signoff sim signoff/extra/diagnostics.toml trace --corner typical
+
+# Select pulses and charge per steering event with the quantizer's own
+# gates driving the DAC, at the three corners. Outside CI.
+select: deps layout
+	signoff sim signoff/extra/diagnostics.toml select --samples 0 \
+	  --corner slow,typical,fast --out build/select
 
 # The block benches at the crossings (slow and hot, fast and cold, fast
 # and hot at low supply) and the lock with its MIM capacitors at the

@@ -25,6 +25,7 @@ from linco import (  # noqa: E402
     print_figures,
     run_ngspice_retry,
     sample_code,
+    settled_start,
     signal,
     sinc2_average,
     sro_overflows,
@@ -43,6 +44,8 @@ LSB        = 6e-6
 FULL_SCALE = 20e-6
 SPAN       = 200
 LEAD       = 1e-9
+# bound on the PFD's answer to a CK edge, 0.5 to 0.7 ns at typical
+PFD_DELAY  = 1.5e-9
 
 PROBES = (["ckp", "ckm", "up", "dn"]
           + [f"pp{k}" for k in range(4)] + [f"pm{k}" for k in range(4)])
@@ -257,6 +260,9 @@ def overflows(record, run, half, t_from, t_to):
     """Ideal five-state overflows plus disagreements of the real PFD."""
     t = record["time"]
     t_to = min(t_to, t[-1])
+    # The PFD answers a CK edge 0.5 to 0.7 ns late at typical, so the
+    # start state is read where no edge is in flight (design notes 2.33).
+    t_from = settled_start(t_from, run["ckp"], run["ckm"], PFD_DELAY)
     up = signal(record, "xcore.up")
     dn = signal(record, "xcore.dn")
     up_high = np.interp(t_from, t, up) > half
@@ -265,10 +271,9 @@ def overflows(record, run, half, t_from, t_to):
     ckp = run["ckp"][run["ckp"] > t_from]
     ckm = run["ckm"][run["ckm"] > t_from]
     ideal = min(five_state_overflows(ckp, ckm, start, t_from, t_to)[0] for start in starts)
-    # The PFD answers a CK edge 0.5 to 0.7 ns late at typical, so only a
-    # departure longer than 1.5 ns counts as a lost or extra edge.
+    # Only a departure longer than that bound counts as a lost or extra edge.
     real = pfd_disagreements(t, up, dn, half, run["ckp"], run["ckm"], t_from, t_to,
-                             min_width=1.5e-9)
+                             min_width=PFD_DELAY)
 
     samples = run["clk"][(run["clk"] >= t_from) & (run["clk"] <= t_to)]
     sro = sro_overflows(run["pp"] + run["pm"], samples)

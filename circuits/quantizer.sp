@@ -3,9 +3,9 @@
 * ------------------------------------------------------------------
 * Stage k selects unit k when it toggles high and unit k+4 when it
 * toggles low, so each SRO walks through all eight units once per
-* ring period. A unit claimed by both SROs in the same sample steers
-* to VDD. The code is unchanged by that, because the two CCOs see the
-* same loss of common-mode current.
+* ring period. A unit claimed by both SROs in the same sample stays on
+* the DAC's park node. The code is unchanged by that, because it counts
+* the unit once for each SRO and the two cancel.
 
 * ------------------------------------------------------------------
 * Gates
@@ -14,6 +14,16 @@
 xp Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xn Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends q_inv
+
+* select-line driver: two inverters, the second sized for a DAC switch
+* gate, its park NOR and the wire, so that a select edge takes about
+* 60 ps at slow instead of the 3-high NOR stack's 0.25 ns
+.subckt q_buf A Y VDD VSS
+xp1 m A VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xn1 m A VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp2 Y m VDD VDD sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.08u pd=5.08u
+xn2 Y m VSS VSS sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+.ends q_buf
 
 .subckt q_nand2 A B Y VDD VSS
 xpa Y  A VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -84,11 +94,15 @@ xno  SB   s2   VSS  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88
 * One stage of one SRO
 * ------------------------------------------------------------------
 * SB is the complement of this sample and LAST is the previous sample,
-* because the TSPC flip-flop inverts. RISE and FALL are the two toggle
+* because the second sampler inverts SB. RISE and FALL are the two toggle
 * directions, NFALL is FALL inverted and D is the toggle bit.
+* A select pulse starts when SB moves and ends when LAST moves one cycle
+* later, so both come from the same sampler cell: with a TSPC flip-flop
+* for LAST, the pulse was 0.21 ns short of 10 ns at slow (design notes
+* 2.30).
 .subckt q_stage S CK SB LAST RISE FALL NFALL D VDD VSS
 xsample S     CK SB   VDD VSS q_sampler
-xdelay  SB    CK LAST VDD VSS linco_dff
+xdelay  SB    CK LAST VDD VSS q_sampler
 
 xrise   SB    LAST RISE  VDD VSS q_nor2
 xnfall  SB    LAST NFALL VDD VSS q_nand2
@@ -105,10 +119,15 @@ xd      DB    D          VDD VSS q_inv
 * for M with the roles swapped.
 .subckt q_steer SBP LASTP RISEP FALLP NFALLP SBM LASTM RISEM FALLM NFALLM
 + TPR TMR TPF TMF VDD VSS
-xtpr SBP    LASTP RISEM TPR VDD VSS q_nor3
-xtmr SBM    LASTM RISEP TMR VDD VSS q_nor3
-xtpf NFALLP FALLM TPF       VDD VSS q_nor2
-xtmf NFALLM FALLP TMF       VDD VSS q_nor2
+xtpr SBP    LASTP RISEM apr VDD VSS q_nor3
+xtmr SBM    LASTM RISEP amr VDD VSS q_nor3
+xtpf NFALLP FALLM apf       VDD VSS q_nor2
+xtmf NFALLM FALLP amf       VDD VSS q_nor2
+* node names apart from the ports in any case: SPICE ignores case
+xbpr apr TPR VDD VSS q_buf
+xbmr amr TMR VDD VSS q_buf
+xbpf apf TPF VDD VSS q_buf
+xbmf amf TMF VDD VSS q_buf
 .ends q_steer
 
 * ------------------------------------------------------------------

@@ -636,7 +636,7 @@ the quantizer's own gates.
 At -FS the supply current was also 635 uA against 392 uA at zero input
 and 407 uA at +FS (typical, averaged over 0.2 us windows of the same
 runs), so 762.6 uW against the 800 uW of the power row. The extra 243 uA
-flows only while the rings run at 65 uA and is not traced yet.
+flows only while the rings run at 65 uA; section 2.32 traces it.
 
 
 2.29 Overload run
@@ -652,6 +652,173 @@ wrong sign during the overload or after it, the code returned to zero
 within 7 cycles (+30 uA) and 6 cycles (-30 uA) of the release, and no
 PFD or SRO overflow followed the release. The two runs took 840 and 808
 CPU-seconds.
+
+2.30 Select pulses shorter than a cycle
+---------------------------------------
+
+A hand bench at slow, with the quantizer's own samplers and gates driving
+the extracted DAC (SRO_P stage 0 rising and stage 1 falling, SRO_M stage
+2 rising and stage 3 falling, one sample each), gave select pulses of
+9.787 ns for a rising toggle and 9.851 ns for a falling one, and 2.8% and
+3.0% less charge than two units for 10 ns into INP and INM. A select
+pulse starts when the sampler's SB moves and ends when LAST moves one
+cycle later, and LAST came from a TSPC flip-flop: at slow SB fell 0.627 ns
+after CLK and LAST rose 0.436 ns after it, so every rising-toggle pulse
+lost 0.19 ns. The three-high NOR of the rising path then rose 0.19 ns
+after SB and fell 0.17 ns after LAST. This is part of the charge
+shortfall of section 2.28. The first bench of this form let the bias
+start from the supply ramp within 80 ns and read 22 uA for two units,
+because VBN was still settling; the bench now starts from the operating
+point.
+
+Fix (attempt 1 at the function and gain_error rows at slow): LAST now
+comes from a second copy of the static sampler, fed from SB, so that both
+edges of a pulse leave the same cell, and each of the sixteen select
+lines has a two-inverter driver (1.2/0.6 um, then 2.4/1.2 um) after its
+NOR gate. The quantizer grows by 168 MOSFETs. The select bench
+(``signoff sim signoff/extra/diagnostics.toml select``) gives, per corner:
+
+==========================  =========  =========  =========
+Figure                      slow       typical    fast
+==========================  =========  =========  =========
+unit current (mid-pulse)    6.001 uA   6.018 uA   6.051 uA
+rising-toggle pulse         9.882 ns   9.930 ns   9.962 ns
+falling-toggle pulse        10.080 ns  10.050 ns  10.034 ns
+CLK to select line          0.913 ns   0.567 ns   0.409 ns
+event charge error, INP     -0.08%     +0.40%     +0.80%
+event charge error, INM     -0.20%     +0.95%     +1.38%
+==========================  =========  =========  =========
+
+The two pulse kinds now err in opposite directions, by about 0.1 ns each,
+and each SRO stage alternates between them. Charge per event now rises
+with the corner. The likely source is the switches' channel charge: at
+turn-off the park switch is not yet on, so most of a steering switch's
+channel charge (about 0.6 fC at fast for 1.0 by 0.13 um, 1% of an event,
+estimated from the gate area and overdrive, not simulated on its own)
+leaves through INP or INM. In a hand copy with the three switches of each unit
+at 0.5 um the errors were -0.4 and -0.6% at slow, +0.16 and +0.14% at
+typical and +1.0% at fast against 6 uA (the unit is +0.8% at fast), so
+half-width switches are the next step; they change the drawn DAC.
+
+The loop runs of the core with this quantizer (``signoff sim
+signoff/linco.toml loop --corner CORNER --samples 0``; run A2 at fast
+retried once by the bench) gave:
+
+=======================  ================  ================  ================
+Figure                   slow              typical           fast
+=======================  ================  ================  ================
+-FS and +FS averages     -3.3283, +3.2662  -3.3553, +3.3133  -3.2837, +3.2132
+tracking error           1.01% FS          0.33% FS          1.80% FS
+gain error               -1.08%            +0.03%            -2.55%
+before (section 2.28)    2.43%, +4.09%     1.26%, +1.70%     1.15%, -1.47%
+=======================  ================  ================  ================
+
+The function rows are now met at every corner, and the gain error at
+slow and typical. The gain error at fast misses, as the rise of the event
+charge with the corner predicts: both averages read small at fast, where
+each event carries more charge than a unit. The loop's charge per code
+still differs from the select bench's event charge by -1.9 to +2.1%,
+by corner and end, and the +FS average reads 1.3 to 2.1% below the -FS
+one at every corner. Part of that asymmetry is the bench's 10 Mohm input
+load (about 60 nA, 0.3% of full scale, which enlarges -FS and shrinks
++FS); the rest is not traced. Attempt 2 is the half-width DAC switches.
+
+2.31 Park driver loop gain
+--------------------------
+
+Section 2.18 judged the park driver by its load step only. The park bench
+(``signoff sim signoff/linco.toml park``) opens the follower loop at its
+park-side input gates with a series AC source and reads
+T = -v(park)/v(fb) on the schematic of the DAC, with all eight units
+parked (60 uA in the output device) and none parked (12 uA, the fixed
+sink alone):
+
+==========================  =========  =========  =========
+Figure                      slow       typical    fast
+==========================  =========  =========  =========
+phase margin, all parked    64.8 deg   65.7 deg   67.3 deg
+phase margin, none parked   41.2 deg   42.4 deg   44.7 deg
+unity gain, none parked     18.5 MHz   17.1 MHz   15.1 MHz
+DC loop gain, none parked   56.9 dB    57.8 dB    57.7 dB
+park node, none parked      0.603 V    0.604 V    0.606 V
+==========================  =========  =========  =========
+
+With no unit parked, the output device's transconductance falls with its
+current, and its pole and the right-half-plane zero of the Miller
+capacitor come within a factor of two of the unity-gain frequency. The
+new project row park_phase_margin (60 degrees at least) is missed and
+pending. In hand copies at typical, 10 kohm in series with the Miller
+capacitor gave 70.7 degrees with none parked and 97.2 with all parked,
+5 kohm 57.3 and 81.9 degrees, and a 24 uA sink 54.9 and 67.8 degrees. The resistor is the fix; it changes the drawn
+DAC.
+
+
+2.32 Supply current of an SRO that never ran
+--------------------------------------------
+
+Hand runs of the core at typical with a supply source for each block
+(600 ns, -FS or +FS from the supply ramp, currents averaged from 400 to
+600 ns, the quantizer of section 2.30) located the extra current of
+section 2.28. At -FS the SRO pair drew 254.5 uA against 6.7 uA at zero
+input, and with the two rings on separate supplies SRO_P, which holds
+while DN is high, drew 242.9 uA and SRO_M, which runs, 11.7 uA. At +FS the
+held ring (SRO_M) drew 6.8 uA and the running one 11.9 uA. Every other
+block moved by less than 40 uA between the three inputs (DAC 67.3, 52.1
+and 52.7 uA at zero, -FS and +FS; quantizer 25.6, 54.5 and 55.1 uA).
+
+A 300 ns run at -FS shows why: UP never rose above 0.18 V after the ramp,
+so SRO_P never ran. Both nodes of each of its stages sat at 0.37 V, every
+restoring inverter output was high, and so each output latch had both its
+set and its reset stack on and its two nodes at 0.175 V, with the latch
+PMOS devices conducting into the stacks. When the input was zero for the
+first 150 ns, so that the ring ran (UP last fell at 123 ns), and then
+-FS, the held ring drew 12.8 uA over a hold of 477 ns, but
+the two nodes of stage 0 had drifted to 0.75 and 0.65 V. So a ring that
+has not run since power-up has no state, and a held ring's state decays.
+Run A1 of the loop bench starts at -FS from the ramp, which puts about
+290 uW of this current into the power figure (779.9 uW at typical against
+800 uW). An SRO start-up (each ring run briefly from the supply ramp, or
+stage nodes set by a power-up pulse) is the fix, and the held ring's
+decay over long holds is to be measured with it. The restart bench
+counts the circulating edges after a 100 us hold and after power-up, but
+does not measure the supply current during the hold.
+
+2.33 PFD comparison started with an edge in flight
+--------------------------------------------------
+
+The first fast loop run with the quantizer of section 2.30 printed 475
+PFD overflows after the step. The ideal five-state machine alone gave
+none. All 475 were departures of the real PFD from the machine, one a
+CCO cycle for the whole +FS segment. The comparison starts at the step
+(520 ns) and reads its start state from UP and DN there. A CKP edge came
+at 519.626 ns and DN fell at 520.039 ns, so at 520 ns DN still showed
+state -1 while the PFD had already moved to 0. The machine started one
+state low and stayed so. In the earlier runs no edge fell within the
+PFD's delay before the step. The loop bench now moves the start to the
+first point after the step with no CK edge in the 1.5 ns before it, the
+bound it already used for a departure (linco.measure.settled_start, with
+tests of a start read while an edge is in flight and of a lost edge after
+a settled start). The same records then gave 0 overflows at fast and at
+typical; the start-up overflow counts, which gate nothing, moved from 6
+and 2 to 5 and 1 at typical.
+
+2.34 Lock start-up at slow after the quantizer change
+----------------------------------------------------
+
+The lock bench at slow (``signoff sim signoff/linco.toml lock --corner
+slow``) gave 23.36 settling cycles after the quantizer change of section
+2.30, against 19.07 before and the row's 20. The revolution periods of
+ring P, relative to the final period, were -2.95% at 19.1 cycles, -1.93%
+at 21.2, -2.01% at 23.4 and -1.24% at 25.5. The approach has a time
+constant of about 5 cycles at slow, so it stays within a few hundredths of
+a percent of the 2% tolerance for several cycles. The quantizer change,
+whose only links to this bench are the load of the samplers on the SRO
+outputs and of the clock buffer on CLK, moved the last revolution outside
+tolerance by 4 cycles; which of the two did it was not traced.
+Typical (15.2 cycles, ripple 1.00%) and fast (8.9, 0.55%) stay met. The
+row is pending. The fix is a faster approach at slow (the lock's loop
+gain or its filter), which is the pending aim of 10 cycles, so that the
+figure no longer rests on a single revolution near the tolerance.
 
 3 Simulation rate
 =================
@@ -712,6 +879,13 @@ The clean-clone CI run of commit 33ef98a (``.ci/run``, empty HOME, 106
 minutes in all) printed 1982, 1834 and 961 CPU-seconds for runs A1 (with
 one retry), A2 and B at typical, and 3306, 5153 and 2247 at slow (0.70,
 0.68 and 1.03 ns per CPU-second).
+
+The loop runs of the core with the quantizer of section 2.30 (1341
+MOSFETs), nine simulations on the 8 cores, printed 1321, 1997 and 1010
+CPU-seconds for runs A1, A2 and B at typical (1.76, 1.76 and 2.30 ns per
+CPU-second), 2171, 3250 and 1833 at slow (1.07, 1.08 and 1.27) and 1395,
+2890 (one retry) and 1000 at fast. The slow runs took about two thirds
+of the CPU time of the clean-clone run of 33ef98a; why was not traced.
 
 At slow the rate is under a third of the 2.9 ns per CPU-second that the
 20-minute budget of run A2 needs, so that run alone takes 86

@@ -292,3 +292,18 @@ covers it.
      - the loop, sro and lock benches retry a stalled run with other solver
        settings and print solver_retries (design notes 2.26)
      - Worked around; cause not found (pending item solver_stalls)
+   * - Select pulses that start in the sampler and end in another cell
+     - select bench (``make select``, outside CI, design notes 2.30) and
+       the loop bench's function and gain_error rows
+     - LAST now comes from a second sampler and each select line has a
+       driver; the event charge still rises with the corner (INM +1.38%
+       at fast), and the switch size is the next step
+   * - Park driver stability over its load range
+     - park bench, row park_phase_margin (design notes 2.31)
+     - Missed: 41.2 degrees at slow with no unit parked against 60
+       (pending); a resistor in series with the Miller capacitor is the
+       fix
+   * - Supply current of an SRO that has not run since power-up
+     - hand runs with a supply a block (design notes 2.32); no bench yet
+     - Found: 242.9 uA in the held SRO_P at -FS from power-up (pending
+       item sro_unstarted)

@@ -124,6 +124,23 @@ def five_state_overflows(ckp_times, ckm_times, start_state=0,
     return int(counted.sum()), (times, states)
 
 
+def settled_start(t_from, ckp_times, ckm_times, delay):
+    """The first time from t_from at which no CK edge lies within delay before it.
+
+    UP and DN show the state of the real PFD only once it has answered the
+    last CK edge, so a comparison that reads its start state from them must
+    start where no edge is still in flight.
+    """
+    edges = np.sort(np.concatenate((np.asarray(ckp_times, float),
+                                    np.asarray(ckm_times, float))))
+    start = t_from
+    while True:
+        recent = edges[(edges > start - delay) & (edges <= start)]
+        if len(recent) == 0:
+            return start
+        start = recent[-1] + delay
+
+
 def pfd_disagreements(t, up, dn, threshold, ckp_times, ckm_times, t_from, t_to,
                       min_width=0.3e-9):
     """Count intervals where the simulated PFD departs from the ideal machine.

@@ -13,6 +13,7 @@ from linco import (
     figures,
     five_state_overflows,
     pfd_disagreements,
+    settled_start,
     sample_code,
     sinc2_average,
     sro_overflows,
@@ -397,3 +398,44 @@ def test_power_segment_outside_record():
     t = np.linspace(0, 1, 11)
     with pytest.raises(MeasurementError):
         supply_power(t, np.ones_like(t), -np.ones_like(t), [(0.5, 1.5)])
+
+
+# ------------------------------------------------------------------
+# Settled start of a PFD comparison
+# ------------------------------------------------------------------
+
+def test_settled_start_keeps_a_quiet_start():
+    assert settled_start(10e-9, [5e-9, 15e-9], [7e-9], 1.5e-9) == 10e-9
+
+
+def test_settled_start_waits_for_an_edge_in_flight():
+    assert settled_start(10e-9, [9.6e-9], [3e-9], 1.5e-9) == pytest.approx(11.1e-9)
+
+
+def test_settled_start_waits_through_a_chain_of_edges():
+    assert settled_start(10e-9, [9.6e-9, 11.0e-9], [12.2e-9], 1.5e-9) == pytest.approx(13.7e-9)
+
+
+def lead_by(fraction, cycles=60, period=10e-9):
+    """CKP leading CKM by a fraction of a period, from 5 ns."""
+    ckp = 5e-9 + np.arange(cycles) * period
+    return ckp, ckp + fraction * period
+
+
+def test_start_read_while_an_edge_is_in_flight_miscounts():
+    # The PFD answers 0.4 ns late; the window opens 0.2 ns after a CKP
+    # edge, while UP and DN still show the state before it. Read there,
+    # the ideal machine starts one state low and departs every cycle.
+    ckp, ckm = lead_by(0.9)
+    t, up, dn = pfd_record(ckp, ckm, 0.4e-9)
+    t_from = ckp[20] + 0.2e-9
+    assert pfd_disagreements(t, up, dn, VDD / 2, ckp, ckm, t_from, t[-1], min_width=1.5e-9) > 20
+    start = settled_start(t_from, ckp, ckm, 1.5e-9)
+    assert pfd_disagreements(t, up, dn, VDD / 2, ckp, ckm, start, t[-1], min_width=1.5e-9) == 0
+
+
+def test_lost_edge_after_a_settled_start_still_counts():
+    ckp, ckm = lead_by(0.9)
+    t, up, dn = pfd_record(ckp, ckm, 0.4e-9, lose=40)
+    start = settled_start(ckp[20] + 0.2e-9, ckp, ckm, 1.5e-9)
+    assert pfd_disagreements(t, up, dn, VDD / 2, ckp, ckm, start, t[-1], min_width=1.5e-9) >= 1

@@ -45,31 +45,32 @@ revision's benches (20 samples for the mismatch row), named in the last
 column.
 
 The converter rows come from the loop bench, runs A1 (-FS), A2 (-FS, then
-+FS) and B (zero input) side by side. Run A1 at typical and run A2 at
-fast stopped on a solver stall with the first solver setting and were
-run again from the same deck with the bench's second setting (80 ps step
-cap), as the bench itself does (design notes 2.26). The slow figures
-come from the clean-clone CI run of this revision, whose typical and fast
-figures agree with the hand runs in every converter figure (only the CPU
-seconds differ).
++FS) and B (zero input) side by side, run by hand on this revision
+(`signoff sim signoff/linco.toml loop --corner CORNER --samples 0`). Run
+A2 at fast stalled on the first solver setting and the bench ran it
+again with its second (80 ps step cap, design notes 2.26). The PFD
+overflow figures come from the same records read with the settled start
+of design notes 2.33.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| tracking error (% FS) | 1 at typical, 2 | 1.26 | 2.43 | 1.15 |
-| gain error (%) | +-2 | +1.70 | +4.09 | -1.47 |
+| tracking error (% FS) | 1 at typical, 2 | 0.33 | 1.01 | 1.80 |
+| gain error (%) | +-2 | +0.03 | -1.08 | -2.55 (missed) |
 | offset (% FS) | +-1 | 0.00 | 0.00 | 0.00 |
-| -FS, zero and +FS averages (codes, ideal -+3.3333) | | -3.4174, 0, +3.3629 | -3.4952, 0, +3.4441 | -3.3121, 0, +3.2566 |
+| -FS, zero and +FS averages (codes, ideal -+3.3333) | | -3.3553, 0, +3.3133 | -3.3283, 0, +3.2662 | -3.2837, 0, +3.2132 |
 | PFD overflows after the step | 0 | 0 | 0 | 0 |
 | SRO overflows after the step | 0 | 0 | 0 | 0 |
-| start-up (cycles) | 30 | 19 | 11 | 9 |
-| power (uW), largest segment | 800 at typical | 762.6 | 538.1 | 797.9 |
-| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.59, 3.61 | 3.60, 3.61 | 3.64, 3.73 |
-| CLK to code in the loop (ns) | | 0.44 to 0.68 | 0.70 to 1.19 | 0.27 to 0.47 |
+| start-up (cycles) | 30 | 11 | 12 | 11 |
+| power (uW), largest segment | 800 at typical | 779.9 | 541.4 | 828.6 |
+| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.59, 3.61 | 3.57, 3.59 | 3.67, 3.74 |
+| CLK to code in the loop (ns) | | 0.54 to 0.63 | 0.87 to 1.40 | 0.35 to 0.47 |
 
 The zero-input code is exactly 0 at every corner, because the nominal
-rings stay in phase and the PFD sees no edge to count. The -FS point
-reads too large in magnitude, most at slow, and the supply current rises
-by 243 uA at -FS (design notes 2.28).
+rings stay in phase and the PFD sees no edge to count. Each steering
+event carries more charge at fast than a unit for 10 ns, which makes the
+fast gain error miss (design notes 2.30). The power figure of run A1
+includes about 290 uW of an SRO that never ran since power-up (design
+notes 2.32).
 
 The block rows come from the block benches, with the bench named in each
 row.
@@ -83,21 +84,28 @@ row.
 | DAC unit current (uA) | 6.000 +-0.5% (aim) | 6.014 | 5.995 | 6.046 | dac_clocked |
 | charge error per INP / INM event (%) | +-0.5 | -0.09 / -0.30 | -0.20 / -0.47 | +0.20 / +0.04 | dac_clocked |
 | PFD against the saturating machine (departures) | 0 | 0 | 0 | 0 | pfd |
-| SRO lock settling (cycles) | 20 | 15.2 | 19.1 | 8.9 | lock |
-| SRO lock ripple | 2% | 0.77% | 0.76% | 0.90% | lock |
+| SRO lock settling (cycles) | 20 | 15.2 | 23.4 (missed) | 8.9 | lock |
+| SRO lock ripple | 2% | 1.00% | 0.89% | 0.55% | lock |
 | SRO count g | 3.45 to 3.95 | 3.69 | 3.67 | 3.80 | lock |
-| CLK to code with a metastable sample (ns) | 3 | 0.85 | 2.23 | 0.53 | quantizer |
-| SRO output skew (ns) | 0.2 | 0.077 | 0.096 | 0.069 | sro |
+| CLK to code with a metastable sample (ns) | 3 | 0.79 | 2.06 | 0.50 | quantizer |
+| SRO output skew (ns) | 0.2 | 0.077 | 0.098 | 0.069 | sro |
 | SRO gate-pulse gain (edge a pulse) | +-0.05 | 0.038 | 0.025 | 0.062 | sro |
 | circulating edges after power-up and after a hold | 1 | 1, 1 | 1, 1 | 1, 1 | restart |
+| park driver phase margin, no unit parked (deg) | 60 (project) | 42.4 | 41.2 | 44.7 | park |
+| charge error per event through the quantizer, INP / INM (%) | | +0.40 / +0.95 | -0.08 / -0.20 | +0.80 / +1.38 | select (outside CI) |
 
-The DAC, pfd and lock figures come from the clean-clone CI run of the
-commit before this work began, whose blocks did not change. The drawn
-blocks pass their own configurations (signoff/cco_pair.toml and
+The quantizer, lock, sro, park and select figures come from runs of this
+revision. The cco, DAC, pfd and restart figures come from runs of the
+same benches on the same netlists before commit 33ef98a, whose
+clean-clone CI run gave the same worst figures (cco gain 1.2826 MHz/uA
+and centre frequency 114.24 MHz at slow, event charge +0.20% and -0.47%);
+none of those blocks or benches changed since. The
+drawn blocks pass their own configurations (signoff/cco_pair.toml and
 signoff/dac.toml): zero DRC errors, an LVS match, 645 fF of extracted
 wiring in the CCO pair and a DAC unit sigma of 0.96% over 40 seeds. The
-overload run (`make overload`, typical) gave no code of the wrong sign
-during +-30 uA and recovered within 7 and 6 cycles of release.
+overload run (`make overload`, typical, before the quantizer change of
+design notes 2.30) gave no code of the wrong sign during +-30 uA and
+recovered within 7 and 6 cycles of release.
 
 ## 3 Use
 
@@ -124,28 +132,20 @@ configuration in signoff/):
 
     make test
 
-Three targets stay outside CI and keep their results in the design
+Four targets stay outside CI and keep their results in the design
 notes: `make overload` (30 cycles at zero input, +-30 uA for 50 cycles,
 then zero input), `make trace` (zero-input runs with INM loaded like INP
 and with the phase detector fed from the other ring, not yet run on this
-core) and `make crossings` (the block benches at the crossing corners of
-signoff/extra/crossings.toml). `make pictures` redraws the layout PNGs in
-doc/.
+core), `make select` (select pulses and charge per steering event with
+the quantizer driving the DAC) and `make crossings` (the block benches at
+the crossing corners of signoff/extra/crossings.toml). `make pictures`
+redraws the layout PNGs in doc/.
 
 `.ci/run` installs what it uses, builds the layouts and runs `make
-test`. On a clean clone of commit 33ef98a with an empty HOME, `.ci/run` exited 0 in 106 minutes on this machine (8 cores) with SIGNOFF OPEN for the converter, every failure on the pending list, and SIGNOFF PASS for the drawn CCO pair and DAC. The later commits change documents, pending reasons and the lock bench's third solver setting, which runs only after two stalls. The slow loop runs take the longest (run A2 86
-CPU-minutes), solver retries add whole runs (design notes 2.26), and the
-core has 1173 MOSFETs against the 800 planned, so the 30-minute aim is a
-pending item.
-
-## 4 Files
-
-| Folder | Contents |
-|---|---|
-| circuits/ | one hand-written SPICE subcircuit a block |
-| benches/ | block decks and command benches (cco, dac, dac_clocked, pfd, quantizer, sro, restart, lock, loop) |
-| linco/ | raw-file reading, ngspice runs with solver retries, and the converter measurements |
-| tests/ | pytest of the measurements, with cases in tests/cases/ |
-| signoff/ | sign-off configurations (converter, drawn CCO pair, drawn DAC), the locked limits and the pending list; extra/ holds runs outside CI |
-| layout/ | Magic scripts of the CCO pair and the DAC array, and the PNG script |
-| doc/ | design review table, design notes and layout pictures |
+test`. On a clean clone of commit 33ef98a with an empty HOME, `.ci/run`
+exited 0 in 106 minutes on this machine (8 cores) with SIGNOFF OPEN for
+the converter, every failure on the pending list, and SIGNOFF PASS for
+the drawn CCO pair and DAC. The slow loop runs take the longest (run A2
+54 CPU-minutes in the hand runs of this revision), solver retries add
+whole runs (design notes 2.26), and the core has 1341 MOSFETs against
+the 800 planned, so the 30-minute aim is a pending item.
