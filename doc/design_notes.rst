@@ -886,6 +886,10 @@ CPU-seconds for runs A1, A2 and B at typical (1.76, 1.76 and 2.30 ns per
 CPU-second), 2171, 3250 and 1833 at slow (1.07, 1.08 and 1.27) and 1395,
 2890 (one retry) and 1000 at fast. The slow runs took about two thirds
 of the CPU time of the clean-clone run of 33ef98a; why was not traced.
+The clean-clone CI run of commit e9ea476 (``.ci/run``, empty HOME, 84
+minutes in all) printed 2525, 3789 and 2118 CPU-seconds for runs A1, A2
+and B at slow (0.92, 0.93 and 1.10 ns per CPU-second), with the same loop
+figures as the hand runs.
 
 At slow the rate is under a third of the 2.9 ns per CPU-second that the
 20-minute budget of run A2 needs, so that run alone takes 86

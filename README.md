@@ -142,10 +142,12 @@ the crossing corners of signoff/extra/crossings.toml). `make pictures`
 redraws the layout PNGs in doc/.
 
 `.ci/run` installs what it uses, builds the layouts and runs `make
-test`. On a clean clone of commit 33ef98a with an empty HOME, `.ci/run`
-exited 0 in 106 minutes on this machine (8 cores) with SIGNOFF OPEN for
-the converter, every failure on the pending list, and SIGNOFF PASS for
-the drawn CCO pair and DAC. The slow loop runs take the longest (run A2
-54 CPU-minutes in the hand runs of this revision), solver retries add
-whole runs (design notes 2.26), and the core has 1341 MOSFETs against
-the 800 planned, so the 30-minute aim is a pending item.
+test`. On a clean clone of commit e9ea476 with an empty HOME, `.ci/run`
+exited 0 in 84 minutes on this machine (8 cores) with SIGNOFF OPEN for
+the converter (22 of 34 spec items passed, every failure on the pending
+list) and SIGNOFF PASS for the drawn CCO pair and DAC; its loop figures
+equal the hand runs of section 2. The slow loop runs take the longest
+(run A2 3789 CPU-seconds in that run), solver retries add whole runs
+(design notes 2.26), and the core has 1341 MOSFETs against the 800
+planned, so the 30-minute aim is a pending item. The commit after it
+changes only this paragraph, a pending reason and the design notes.
