@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------
 # The park driver is a unity-gain follower: its park-side input pair
 # senses the park node it drives. The loop is opened at those two gates
-# by a series AC source, whose far side (the gates) draws no current, so
-# T = -v(park)/v(fb) is the loop gain. The DAC is the schematic of
+# by a series AC source, whose far side (the gates) draws only gate
+# current, so T = -v(park)/v(fb) is the loop gain. The DAC is the schematic of
 # circuits/dac.sp with only that connection changed, so the bench reads
 # the driver as drawn there. The load is the range the core gives it:
 # all eight units parked (48 uA into the driver's output device besides

@@ -16,8 +16,10 @@ xn Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28
 .ends q_inv
 
 * select-line driver: two inverters, the second sized for a DAC switch
-* gate, its park NOR and the wire, so that a select edge takes about
-* 60 ps at slow instead of the 3-high NOR stack's 0.25 ns
+* gate, its park NOR and the wire. In a hand copy of the dac_clocked
+* bench at slow, this driver after the NOR brought the INM event error
+* from -1.82% back to -0.57% (design notes 2.28); edge times were not
+* measured
 .subckt q_buf A Y VDD VSS
 xp1 m A VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xn1 m A VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -98,8 +100,8 @@ xno  SB   s2   VSS  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88
 * directions, NFALL is FALL inverted and D is the toggle bit.
 * A select pulse starts when SB moves and ends when LAST moves one cycle
 * later, so both come from the same sampler cell: with a TSPC flip-flop
-* for LAST, the pulse was 0.21 ns short of 10 ns at slow (design notes
-* 2.30).
+* for LAST, a rising-toggle pulse was 0.21 ns short of 10 ns at slow
+* (design notes 2.30).
 .subckt q_stage S CK SB LAST RISE FALL NFALL D VDD VSS
 xsample S     CK SB   VDD VSS q_sampler
 xdelay  SB    CK LAST VDD VSS q_sampler

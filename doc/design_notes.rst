@@ -676,7 +676,8 @@ comes from a second copy of the static sampler, fed from SB, so that both
 edges of a pulse leave the same cell, and each of the sixteen select
 lines has a two-inverter driver (1.2/0.6 um, then 2.4/1.2 um) after its
 NOR gate. The quantizer grows by 168 MOSFETs. The select bench
-(``signoff sim signoff/extra/diagnostics.toml select``) gives, per corner:
+(``signoff sim signoff/extra/diagnostics.toml select --samples 0``,
+extracted DAC, schematic quantizer and bias) gives, per corner:
 
 ==========================  =========  =========  =========
 Figure                      slow       typical    fast
@@ -695,14 +696,19 @@ with the corner. The likely source is the switches' channel charge: at
 turn-off the park switch is not yet on, so most of a steering switch's
 channel charge (about 0.6 fC at fast for 1.0 by 0.13 um, 1% of an event,
 estimated from the gate area and overdrive, not simulated on its own)
-leaves through INP or INM. In a hand copy with the three switches of each unit
-at 0.5 um the errors were -0.4 and -0.6% at slow, +0.16 and +0.14% at
-typical and +1.0% at fast against 6 uA (the unit is +0.8% at fast), so
-half-width switches are the next step; they change the drawn DAC.
+leaves through INP or INM. Hand copies of the select bench with the
+DAC's schematic in place of the extracted array, against 6 uA: with the
+drawn 1.0 um switches -0.14 and -0.32% at slow, +0.46 and +0.56% at
+typical and +1.49 and +1.60% at fast (INP and INM); with the three
+switches of each unit at 0.5 um -0.39 and -0.58%, +0.16 and +0.14%, and
++1.01 and +1.05% (the unit itself is +0.8% at fast). So half-width
+switches narrow the spread over the corners; they change the drawn DAC.
 
 The loop runs of the core with this quantizer (``signoff sim
-signoff/linco.toml loop --corner CORNER --samples 0``; run A2 at fast
-retried once by the bench) gave:
+signoff/linco.toml loop --corner CORNER --samples 0``, extracted CCO pair
+and DAC, schematic other blocks; run A2 at fast retried once by the
+bench; the clean-clone CI run of commit e9ea476 gave the same figures)
+gave:
 
 =======================  ================  ================  ================
 Figure                   slow              typical           fast
@@ -757,7 +763,8 @@ DAC.
 --------------------------------------------
 
 Hand runs of the core at typical with a supply source for each block
-(600 ns, -FS or +FS from the supply ramp, currents averaged from 400 to
+(extracted CCO pair and DAC, schematic other blocks, the netlists of the
+typical loop run; 600 ns, -FS or +FS from the supply ramp, currents averaged from 400 to
 600 ns, the quantizer of section 2.30) located the extra current of
 section 2.28. At -FS the SRO pair drew 254.5 uA against 6.7 uA at zero
 input, and with the two rings on separate supplies SRO_P, which holds
@@ -806,7 +813,7 @@ and 2 to 5 and 1 at typical.
 ----------------------------------------------------
 
 The lock bench at slow (``signoff sim signoff/linco.toml lock --corner
-slow``) gave 23.36 settling cycles after the quantizer change of section
+slow --samples 0``, schematic) gave 23.36 settling cycles after the quantizer change of section
 2.30, against 19.07 before and the row's 20. The revolution periods of
 ring P, relative to the final period, were -2.95% at 19.1 cycles, -1.93%
 at 21.2, -2.01% at 23.4 and -1.24% at 25.5. The approach has a time

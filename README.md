@@ -91,11 +91,14 @@ row.
 | SRO output skew (ns) | 0.2 | 0.077 | 0.098 | 0.069 | sro |
 | SRO gate-pulse gain (edge a pulse) | +-0.05 | 0.038 | 0.025 | 0.062 | sro |
 | circulating edges after power-up and after a hold | 1 | 1, 1 | 1, 1 | 1, 1 | restart |
-| park driver phase margin, no unit parked (deg) | 60 (project) | 42.4 | 41.2 | 44.7 | park |
-| charge error per event through the quantizer, INP / INM (%) | | +0.40 / +0.95 | -0.08 / -0.20 | +0.80 / +1.38 | select (outside CI) |
+| park driver phase margin, no unit parked (deg) | 60 (project) | 42.4 | 41.2 | 44.7 | park (schematic DAC) |
+| charge error per event through the quantizer, INP / INM (%) | | +0.40 / +0.95 | -0.08 / -0.20 | +0.80 / +1.38 | select (extracted DAC, outside CI) |
 
 The quantizer, lock, sro, park and select figures come from runs of this
-revision. The cco, DAC, pfd and restart figures come from runs of the
+revision (`signoff sim` with `--samples 0`; select from
+signoff/extra/diagnostics.toml). Every row is simulated with the extracted
+CCO pair and DAC and schematic other blocks, except the park row, which
+opens the loop in a copy of the DAC's schematic. The cco, DAC, pfd and restart figures come from runs of the
 same benches on the same netlists before commit 33ef98a, whose
 clean-clone CI run gave the same worst figures (cco gain 1.2826 MHz/uA
 and centre frequency 114.24 MHz at slow, event charge +0.20% and -0.47%);
