@@ -152,5 +152,6 @@ list) and SIGNOFF PASS for the drawn CCO pair and DAC; its loop figures
 equal the hand runs of section 2. The slow loop runs take the longest
 (run A2 3789 CPU-seconds in that run), solver retries add whole runs
 (design notes 2.26), and the core has 1341 MOSFETs against the 800
-planned, so the 30-minute aim is a pending item. The commit after it
-changes only this paragraph, a pending reason and the design notes.
+planned, so the 30-minute aim is a pending item. The commits after it
+change only comments, documents and the ci_time pending reason, and
+`.ci/run` was not run again on them.
