@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 PYTHON    ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
+KLAYOUT   ?= klayout
 MAGIC     ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: test deps pytest layout signoff dc overload trace select crossings pictures
@@ -23,6 +24,15 @@ layout: build/layout/cco_pair.gds build/layout/dac.gds
 build/layout/%.gds: layout/%.tcl layout/place.tcl
 	rm -f $@
 	$(MAGIC) $< </dev/null
+	test -f $@
+
+build/layout/dac.gds: build/layout/dac_nulling.gds
+
+# the kit's KLayout PCell draws the DAC's rppd resistor
+build/layout/dac_nulling.gds: layout/nulling.py
+	mkdir -p $(dir $@)
+	rm -f $@
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -rd output=$@ -r $<
 	test -f $@
 
 pictures: layout

@@ -28,11 +28,13 @@ from linco import (  # noqa: E402
     settled_start,
     signal,
     sinc2_average,
+    solver_statistics,
     sro_overflows,
     startup_cycles,
     supply_power,
     toggles,
 )
+from linco.netlist import block_counts  # noqa: E402
 
 # ------------------------------------------------------------------
 # Stimulus
@@ -77,9 +79,9 @@ rclk  clks clk  50
 
 xcore iin iref clk dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3 vdd 0 linco_core
 
-* Looser reltol than the block benches, because the whole core would
-* otherwise run several times slower. The step cap holds the edge timing.
-.options reltol=3e-3 method={method}
+* The configuration's reltol holds here as in the block benches. The
+* step cap holds the edge timing.
+.options method={method}{solver}
 
 .control
 set num_threads=1
@@ -87,10 +89,15 @@ set filetype=binary
 save {saves}
 tran 10p {stop} 0 {step_cap}
 write {raw}
+rusage all
 quit
 .endc
 .end
 """
+
+# Sparse-matrix solvers: KLU for the transients, the default one for a
+# comparison profile. KLU is never used in a .noise deck.
+SOLVERS = {"klu": " klu", "sparse": ""}
 
 
 def input_wave(segments):
@@ -130,7 +137,8 @@ def core_file(folder, variant):
     return copy
 
 
-def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p")):
+def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p"),
+               solver="klu"):
     wave, stop = input_wave(segments)
     saves = ["v(vdd)", "i(vdd)", "v(clk)"]
     saves += [f"v(xcore.{node})" for node in PROBES]
@@ -149,6 +157,7 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
         raw=folder / "run.raw",
         method=setting[0],
         step_cap=setting[1],
+        solver=SOLVERS[solver],
     )
     (folder / "run.sp").write_text(text)
     return stop
@@ -165,17 +174,22 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
 SETTINGS = [("trap", "100p"), ("trap", "80p"), ("gear", "60p")]
 
 
-def simulate(folder, name, segments, vdd, variant=None):
-    """One run, retried with the next solver setting if the solver stalls."""
+def simulate(folder, name, segments, vdd, variant=None, solver="klu"):
+    """One run, retried with the next solver setting if the solver stalls.
+
+    Returns the record, the CPU seconds of every attempt, the stop time,
+    the number of retries and the solver statistics of the last attempt.
+    """
     _, stop = input_wave(segments)
     try:
         record, cpu, retried = run_ngspice_retry(
             folder, stop,
-            lambda setting: write_deck(folder, name, segments, vdd, variant, setting),
+            lambda setting: write_deck(folder, name, segments, vdd, variant, setting, solver),
             SETTINGS)
+        statistics = solver_statistics(folder / "ngspice.log")
     except MeasurementError as error:
         raise MeasurementError(f"run {name}: {error}", error.cpu_seconds) from None
-    return record, cpu, stop, retried
+    return record, cpu, stop, retried, statistics
 
 
 # ------------------------------------------------------------------
@@ -289,14 +303,31 @@ def run_segments(segments):
     return bounds
 
 
-def run_all(work, runs, vdd, variants=None):
+def run_all(work, runs, vdd, variants=None, solvers=None):
     """Simulate the runs side by side, one ngspice process each."""
     variants = variants or {}
+    solvers = solvers or {}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = {name: pool.submit(simulate, work / f"run_{name.lower()}", name,
-                                     segments, vdd, variants.get(name))
+                                     segments, vdd, variants.get(name),
+                                     solvers.get(name, "klu"))
                    for name, segments in runs.items()}
         return {name: future.result() for name, future in futures.items()}
+
+
+def solver_figures(results):
+    """CPU seconds, points, iterations a point and retries of each run."""
+    printed = {}
+    for name, (_, cpu, stop, retried, statistics) in results.items():
+        suffix = name.lower()
+        printed[f"cpu_seconds_{suffix}"] = cpu
+        printed[f"solver_retries_{suffix}"] = retried
+        printed[f"accepted_points_{suffix}"] = statistics["accepted"]
+        printed[f"rejected_points_{suffix}"] = statistics["rejected"]
+        printed[f"iterations_per_point_{suffix}"] = statistics["iterations_per_point"]
+        printed[f"load_share_{suffix}"] = statistics["load_s"] / statistics["analysis_s"]
+        printed[f"rate_ns_per_cpu_s_{suffix}"] = stop * 1e9 / cpu
+    return printed
 
 
 # ------------------------------------------------------------------
@@ -316,7 +347,7 @@ def converter(args, vdd, work):
 
     analysed, records = {}, {}
     for name, segments in runs.items():
-        record, _, _, _ = results[name]
+        record = results[name][0]
         bounds = run_segments(segments)
         # every segment but A2's short lead is averaged
         marked = [(start, stop, sign, not (name == "A2" and index == 0))
@@ -406,11 +437,20 @@ def converter(args, vdd, work):
         "clk_to_code_min_ns":      min(delay[0] for delay in delays) * 1e9,
         "clk_to_code_max_ns":      max(delay[1] for delay in delays) * 1e9,
     }
-    for name in runs:
-        _, cpu, stop, retried = results[name]
-        printed[f"cpu_seconds_{name.lower()}"] = cpu
-        printed[f"solver_retries_{name.lower()}"] = retried
-        printed[f"rate_ns_per_cpu_s_{name.lower()}"] = stop * 1e9 / cpu
+    printed.update(solver_figures(results))
+    printed.update(device_figures())
+    return printed
+
+
+BLOCKS = ["bias", "sro_lock", "cco_pair", "pfd", "sro_pair", "quantizer", "dac"]
+
+
+def device_figures():
+    """MOSFETs of the core and of each block, as simulated here."""
+    counts = block_counts([os.environ["SIGNOFF_NETLIST"], ROOT / "circuits" / "linco_core.sp"],
+                          "linco_core", BLOCKS)
+    printed = {"mosfets_core": counts["linco_core"]}
+    printed.update({f"mosfets_{block}": counts[block] for block in BLOCKS})
     return printed
 
 
@@ -427,7 +467,7 @@ def overload(args, vdd, work):
     half = vdd / 2
     printed = {}
     for name, segments in runs.items():
-        record, cpu, _, _ = results[name]
+        record, cpu = results[name][:2]
         (first, start, _), (_, release, sign), (_, stop, _) = run_segments(segments)
         run = analyse(record, vdd, [(first, start, 0, False), (start, release, sign, False),
                                     (release, stop, 0, False)])
@@ -455,12 +495,21 @@ def trace(args, vdd, work):
     results = run_all(work, runs, vdd, {"BAL": "balanced", "SWP": "swapped"})
     printed = {}
     for name, label in (("B", "plain"), ("BAL", "balanced"), ("SWP", "swapped")):
-        record, cpu, _, _ = results[name]
+        record, cpu = results[name][:2]
         marked = [(start, stop, sign, True) for start, stop, sign in run_segments(runs[name])]
         run = analyse(record, vdd, marked)
         printed[f"offset_pct_fs_{label}"] = 100 * run["averages"][0] / (2 * FULL_SCALE / LSB)
         printed[f"cpu_seconds_{label}"] = cpu
     return printed
+
+
+def profile(args, vdd, work):
+    """The first nanoseconds of run A1 on KLU and on the sparse solver."""
+    cycles = max(1, round((args.profile_ns * 1e-9 - RAMP) / PERIOD))
+    segments = [(-FULL_SCALE, cycles)]
+    runs = {"KLU": segments, "SPARSE": segments}
+    results = run_all(work, runs, vdd, solvers={"KLU": "klu", "SPARSE": "sparse"})
+    return solver_figures(results)
 
 
 def main():
@@ -477,11 +526,15 @@ def main():
     parser.add_argument("--overload-lead-cycles", type=int, default=30)
     parser.add_argument("--overload-cycles", type=int, default=50)
     parser.add_argument("--release-cycles", type=int, default=100)
+    parser.add_argument("--profile-ns", type=float, default=0,
+                        help="only profile the solvers over the first nanoseconds of run A1")
     args = parser.parse_args()
 
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     work = Path(os.environ.get("SIGNOFF_DIR", "build/loop"))
-    if args.overload:
+    if args.profile_ns:
+        printed = profile(args, vdd, work)
+    elif args.overload:
         printed = overload(args, vdd, work)
     elif args.trace:
         printed = trace(args, vdd, work)

@@ -16,13 +16,15 @@ xsrc  s    VBN  VSS  VSS sg13_lv_nmos w=3.6u  l=6.0u ng=3 as=0.816p ad=0.816p ps
 * cascode, three fifths of the reference cascode
 xcas  c    VBNC s    VSS sg13_lv_nmos w=3.0u  l=1.0u ng=3 as=0.680p ad=0.680p ps=5.36u pd=5.36u
 
-* steering switches
-xswp  INP  TP   c    VSS sg13_lv_nmos w=1.0u  l=0.13u     as=0.340p ad=0.340p ps=2.68u pd=2.68u
-xswm  INM  TM   c    VSS sg13_lv_nmos w=1.0u  l=0.13u     as=0.340p ad=0.340p ps=2.68u pd=2.68u
+* Steering switches at half the first width. Their channel charge
+* arrives at INP or INM at every steering event, and at fast the 1.0u
+* switches gave +0.80% and +1.38% of unit charge per event.
+xswp  INP  TP   c    VSS sg13_lv_nmos w=0.5u  l=0.13u     as=0.170p ad=0.170p ps=1.68u pd=1.68u
+xswm  INM  TM   c    VSS sg13_lv_nmos w=0.5u  l=0.13u     as=0.170p ad=0.170p ps=1.68u pd=1.68u
 
 * park switch, same as the steering switches so the switch node rests
 * at the same voltage in all three positions
-xswv  PARK tv   c    VSS sg13_lv_nmos w=1.0u  l=0.13u     as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xswv  PARK tv   c    VSS sg13_lv_nmos w=0.5u  l=0.13u     as=0.170p ad=0.170p ps=1.68u pd=1.68u
 
 * park select, wide pull-up to shorten the gap when a unit parks
 xnrp1 mid  TP   VDD  VDD sg13_lv_pmos w=1.0u  l=0.13u     as=0.340p ad=0.340p ps=2.68u pd=2.68u
@@ -67,8 +69,11 @@ xplb  pb   pb   VDD  VDD sg13_lv_pmos w=1.0u  l=0.5u      as=0.340p ad=0.340p ps
 xpo   park pa   VDD  VDD sg13_lv_pmos w=8.0u  l=0.3u ng=2 as=2.040p ad=2.040p ps=13.02u pd=13.02u
 xps   park VBN  VSS  VSS sg13_lv_nmos w=7.2u  l=6.0u ng=6 as=1.428p ad=1.428p ps=14.28u pd=14.28u
 
-* Miller compensation and park decoupling
-xpcc  pa   park cap_cmim w=18u l=18u
+* Miller compensation with a 10 kohm nulling resistor, which moves the
+* right-half-plane zero of the Miller capacitor into the left half plane
+* (42 degrees of phase margin without it)
+xpcz  pa   pz   VSS  rppd w=0.5u l=20u
+xpcc  pz   park cap_cmim w=18u l=18u
 xpcp  park VSS  cap_cmim w=26u l=26u
 
 .ends dac

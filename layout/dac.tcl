@@ -7,8 +7,8 @@
 # ------------------------------------------------------------------
 set source      {3.6  6.0  3}
 set cascode     {3.0  1.0  3}
-set switch      {1.0  0.13 1}
-set park        {1.0  0.13 1}
+set switch      {0.5  0.13 1}
+set park        {0.5  0.13 1}
 set nor_p       {1.0  0.13 1}
 set nor_n       {0.6  0.13 1}
 
@@ -19,6 +19,8 @@ set load        {1.0  0.5  1}
 set drive       {8.0  0.3  2}
 set sink        {7.2  6.0  6}
 set miller      {18.0 18.0}
+set nulling     {0.5  20.0}
+set nulling_gds build/layout/dac_nulling.gds
 set decouple    {26.0 26.0}
 
 set well_space  1.9
@@ -78,8 +80,14 @@ proc place_rows {n_row s_row} {
         set x0 [expr {$slot * $pitch}]
         incr slot
         set centre [snap [expr {$x0 + $pitch / 2.0}]]
+        # A dummy is the one source finger next to the array, where the
+        # inner finger of a full three-finger dummy would stand.
         if {[string match dummy* $unit]} {
-            device x$unit sg13_lv_nmos {*}$source $centre $s_row {VSS VSS VSS VSS} C B
+            lassign $source w l nf
+            set step [expr {($l + 0.38) * ($nf - 1) / 2.0}]
+            set side [expr {$unit eq "dummy_left" ? 1 : -1}]
+            device x$unit sg13_lv_nmos [expr {$w / $nf}] $l 1 [snap [expr {$centre + $side * $step}]] \
+                $s_row {VSS VSS VSS VSS} C B
             continue
         }
         device xsrc_$unit sg13_lv_nmos {*}$source $centre $s_row [list s$unit VSS VBN VSS] C B
@@ -177,6 +185,35 @@ proc mim {inst size x y top bottom} {
     lappend pins(T,$top) [list $tx $ty]
 }
 
+# The nulling resistor, read from the kit PCell's GDS, with its body
+# upright from x y. Each end's metal1 head is drawn out 0.8 um to a via,
+# the bottom one drops to the top channel and the top one runs 1.5 um
+# right on metal2 to its own drop.
+proc resistor {inst size x y top bottom} {
+    global pins
+    lassign $size w l
+    if {!$::dry} {
+        gds readonly true
+        gds read $::nulling_gds
+        load $::top_cell
+        box values 0 0 0 0
+        getcell dac_nulling child 0 0 parent $x $y
+        identify $inst
+    }
+    set xc [expr {$x + $w / 2.0}]
+    set yb [expr {$y - 1.0}]
+    rect metal1 [expr {$xc - 0.15}] [expr {$y - 0.43}] [expr {$xc + 0.15}] [expr {$yb - 0.15}]
+    via 1 $xc $yb
+    lappend pins(T,$bottom) [list $xc $yb]
+
+    set yt [expr {$y + $l + 1.0}]
+    set xt [expr {$xc + 1.5}]
+    rect metal1 [expr {$xc - 0.15}] [expr {$y + $l + 0.43}] [expr {$xc + 0.15}] [expr {$yt + 0.15}]
+    via 1 $xc $yt
+    rect metal2 [expr {$xc - 0.15}] [expr {$yt - 0.15}] [expr {$xt + 0.15}] [expr {$yt + 0.15}]
+    lappend pins(T,$top) [list $xt $yt]
+}
+
 # metal5 down to metal2, with pads of the minimum metal area
 proc stack {x y} {
     foreach layer {metal3 metal4} {
@@ -200,7 +237,7 @@ foreach k $order {
     lappend units_b c$k s$k tv$k
     lappend units_c s$k
 }
-set order_t [concat VDD $units_t pa pb park VSS]
+set order_t [concat VDD $units_t pa pz pb park VSS]
 set order_m [concat $units_m VBNC pb pa INP INM park]
 set order_b [concat INP INM $units_b park VSS VBN pa pb pt]
 set order_c [concat $units_c VSS pt park]
@@ -234,10 +271,13 @@ foreach rows [list [unit_devices 0] [driver_devices]] {
 }
 
 proc place_mims {right y} {
-    global miller decouple
+    global miller decouple nulling
+    set xr [snap [expr {$right + 2.0}]]
+    resistor xpcz $nulling $xr [snap [expr {$y + 2.0}]] pz pa
+    set right [expr {$xr + 4.0}]
     set x1 [expr {$right + [lindex $miller 0] / 2.0 + 2.0}]
     set x2 [expr {$x1 + ([lindex $miller 0] + [lindex $decouple 0]) / 2.0 + 6.0}]
-    mim xpcc $miller   [snap $x1] [snap [expr {$y + [lindex $miller 1] / 2.0}]] pa park
+    mim xpcc $miller   [snap $x1] [snap [expr {$y + [lindex $miller 1] / 2.0}]] pz park
     mim xpcp $decouple [snap $x2] [snap [expr {$y + [lindex $decouple 1] / 2.0}]] park VSS
 }
 

@@ -25,6 +25,7 @@ from .spice import (
     run_ngspice,
     run_ngspice_retry,
     signal,
+    solver_statistics,
     toggles,
 )
 
@@ -49,5 +50,6 @@ __all__ = [
     "run_ngspice",
     "run_ngspice_retry",
     "signal",
+    "solver_statistics",
     "toggles",
 ]

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -79,6 +80,46 @@ def run_ngspice_retry(folder, stop, write_deck, settings):
                 raise MeasurementError(str(error), spent) from None
             print(f"{error}; run again with {settings[attempt + 1]}", file=sys.stderr)
     raise MeasurementError("no solver setting given")
+
+
+# ------------------------------------------------------------------
+# Solver statistics
+# ------------------------------------------------------------------
+# Lines that ngspice's `rusage all` prints after a transient
+STATISTICS = {
+    "iterations": "Transient iterations",
+    "accepted":   "Accepted timepoints",
+    "rejected":   "Rejected timepoints",
+    "load_s":     "Transient load time",
+    "analysis_s": "Transient analysis time",
+}
+
+
+def solver_statistics(log_path):
+    """Transient iterations, accepted and rejected points of one run.
+
+    Reads the last `rusage all` block of an ngspice log. Every line of
+    STATISTICS must be present with a number, and at least one point
+    must have been accepted.
+    """
+    log_path = Path(log_path)
+    try:
+        text = log_path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasurementError(f"cannot read {log_path}: {error}") from None
+    values = {}
+    for key, label in STATISTICS.items():
+        found = re.findall(rf"^{label}(?: \(seconds\))? = (\S+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise MeasurementError(f"{log_path}: no '{label}' line; the deck needs rusage all")
+        try:
+            values[key] = float(found[-1])
+        except ValueError:
+            raise MeasurementError(f"{log_path}: '{label}' reads {found[-1]!r}") from None
+    if values["accepted"] < 1:
+        raise MeasurementError(f"{log_path}: no accepted time point")
+    values["iterations_per_point"] = values["iterations"] / values["accepted"]
+    return values
 
 
 # ------------------------------------------------------------------

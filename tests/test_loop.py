@@ -98,13 +98,23 @@ def stalling_ngspice(cases, tmp_path, fake_ngspice, always):
     (tmp_path / "long.raw").write_text(text.replace("e-09", "e-07"))
     later = "short" if always else "long"
     fake_ngspice(f"if grep -q ' 100p$' run.sp; then cp {tmp_path / 'short.raw'} run.raw; "
-                 f"else cp {tmp_path / (later + '.raw')} run.raw; fi\n")
+                 f"else cp {tmp_path / (later + '.raw')} run.raw; fi\n" + RUSAGE)
+
+
+# what `rusage all` prints, 3 iterations a point
+RUSAGE = ("echo 'Transient iterations = 300'\n"
+          "echo 'Accepted timepoints = 100'\n"
+          "echo 'Rejected timepoints = 2'\n"
+          "echo 'Transient analysis time = 2.0'\n"
+          "echo 'Transient load time = 1.5'\n")
 
 
 def test_stall_runs_again_with_the_next_setting(cases, tmp_path, fake_ngspice, signoff_env):
     stalling_ngspice(cases, tmp_path, fake_ngspice, always=False)
-    record, _, stop, retried = loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
+    record, _, stop, retried, statistics = loop.simulate(tmp_path / "run_a", "A",
+                                                         [(0.0, 10)], 1.2)
     assert retried == 1
+    assert statistics["iterations_per_point"] == pytest.approx(3.0)
     assert record["time"][-1] >= stop - 1e-9
     deck = (tmp_path / "run_a" / "run.sp").read_text()
     assert "method=trap" in deck and deck.count(" 80p\n") == 1
@@ -125,3 +135,38 @@ def test_failed_ngspice_is_not_retried(tmp_path, fake_ngspice, signoff_env):
     with pytest.raises(MeasurementError, match="run A: ngspice exited with 1"):
         loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
     assert not (tmp_path / "run_a_stalled1").exists()
+
+
+# ------------------------------------------------------------------
+# Solver and its statistics
+# ------------------------------------------------------------------
+
+def test_loop_decks_use_klu_and_print_statistics(tmp_path, signoff_env):
+    loop.write_deck(tmp_path, "A1", [(-20e-6, 10)], 1.2)
+    deck = (tmp_path / "run.sp").read_text()
+    assert ".options method=trap klu" in deck
+    assert not [line for line in deck.splitlines() if line.startswith(".options") and "reltol" in line]
+    assert "rusage all" in deck
+    loop.write_deck(tmp_path, "A1", [(-20e-6, 10)], 1.2, solver="sparse")
+    assert ".options method=trap\n" in (tmp_path / "run.sp").read_text()
+
+
+def test_run_without_statistics_fails(cases, tmp_path, fake_ngspice, signoff_env):
+    raw = (cases / "good_ascii.raw").read_text().replace("e-09", "e-07")
+    (tmp_path / "long.raw").write_text(raw)
+    fake_ngspice(f"cp {tmp_path / 'long.raw'} run.raw\n")
+    with pytest.raises(MeasurementError, match="run A: .*no 'Transient iterations' line"):
+        loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
+
+
+def test_solver_figures_of_two_runs():
+    statistics = {"iterations": 600.0, "accepted": 100.0, "rejected": 0.0,
+                  "load_s": 9.0, "analysis_s": 10.0, "iterations_per_point": 6.0}
+    faster = dict(statistics, iterations_per_point=4.0)
+    printed = loop.solver_figures({"A1": (None, 100.0, 2e-6, 0, statistics),
+                                   "A2": (None, 50.0, 1e-6, 1, faster)})
+    assert printed["iterations_per_point_a1"] == 6.0
+    assert printed["iterations_per_point_a2"] == 4.0
+    assert printed["solver_retries_a2"] == 1
+    assert printed["rate_ns_per_cpu_s_a1"] == pytest.approx(20.0)
+    assert printed["load_share_a1"] == pytest.approx(0.9)

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from linco import MeasurementError, edges, read_raw, run_ngspice, signal, toggles
+from linco import (MeasurementError, edges, read_raw, run_ngspice, signal,
+                   solver_statistics, toggles)
 
 TIME = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
 CKP  = np.array([0.0, 0.9, 1.8, 0.9, 0.0])
@@ -94,3 +95,62 @@ def test_edges_and_toggles(cases):
     np.testing.assert_allclose(edges(record, "ckp", 1.0), [rise], rtol=1e-12)
     np.testing.assert_allclose(edges(record, "ckp", 1.0, "fall"), [fall], rtol=1e-12)
     np.testing.assert_allclose(toggles(record, "ckp", 1.0), [rise, fall], rtol=1e-12)
+
+
+# ------------------------------------------------------------------
+# Solver statistics
+# ------------------------------------------------------------------
+RUSAGE = """\
+Total iterations = 20251
+Transient iterations = 20248
+Transient timepoints = 10125
+Accepted timepoints = 10124
+Rejected timepoints = 1
+Total analysis time (seconds) = 0.0565186
+Transient analysis time = 0.0562747
+Transient load time = 0.0103941
+"""
+
+
+def test_statistics_of_a_run(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text("Circuit: loop run A1\n" + RUSAGE)
+    values = solver_statistics(log)
+    assert values["iterations"] == 20248
+    assert values["accepted"] == 10124
+    assert values["rejected"] == 1
+    assert values["iterations_per_point"] == pytest.approx(20248 / 10124)
+    assert values["load_s"] == pytest.approx(0.0103941)
+
+
+def test_statistics_take_the_last_block(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text(RUSAGE.replace("20248", "40496") + RUSAGE)
+    assert solver_statistics(log)["iterations_per_point"] == pytest.approx(2.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("line", ["Accepted timepoints", "Transient iterations"])
+def test_statistics_without_a_line_fail(tmp_path, line):
+    log = tmp_path / "ngspice.log"
+    log.write_text("".join(row + "\n" for row in RUSAGE.splitlines() if not row.startswith(line)))
+    with pytest.raises(MeasurementError, match=line):
+        solver_statistics(log)
+
+
+def test_garbled_statistics_fail(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text(RUSAGE.replace("Accepted timepoints = 10124", "Accepted timepoints = ten"))
+    with pytest.raises(MeasurementError, match="reads 'ten'"):
+        solver_statistics(log)
+
+
+def test_no_accepted_point_fails(tmp_path):
+    log = tmp_path / "ngspice.log"
+    log.write_text(RUSAGE.replace("Accepted timepoints = 10124", "Accepted timepoints = 0"))
+    with pytest.raises(MeasurementError, match="no accepted time point"):
+        solver_statistics(log)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="cannot read"):
+        solver_statistics(tmp_path / "ngspice.log")
