@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 KLAYOUT   ?= klayout
 MAGIC     ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test deps pytest layout signoff dc overload trace select crossings pictures
+.PHONY: test deps pytest layout signoff dc overload trace select crossings pictures pull profile lock-seeds
 
 test: deps pytest signoff
 
@@ -75,3 +75,20 @@ crossings: deps layout
 	  --corner slow_hot,fast_cold,fast_hot_low --out build/crossings/blocks
 	signoff sim signoff/extra/crossings.toml lock --samples 0 \
 	  --corner slow_cap_fast,fast_cap_slow --out build/crossings/lock_caps
+
+# The CCO pair's injection pull at slow and fast, which CI runs at
+# typical only. Outside CI.
+pull: deps layout
+	signoff sim signoff/extra/diagnostics.toml pull --samples 0 \
+	  --corner slow,fast --out build/pull
+
+# Solver profile of the first 150 ns of loop run A1, KLU against the
+# default sparse solver, at the three corners. Outside CI.
+profile: deps layout
+	signoff sim signoff/extra/diagnostics.toml profile --samples 0 \
+	  --corner slow,typical,fast --out build/profile
+
+# The SRO count under the lock over 20 fixed seeds at typical. Outside CI.
+lock-seeds: deps layout
+	signoff sim signoff/extra/diagnostics.toml lock --samples 20 \
+	  --corner typical --out build/lock_seeds

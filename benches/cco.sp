@@ -1,4 +1,6 @@
 * cco.sp  CCO pair frequency, gain and tail current, loaded by the PFD
+*
+* Run by benches/cco.py, which adds the includes and the supply.
 
 vdd   vdd 0 pwl(0 0 20n {vdd})
 iref  vdd iref 10u
@@ -29,8 +31,10 @@ etm   tmd 0 inm 0 1
 .option reltol=1e-3
 .control
 set num_threads=1
+set filetype=binary
 save v(ckp) v(ckm) v(inp) v(inm) i(etp) i(etm)
 tran 20p 915n
+write run.raw v(ckp) v(ckm)
 
 * eight periods a point, each window inside its current step
 meas tran tp65 trig v(ckp) val=0.6 rise=1 td=265n targ v(ckp) val=0.6 rise=9 td=265n
@@ -47,10 +51,11 @@ meas tran itm avg i(etm) from=720n to=805n
 let tail_p_ua = itp*1e6
 let tail_m_ua = itm*1e6
 let fcco_mhz = 8/tp75/1e6
+let f85_mhz = 8/tp85/1e6
 let fcco_m_mhz = 8/tm75/1e6
 let gain_mhz_per_ua = (8/tp85-8/tp65)/20/1e6
 let gain_m_mhz_per_ua = (8/tm85-8/tm65)/20/1e6
 let gain_diff_pct = 100*(gain_mhz_per_ua-gain_m_mhz_per_ua)/gain_mhz_per_ua
-print tail_p_ua tail_m_ua vinp_v vinm_v vinp85_v fcco_mhz fcco_m_mhz gain_mhz_per_ua gain_m_mhz_per_ua gain_diff_pct
+print tail_p_ua tail_m_ua vinp_v vinm_v vinp85_v fcco_mhz fcco_m_mhz f85_mhz gain_mhz_per_ua gain_m_mhz_per_ua gain_diff_pct
 .endc
 .end

@@ -827,6 +827,92 @@ row is pending. The fix is a faster approach at slow (the lock's loop
 gain or its filter), which is the pending aim of 10 cycles, so that the
 figure no longer rests on a single revolution near the tolerance.
 
+2.35 Park driver nulling resistor
+---------------------------------
+
+The 10 kohm of section 2.31 was first drawn as a Magic rppd from the
+kit's device generator. LVS found no resistor in the layout, because
+Magic writes no EXTBlock layer into its GDS, so its own extraction reads
+the body back as plain poly (``signoff run signoff/dac.toml --only
+drc,lvs``: rppd 0 in the layout, 1 in the schematic, and 4 CntB.h1 and
+2 V1.a errors at the terminals). A triode PMOS in its place (gate at VSS,
+body on its source, 0.5u/1.0u and then 2.0u/0.5u) tracked the gate node
+of the output device, which sits lowest at slow with every unit parked,
+and gave 3.2 and -2.1 degrees there (park bench, slow, schematic). The
+resistor is now the kit's rppd (0.5u/20u, 10 kohm) drawn by the kit's
+KLayout PCell (layout/nulling.py) and read into the DAC read-only, which
+keeps its EXTBlock. The drawn DAC passes DRC and LVS (``signoff run
+signoff/dac.toml``: SIGNOFF PASS, unit sigma row met), and the park
+bench gives the figures below (``signoff sim signoff/linco.toml park
+--corner slow,typical,fast --samples 0``, schematic copy of the DAC).
+
+==========================  =========  =========  =========
+Figure                      slow       typical    fast
+==========================  =========  =========  =========
+phase margin, all parked    105.9 deg  98.4 deg   91.7 deg
+phase margin, none parked   77.9 deg   71.4 deg   66.4 deg
+unity gain, none parked     19.1 MHz   17.0 MHz   14.8 MHz
+DC loop gain, none parked   56.9 dB    57.8 dB    57.7 dB
+==========================  =========  =========  =========
+
+park_phase_margin is met at every corner.
+
+2.36 Half-width DAC switches (attempt 2 at gain_error)
+------------------------------------------------------
+
+The event charge of the select bench rose with the corner (section 2.30),
+which points at the channel charge of the 1.0u steering switches. The
+steering and park switches are now 0.5u/0.13u, drawn so, and the two
+dummy sources at the ends of the unit row are single fingers where the
+inner finger of a three-finger dummy stood, which takes the drawn DAC
+from 127 to 123 MOSFETs as simulated. The select bench (``signoff sim
+signoff/extra/diagnostics.toml select --corner slow,typical,fast
+--samples 0``, quantizer of section 2.30) and the clocked dac bench
+(ideal select drive, extracted DAC) gave:
+
+=================================  ==============  ==============  ==============
+Figure (INP / INM)                 slow            typical         fast
+=================================  ==============  ==============  ==============
+select bench, 1.0u switches (%)    -0.08 / -0.20   +0.40 / +0.95   +0.80 / +1.38
+select bench, 0.5u switches (%)    -0.38 / -0.53   -0.11 / -0.02   +0.18 / +0.44
+dac_clocked, 0.5u switches (%)     -0.24 / -0.52   -0.18 / -0.45   -0.02 / -0.28
+=================================  ==============  ==============  ==============
+
+The spread over the corners is unchanged at about 0.9%, and the whole
+range moved down by 0.5 to 0.9%, which is the switch charge. The
+dac_clocked INM figure at slow, -0.52%, now misses the project row of
+0.5% by 0.02% (it was -0.47%), and is pending. The loop's gain error
+with these switches is measured by the clean-clone CI run.
+
+2.37 Solver time at the slow corner
+-----------------------------------
+
+The profile bench (``signoff sim signoff/extra/diagnostics.toml profile
+--samples 0 --corner CORNER``) runs the first 150 ns of loop run A1 twice
+side by side, on KLU and on ngspice's default sparse solver, at the
+configuration's reltol of 1e-3, and prints ngspice's own statistics. On
+the core of section 2.30 (1451 MOSFETs as simulated) it gave:
+
+==============================  =========  =========  =========  =========
+Figure                          typ KLU    typ sparse slow KLU   slow sparse
+==============================  =========  =========  =========  =========
+CPU seconds                     91.7       103.2      93.8       173.4
+accepted points                 1948       1946       1895       1888
+rejected points                 230        229        217        216
+iterations a point              6.04       6.00       5.08       5.10
+load time (s)                   81.9       86.8       71.5       78.8
+factor time (s)                 3.2        7.9        2.8        77.0
+==============================  =========  =========  =========  =========
+
+The slow corner's half rate is the default sparse solver's factorisation,
+which took ten times as long at slow as at typical for the same number of
+iterations. Points and iterations are no worse at slow. KLU factors the
+same matrices in 2.8 s, so that slow and typical run at the same rate
+(1.60 and 1.64 ns a CPU-second over the first 150 ns). The loop decks
+now use KLU at the configuration's reltol of 1e-3, and the loop bench
+prints the CPU seconds, accepted and rejected points, iterations a point
+and the load share of every run. About one point in nine is rejected.
+
 3 Simulation rate
 =================
 
