@@ -41,6 +41,8 @@ xpfd  ckp ckm up dn vdd 0 pfd
 * detuning sink, so that they beat instead of locking.
 ism   inm 0 {sink:.6g}
 
+.options klu
+
 .control
 set num_threads=1
 set filetype=binary

@@ -913,6 +913,46 @@ now use KLU at the configuration's reltol of 1e-3, and the loop bench
 prints the CPU seconds, accepted and rejected points, iterations a point
 and the load share of every run. About one point in nine is rejected.
 
+2.38 CCO bench solver and step
+------------------------------
+
+The three-point run of the cco bench caps its step at its 20 ps print
+step, and 20 of them run for the cco_mismatch row. Hand copies of that
+run at typical (extracted pair, the deck of ``signoff sim
+signoff/linco.toml cco --corner typical --samples 0`` with SPICE_USERINIT_DIR
+on its spice folder) gave:
+
+===========================  =========  =========  =========  =========
+Setting                      fcco       gain P     gain M     difference
+===========================  =========  =========  =========  =========
+default solver, 20 ps cap    125.368    1.32961    1.32750    +0.159%
+KLU, 20 ps cap (199 CPU-s)   125.368    1.32961    1.32750    +0.159%
+KLU, 10 ps cap (374 CPU-s)   125.398    1.32716    1.32693    +0.017%
+KLU, 50 ps cap (91 CPU-s)    125.407    1.33024    1.33039    -0.012%
+===========================  =========  =========  =========  =========
+
+KLU gives the same figures to every printed digit, so the deck now uses
+it. The step, however, moves the gain difference of the nominal pair by
+up to 0.17%, which is half of the 0.3% sigma that the cco_mismatch row
+allows, so the measured sigma of 0.312% carries a numerical part of that
+order. The step stays at 20 ps until the measurement windows are made
+longer than the eight periods they take now (open, item cco_mismatch).
+
+2.39 Injection pull of the drawn pair
+-------------------------------------
+
+The cco bench now runs the pair at the zero-input point of 85 uA with
+CCO_M slowed by 0.2% (208 nA at typical) for 2.2 beat periods, and reads
+the lock range from the beat rate (linco/pull.py fits the windowed beat
+rate against the sine and cosine of the phase difference, after Adler's
+relation). On the drawn pair at typical (``signoff sim
+signoff/linco.toml cco --corner typical --samples 0``, old PFD) the rings
+locked: the phase difference stayed at 0.608 cycle from 0.4 to 8.2 us,
+so the lock range exceeds the detuning and the bench prints the detuning,
+208 nA, as the lower bound of pull_na. The run took 863 CPU-seconds on
+the default solver. The rows cco_pull and cco_pull_resolution are pending
+until the pair is decoupled.
+
 3 Simulation rate
 =================
 

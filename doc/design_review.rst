@@ -307,3 +307,103 @@ covers it.
      - hand runs with a supply a block (design notes 2.32); no bench yet
      - Found: 242.9 uA in the held SRO_P at -FS from power-up (pending
        item sro_unstarted)
+
+5 Findings on the drawn core
+============================
+
+The second core was read block by block and measured with runs that its
+own benches do not make, and the revised plan was read once more by an
+independent reader (R18 onward). The table keeps each finding with the
+test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 22 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R14
+     - 1451 MOSFETs as simulated put the slow run A2 at 3789 CPU-seconds,
+       the loop bench at about 300 CPU-minutes and CI at 84 to 106
+       minutes, against a refusal at 120.
+     - Breaks CI, then every landing
+     - A budget of 1000 MOSFETs for the core with a budget for every
+       block, static nodes, KLU in the loop's transients, no solver
+       retries.
+     - Row core_devices (loop.mosfets_core); the CPU seconds, points,
+       iterations a point and retries of every loop run; the CI time that
+       .ci/run prints.
+     - STATUS_R14
+   * - R15
+     - An SRO held from power-up has no state: its stage nodes settle at
+       0.37 V and its output latches draw about 243 uA.
+     - Breaks the power margin and the held ring's restart
+     - Every stage of a held ring reaches a rail from power-up.
+     - Row sro_held_current (restart.held_ua, at most 5 uA at every
+       corner); the power row.
+     - STATUS_R15
+   * - R16
+     - The drawn rings pull into lock within 0.3 to 0.4% of each other,
+       a dead zone of about 0.4 uA near zero input.
+     - Breaks small-signal accuracy and the dynamic range
+     - An input-referred pull of at most 10 nA, the coupling path found
+       by comparing the schematic and extracted pairs.
+     - Rows cco_pull and cco_pull_resolution (cco bench, typical);
+       ``make pull`` at slow and fast.
+     - STATUS_R16
+   * - R17
+     - The loop decks ran at reltol 3e-3 against 1e-3 in the block
+       benches, which moved the -FS average at fast by 0.16% FS.
+     - Risk to gain_error and model_agreement
+     - The loop runs at the configuration's reltol of 1e-3.
+     - The loop bench deck (tests/test_loop.py checks that it sets no
+       reltol of its own); gain_error at every corner.
+     - Yes
+   * - R18
+     - A centre of 130 MHz with the 1.25 spread from slow to fast puts
+       fast at 149 MHz, and a tail 1% high passes 150 MHz.
+     - Breaks cco_frequency on the extracted core
+     - Centre the rings near 125 MHz, and again once shields are drawn.
+     - cco_frequency on the extracted pair at every corner.
+     - Yes (125.4 MHz at typical, extracted)
+   * - R19
+     - The block budgets summed to 1067, and at 5.8 iterations a point the
+       slow A2 run would take about 46 CPU-minutes.
+     - Breaks the A2 and CI budgets
+     - Block budgets that sum to 1000, a budget of 4.5 iterations a point
+       for the slow loop runs, KLU counted only where a profile shows it.
+     - The device count of each block and the solver figures that the
+       loop bench prints; the profile bench (``make profile``, design
+       notes 2.37).
+     - STATUS_R19
+   * - R20
+     - A 3 us run cannot resolve a lock range of 0.02%, whose beat period
+       is over 34 us.
+     - Breaks the pull row, which could not fail
+     - The pull is measured from one run detuned by about 0.2% over two
+       beat periods, with its resolution printed.
+     - Rows cco_pull and cco_pull_resolution; tests/test_pull.py (a known
+       lock range, a factor of two, uncoupled rings, swapped rings, locked
+       rings and garbled edges).
+     - Yes
+   * - R21
+     - A capacitor on the shared tail gate nets isolates nothing unless it
+       is about 9 pF, which takes 54 cycles to charge.
+     - Risk to start-up and noise
+     - The cut is made on the wiring path, and any decoupling is sized by
+       the start-up row.
+     - The schematic and extracted pull figures in the design notes;
+       startup_cycles at every corner.
+     - Not yet: the schematic pair's pull is not measured
+   * - R22
+     - The -60 dBFS tone of the dynamic range has an amplitude of 20 nA,
+       which a 20 nA dead zone swallows.
+     - Risk to the stretch row and the datasheet
+     - The pull is budgeted at 10 nA, and the model's dynamic range
+       carries it.
+     - cco_pull; the model's dr_db with its Adler term.
+     - Row yes, model no
