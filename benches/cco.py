@@ -22,7 +22,6 @@ DETUNE  = 0.002
 RAMP    = 20e-9
 SETTLE  = 300e-9
 BEATS   = 2.2
-WINDOW  = 100e-9
 
 PULL_DECK = """\
 * cco pull run
@@ -99,7 +98,7 @@ def pull(folder, vdd, f85_mhz, gain_mhz_per_ua):
     ckm = edges(record, "ckm", half)
     printed = {"pull_detune_na": sink * 1e9, "pull_cpu_seconds": cpu}
     try:
-        rate, swing, resolution, beats = beat_pull(ckp, ckm, RAMP + SETTLE, stop - 10e-9, WINDOW)
+        rate, swing, resolution, beats = beat_pull(ckp, ckm, RAMP + SETTLE, stop - 10e-9)
     except MeasurementError as error:
         if "locked" not in str(error):
             raise

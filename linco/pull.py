@@ -17,35 +17,41 @@ def cycle_count(edge_times, instants):
     return np.interp(instants, edge_times, np.arange(len(edge_times), dtype=float))
 
 
-def beat_pull(fast_edges, slow_edges, start, stop, window, min_beats=2.0):
+def beat_pull(fast_edges, slow_edges, start, stop, min_beats=2.0):
     """Lock range of two detuned rings, in Hz, from their beat.
 
     By Adler's relation the beat rate of two rings detuned by df, whose
     lock range is dfl, is df - dfl sin(2 pi phi) for a phase difference
-    phi in cycles, so the rate swings by dfl either side of df. The rate
-    is taken over disjoint windows and fitted against sin and cos of
-    phi. Returns the mean beat rate, dfl (half the peak-to-peak swing of
-    the fitted rate), its resolution (three standard errors of dfl, the
-    smallest swing that the run tells from zero) and the number of beat
-    periods. Fewer than min_beats beat periods fail: the rings are locked
-    or the run is too short.
+    phi in cycles. Integrated, phi rides on its linear advance with a
+    ripple of amplitude dfl / (2 pi df), so the rate swings by dfl either
+    side of its mean. phi is read at every rising edge of the slow ring
+    between start and stop and fitted with a line plus the sine and
+    cosine of the beat phase. Returns the mean beat rate, dfl (half the
+    peak-to-peak swing of the rate), its resolution (three standard
+    errors of dfl, the smallest swing that the run tells from zero) and
+    the number of beat periods. Fewer than min_beats beat periods fail:
+    the rings are locked or the run is too short.
     """
-    if window <= 0 or stop - start < 8 * window:
-        raise MeasurementError("the beat window needs at least eight rate windows")
-    instants = np.arange(start, stop + window / 2, window)
+    slow_edges = np.asarray(slow_edges, dtype=float)
+    instants = slow_edges[(slow_edges >= start) & (slow_edges <= stop)]
+    if len(instants) < 16:
+        raise MeasurementError("the beat window holds fewer than 16 edges of the slow ring")
     phase = cycle_count(fast_edges, instants) - cycle_count(slow_edges, instants)
     beats = phase[-1] - phase[0]
     if abs(beats) < min_beats:
         raise MeasurementError(f"only {beats:.3g} beat periods in the window: "
                                f"the rings are locked or the run is too short")
-    rate = np.diff(phase) / window
-    middle = 2 * np.pi * (phase[:-1] + phase[1:]) / 2
-    basis = np.column_stack((np.ones_like(middle), np.sin(middle), np.cos(middle)))
-    coefficients, *_ = np.linalg.lstsq(basis, rate, rcond=None)
-    residual = rate - basis @ coefficients
-    count = len(rate)
-    sigma = np.sqrt(np.sum(residual ** 2) / (count - 3))
+
+    time = instants - instants[0]
+    slope, offset = np.polyfit(time, phase, 1)
+    angle = 2 * np.pi * (offset + slope * time)
+    basis = np.column_stack((np.ones_like(time), time, np.cos(angle), np.sin(angle)))
+    coefficients, *_ = np.linalg.lstsq(basis, phase, rcond=None)
+    residual = phase - basis @ coefficients
+    sigma = np.sqrt(np.sum(residual ** 2) / (len(phase) - len(coefficients)))
     covariance = sigma ** 2 * np.linalg.inv(basis.T @ basis)
-    swing = float(np.hypot(coefficients[1], coefficients[2]))
-    error = float(np.sqrt(max(covariance[1, 1], covariance[2, 2])))
-    return float(coefficients[0]), swing, 3 * error, float(beats)
+    rate = coefficients[1]
+    scale = 2 * np.pi * abs(rate)
+    swing = scale * float(np.hypot(coefficients[2], coefficients[3]))
+    error = scale * float(np.sqrt(max(covariance[2, 2], covariance[3, 3])))
+    return float(rate), swing, 3 * error, float(beats)

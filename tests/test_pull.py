@@ -29,47 +29,55 @@ def adler_edges(detune, lock_range, jitter=0.0, seed=1):
 
 def test_known_lock_range():
     fast, slow = adler_edges(300e3, 20e3)
-    rate, swing, resolution, beats = beat_pull(fast, slow, 0.2e-6, 7.8e-6, 100e-9)
+    rate, swing, resolution, beats = beat_pull(fast, slow, 0.2e-6, 7.8e-6)
     assert swing == pytest.approx(20e3, rel=0.03)
     assert rate == pytest.approx(np.sqrt(300e3 ** 2 - 20e3 ** 2), rel=0.01)
+    assert resolution < 200
     assert beats > 2
     assert resolution < 1e3
 
 
 def test_factor_of_two_is_caught():
     fast, slow = adler_edges(300e3, 40e3)
-    _, swing, _, _ = beat_pull(fast, slow, 0.2e-6, 7.8e-6, 100e-9)
+    _, swing, _, _ = beat_pull(fast, slow, 0.2e-6, 7.8e-6)
     assert swing == pytest.approx(40e3, rel=0.03)
 
 
 def test_uncoupled_rings_read_near_zero_with_their_resolution():
     fast, slow = adler_edges(300e3, 0.0, jitter=0.2e-12)
-    _, swing, resolution, _ = beat_pull(fast, slow, 0.2e-6, 7.8e-6, 100e-9)
+    _, swing, resolution, _ = beat_pull(fast, slow, 0.2e-6, 7.8e-6)
     assert swing < resolution
-    assert 0 < resolution < 2e3
+    assert 0 < resolution < 500
 
 
 def test_swapped_rings_give_the_same_swing():
     fast, slow = adler_edges(300e3, 20e3)
-    forward = beat_pull(fast, slow, 0.2e-6, 7.8e-6, 100e-9)
-    backward = beat_pull(slow, fast, 0.2e-6, 7.8e-6, 100e-9)
-    assert backward[0] == pytest.approx(-forward[0], rel=1e-6)
-    assert backward[1] == pytest.approx(forward[1], rel=1e-6)
+    forward = beat_pull(fast, slow, 0.2e-6, 7.8e-6)
+    backward = beat_pull(slow, fast, 0.2e-6, 7.8e-6)
+    assert backward[0] == pytest.approx(-forward[0], rel=1e-3)
+    assert backward[1] == pytest.approx(forward[1], rel=0.02)
 
 
 def test_locked_rings_fail():
     fast, slow = adler_edges(10e3, 20e3)
     with pytest.raises(MeasurementError, match="locked or the run is too short"):
-        beat_pull(fast, slow, 0.2e-6, 7.8e-6, 100e-9)
+        beat_pull(fast, slow, 0.2e-6, 7.8e-6)
 
 
 def test_window_beyond_the_edges_fails():
     fast, slow = adler_edges(300e3, 20e3)
     with pytest.raises(MeasurementError, match="beyond a ring's edges"):
-        beat_pull(fast, slow, 0.2e-6, 9e-6, 100e-9)
+        beat_pull(fast, slow, 0.2e-6, 9e-6)
 
 
 def test_garbled_edges_fail():
     fast, slow = adler_edges(300e3, 20e3)
     with pytest.raises(MeasurementError, match="time order"):
-        beat_pull(fast[::-1], slow, 0.2e-6, 7.8e-6, 100e-9)
+        beat_pull(fast[::-1], slow, 0.2e-6, 7.8e-6)
+
+
+def test_window_ending_inside_the_last_period_passes():
+    fast, slow = adler_edges(300e3, 20e3)
+    end = min(fast[-1], slow[-1]) - 1e-12
+    _, swing, _, _ = beat_pull(fast, slow, 0.2e-6, end)
+    assert swing == pytest.approx(20e3, rel=0.03)
