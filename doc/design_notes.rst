@@ -953,6 +953,19 @@ so the lock range exceeds the detuning and the bench prints the detuning,
 the default solver. The rows cco_pull and cco_pull_resolution are pending
 until the pair is decoupled.
 
+The first form of the measurement took the beat rate over 100 ns windows,
+and its resolution on the schematic pair was 5.9 nA, short of the 2 nA
+that the row needs. The phase difference is now read at every edge of the
+slow ring and fitted with a line plus the sine and cosine of the beat
+phase, whose ripple amplitude is the lock range over 2 pi times the beat
+rate. The same bench with ``--schematic`` (no wiring capacitance, the
+tail gate nets VBP and VBPC shared as drawn) gave a pull of 0.0995 nA
+with a resolution of 0.193 nA, a beat of 265.6 kHz over 2.12 periods, in
+747 CPU-seconds. The schematic pair is therefore some two thousand times
+less coupled than the drawn one, which locks at 208 nA of detuning, so
+the coupling that matters is in the drawn wiring and not in the shared
+tail gate nets.
+
 3 Simulation rate
 =================
 
