@@ -966,6 +966,58 @@ less coupled than the drawn one, which locks at 208 nA of detuning, so
 the coupling that matters is in the drawn wiring and not in the shared
 tail gate nets.
 
+2.40 Static phase detector
+--------------------------
+
+The TSPC counters of section 2.12 left dynamic nodes that stood off the
+rails at solver stalls. Each counter bit is now a master-slave pair of
+static latches (a transmission gate, an inverter and a 0.15u/1.0u
+keeper), and a counter holds at its end of the range by keeping its
+masters shut while its clock is low. Only the next bit to change differs
+between holding and advancing, so a hold released at a clock edge gives
+one count or the other, never a mixed code. UP is the majority of the
+three bit mismatches of P against M advanced once, and DN the same with
+M against P, gated off by UP, which also covers the one unused state.
+Two clockless pairs move a counter out of its unused codes. A Python
+model of the logic took all 64 power-up codes to a used state within
+four edges with no lock-up (a logic check, not a transistor run).
+
+The pfd bench gained a segment of close edge pairs, leads of 0 to
+160 ps either way from states 0 and +-1, the detector's own supply and
+the solver retries of the loop bench. ``signoff sim signoff/linco.toml
+pfd --corner slow,typical,fast --samples 0`` (schematic) gave no
+disagreement with the saturating machine, no overlap of UP and DN, and
+both ends reached at every corner.
+
+==========================  =========  =========  =========
+Figure                      slow       typical    fast
+==========================  =========  =========  =========
+CK to UP or DN (ns)         0.835      0.505      0.360
+supply current (uA)         10.63      11.77      14.59
+widest lead with no pulse   160 ps     160 ps     120 ps
+solver retries              0          0          1
+==========================  =========  =========  =========
+
+Three attempts failed on the way. Keepers of 0.15u/0.5u held a slave node
+at 0.47 V against its write gate at slow, so neither counter counted and
+the detector drew 45 uA. An inner node named e was the port E, because
+SPICE names are case-insensitive, which tied a pull-down to its own
+enable and gave 8 disagreements. A correction of unused codes through the
+clocked input of bit 0 could hold both counters in an unused code for
+good (logic model). The fast run stalled once with every node within
+0.1 V of a rail, and the trapezoidal retry finished it.
+
+The detector has 166 MOSFETs against a budget of 100 (226 before). A
+per-clock register with five values needs three bits, that is twelve
+static latches and about 60 devices a counter, and the smallest decode of
+the difference found adds about 45, so 100 needs another structure. The
+dead zone misses the 20 ps of the plan: a lead of 120 to 160 ps gives no
+pulse, because the P-driven pass path follows the counter edge, about
+100 ps after the M-driven select. The TSPC detector, on the same
+stimulus in a hand run at typical, gave no pulse for leads up to 40 ps
+and pulsed only at some leads beyond, so the plan's 20 ps had not been
+met before either. Both are pending.
+
 3 Simulation rate
 =================
 
