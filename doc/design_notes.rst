@@ -1018,6 +1018,69 @@ stimulus in a hand run at typical, gave no pulse for leads up to 40 ps
 and pulsed only at some leads beyond, so the plan's 20 ps had not been
 met before either. Both are pending.
 
+2.41 Held SRO state, first attempt
+----------------------------------
+
+A held ring needs a defined state from power-up (section 2.32). The first
+attempt (kept on a branch, not in the core) replaced each stage's
+restoring inverters and output latch with one restoring inverter on M and
+a static output gate, OUT = not M and (P or the previous stage's restored
+M), which has no state of its own. Each stage latch got a weak hold
+supply in a hold, a 0.15u/10u PMOS mirroring a diode in the tail's hold
+path, the keepers returned to the tail node, and the restoring inverter
+got an NMOS foot gated by UP with a 150 nA limiter. The pair came to 174
+MOSFETs and the lock, whose stage follows the ring's, to 148. The
+restart bench, now with a pair held from the ramp on its own supply
+(``signoff sim signoff/linco.toml restart --corner CORNER --samples 0``,
+schematic), gave 3.76, 2.85 and 5.53 uA held at typical, slow and fast,
+with every stage output at a rail and one circulating edge after
+power-up and after the hold at each corner. The held current is mostly
+the tail current, which keeps flowing through the hold path, so the 5 uA
+row misses at fast.
+
+The attempt broke two other rows, so it was not taken into the core. The
+sro bench gave a gate-pulse gain of -0.130, -0.165 and +0.738 edge at
+typical, slow and fast against +-0.05, and the lock bench settled in 34.0
+cycles at slow against 20. The short-pulse error stayed near -0.125 edge
+over six variants of the hold level and the keeper rail, and in a hold
+the rising node of a stage in transit kept rising under the hold supply
+(0.72 to 0.88 V over 8 ns), which a weaker supply made worse for long
+pulses. Three sub-steps failed on the way: PMOS set and reset stacks
+reading raw stage nodes could not switch a 0.15u/0.4u latch, a 0.15u/100u
+hold device loaded each supply node with about 60 fF so that held nodes
+reached only 0.86 V by 400 ns, and keepers tied to a tail node held at
+0.51 V drew 10.7 uA through the restoring inverters of a held ring. The
+lock's divide-by-two is a TSPC cell, whose dynamic nodes the static rule
+does not allow. sro_unstarted stays pending. The core keeps the ring of
+section 2.23, and the restart bench now measures its held current.
+
+2.42 Quantizer within the device budget, first attempt
+------------------------------------------------------
+
+A 330-device quantizer (kept on a branch) made ckb once for all sixteen
+flip-flops from a 6/3 um inverter and used CLK itself as ck. The
+sampling flip-flop has a transmission-gate master with a clocked loop
+and a slave with a 0.15u/0.8u keeper, the toggle flip-flop latches the
+XNOR of LAST and the sampling master in its slave, so DPk and DMk come
+straight from a latch node, and each stage pair decodes its four select
+lines from one shared node through series PMOS and pass devices. The
+quantizer bench gave CLK to code of 1.335, 0.561 and 0.313 ns at slow,
+typical and fast (limit 3 ns), and a hand deck of 24 seeded cycles found
+no logic error against a model at the three corners. With the newest
+DAC, the select bench (``signoff sim signoff/extra/diagnostics.toml
+select --corner slow,typical,fast --samples 0``) gave event charge errors
+of -2.19/-2.98%, -1.71/-2.08% and -1.06/-1.16% (INP/INM), against
+-0.38/-0.53%, -0.11/-0.02% and +0.18/+0.44% for the block of section
+2.30. The select edges take about 150 ps against 60 ps, and the deficit
+follows the edge shape rather than the pulse width. A select line can
+also glitch for 0.35 ns at slow when a toggle is followed by a cancel,
+because the sampler slave switches the line before the other SRO's toggle
+bit arrives. Keepers of minimum length could not be written over (slave
+nodes stuck at 0.40 and 0.27 V), 3 um series PMOS drivers gave
+-1.67/-2.38% at typical, and 12 um drivers or a slower slave pass gate
+made slow worse. The core keeps the 628-device quantizer until a cut
+meets the event charge.
+
 3 Simulation rate
 =================
 
