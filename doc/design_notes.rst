@@ -1051,8 +1051,19 @@ hold device loaded each supply node with about 60 fF so that held nodes
 reached only 0.86 V by 400 ns, and keepers tied to a tail node held at
 0.51 V drew 10.7 uA through the restoring inverters of a held ring. The
 lock's divide-by-two is a TSPC cell, whose dynamic nodes the static rule
-does not allow. sro_unstarted stays pending. The core keeps the ring of
-section 2.23, and the restart bench now measures its held current.
+does not allow. sro_unstarted stays pending, and the core keeps the ring of section
+2.23.
+
+The restart bench of that attempt, with a pair held from the ramp on its
+own supply, measured the core's ring at typical: the held pair drew
+486 uA, 243 uA a ring, with every stage node at 0.369 to 0.378 V
+(``signoff sim signoff/linco.toml restart --corner slow,typical,fast
+--samples 0``). At slow and fast the run stopped with "timestep too
+small" at the release after the hold, on VBS. With a bias of its own for
+the held pair, slow stopped at 110.6 ns on VBS, and without the 50 ns
+step cap fast stopped at 100.42 us on a restored stage node. The bench
+stays with one pair until the held state is fixed, and the held-current
+row comes with that fix.
 
 2.42 Quantizer within the device budget, first attempt
 ------------------------------------------------------
