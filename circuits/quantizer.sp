@@ -1,135 +1,131 @@
 * ------------------------------------------------------------------
-* quantizer.sp  SRO sampler, toggle XORs and unit decode
+* quantizer.sp  SRO samplers, toggle flip-flops and unit decode
 * ------------------------------------------------------------------
 * Stage k selects unit k when it toggles high and unit k+4 when it
-* toggles low, so each SRO walks through all eight units once per
-* ring period. A unit claimed by both SROs in the same sample stays on
-* the DAC's park node. The code is unchanged by that, because it counts
-* the unit once for each SRO and the two cancel.
+* toggles low. A unit claimed by both SROs in the same sample stays on
+* the DAC's park node, and the code is unchanged by that, because it
+* counts the unit once for each SRO and the two cancel.
+*
+* All sixteen flip-flops share ck (CLK itself) and ckb. The toggle bit
+* is latched rather than decoded: the toggle flip-flop's slave takes the
+* xnor of its own master (LAST) and the sampling master, which both hold
+* while CK is high. For a toggle between two quiet samples, a select
+* pulse starts and ends at the same latch (D rising, then DB rising one
+* cycle later) for both directions. Between two toggles of one stage the
+* sampler slave moves the pulse from one line to the other.
 
 * ------------------------------------------------------------------
-* Gates
+* Sampling flip-flop
 * ------------------------------------------------------------------
-.subckt q_inv A Y VDD VSS
-xp Y A VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xn Y A VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-.ends q_inv
+.subckt q_sample D CK CKB MT MB Q QB VDD VSS
 
-* select-line driver: two inverters, the second sized for a DAC switch
-* gate, its park NOR and the wire. In a hand copy of the dac_clocked
-* bench at slow, this driver after the NOR brought the INM event error
-* from -1.82% back to -0.57% (design notes 2.28); edge times were not
-* measured
-.subckt q_buf A Y VDD VSS
-xp1 m A VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xn1 m A VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xp2 Y m VDD VDD sg13_lv_pmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.08u pd=5.08u
-xn2 Y m VSS VSS sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-.ends q_buf
+* master, open while CK is low; the input pair is the smallest that
+* passes both levels, so the SRO output driver sees about 1 fF
+xni    m     CKB   D     VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpi    m     CK    D     VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
-.subckt q_nand2 A B Y VDD VSS
-xpa Y  A VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpb Y  B VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xna Y  A s1  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnb s1 B VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-.ends q_nand2
+* master loop, closed while CK is high. P twice N puts the trip point
+* near mid-supply, where a crossing sample meets the loop's highest
+* gain; the width charges both slaves within about 0.2 ns at slow
+xpm    MB    m     VDD   VDD  sg13_lv_pmos w=1.60u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xnm    MB    m     VSS   VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xpf    MT    MB    VDD   VDD  sg13_lv_pmos w=1.60u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+xnf    MT    MB    VSS   VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* loop pass wider than the input pair, so MT stays strong for the xnor
+xnk    m     CK    MT    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpk    m     CKB   MT    VDD  sg13_lv_pmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
-* series PMOS doubled for an inverter's rise time
-.subckt q_nor2 A B Y VDD VSS
-xpa s1 A VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpb Y  B s1  VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xna Y  A VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnb Y  B VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-.ends q_nor2
-
-* three series PMOS kept at 1.2u, a slower rise fits in the DAC budget
-.subckt q_nor3 A B C Y VDD VSS
-xpa s1 A VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpb s2 B s1  VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpc Y  C s2  VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xna Y  A VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnb Y  B VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnc Y  C VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-.ends q_nor3
+* slave, open while CK is high
+xns    QB    CK    MB    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xps    QB    CKB   MB    VDD  sg13_lv_pmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* drives the steering gates of four select lines, about 9 um of gate
+xpq    Q     QB    VDD   VDD  sg13_lv_pmos w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u
+xnq    Q     QB    VSS   VSS  sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+* keeper at about a tenth of the writer's current, so every write wins
+xpw    QB    Q     VDD   VDD  sg13_lv_pmos w=0.15u l=0.80u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnw    QB    Q     VSS   VSS  sg13_lv_nmos w=0.15u l=0.80u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends q_sample
 
 * ------------------------------------------------------------------
-* Sampler
+* Toggle flip-flop
 * ------------------------------------------------------------------
-* Static master-slave flip-flop with transmission gates. The master
-* closes on the rising CK edge and its inverter loop regenerates a
-* sample taken while S crosses the threshold, so SB never floats. SB
-* is the complement of the sample.
-.subckt q_sampler S CK SB VDD VSS
+* D is 1 when the sample differs from LAST. Both xnor inputs come from
+* masters that are closed while the slave is open, so D settles once
+* per cycle and never glitches on a back-to-back toggle.
+.subckt q_toggle S CK CKB MT MB D DB VDD VSS
 
-* local clock phases
-xpc1 ckn  CK   VDD  VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnc1 ckn  CK   VSS  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpc2 ckp  ckn  VDD  VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnc2 ckp  ckn  VSS  VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* master, holds LAST while CK is high
+xnl    l     CKB   S     VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpl    l     CK    S     VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+* drives only the xnor gates
+xpm    lb    l     VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnm    lb    l     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* keeper at about a tenth of the writer's current
+xpw    l     lb    VDD   VDD  sg13_lv_pmos w=0.15u l=0.80u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnw    l     lb    VSS   VSS  sg13_lv_nmos w=0.15u l=0.80u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* master, open while CK is low, its loop lightly loaded for regeneration
-xnm1 m1   ckn  S    VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpm1 m1   ckp  S    VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpm2 m2   m1   VDD  VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xnm2 m2   m1   VSS  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpm3 mf   m2   VDD  VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xnm3 mf   m2   VSS  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnm4 m1   ckp  mf   VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpm4 m1   ckn  mf   VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* xnor of the new sample and LAST
+xna    x     l     MT    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpa    x     lb    MT    VDD  sg13_lv_pmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xnb    x     lb    MB    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpb    x     l     MB    VDD  sg13_lv_pmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
-* slave, open while CK is high, small so that it hardly loads m2
-xns1 s1   ckp  m2   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xps1 s1   ckn  m2   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xps2 s2   s1   VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xns2 s2   s1   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xps3 sf   s2   VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xns3 sf   s2   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xns4 s1   ckn  sf   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xps4 s1   ckp  sf   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* output buffer for the toggle and steering gates
-xpo  SB   s2   VDD  VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xno  SB   s2   VSS  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-.ends q_sampler
+* slave, open while CK is high
+xns    DB    CK    x     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xps    DB    CKB   x     VDD  sg13_lv_pmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* D supplies the pull-up of two select lines through two series PMOS
+xpd    D     DB    VDD   VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
+xnd    D     DB    VSS   VSS  sg13_lv_nmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
+* keeper at about a tenth of the writer's current
+xpk    DB    D     VDD   VDD  sg13_lv_pmos w=0.15u l=0.80u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnk    DB    D     VSS   VSS  sg13_lv_nmos w=0.15u l=0.80u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends q_toggle
 
 * ------------------------------------------------------------------
-* One stage of one SRO
+* Unit decode for stage k of both SROs
 * ------------------------------------------------------------------
-* SB is the complement of this sample and LAST is the previous sample,
-* because the second sampler inverts SB. RISE and FALL are the two toggle
-* directions, NFALL is FALL inverted and D is the toggle bit.
-* A select pulse starts when SB moves and ends when LAST moves one cycle
-* later, so both come from the same sampler cell: with a TSPC flip-flop
-* for LAST, a rising-toggle pulse was 0.21 ns short of 10 ns at slow
-* (design notes 2.30).
-.subckt q_stage S CK SB LAST RISE FALL NFALL D VDD VSS
-xsample S     CK SB   VDD VSS q_sampler
-xdelay  SB    CK LAST VDD VSS q_sampler
+* A toggle of SRO_P is cancelled when SRO_M toggled the same way, that
+* is when DM and q (both samples equal) are high. The uncancelled toggle
+* reaches wp from DP, and the sample steers wp to the rise or the fall
+* line. The line not selected is pulled down by its own steering NMOS,
+* and when there is no uncancelled toggle the other line follows it
+* through the bridge (DPB, or DM and q), so both are driven low.
+* Hazard: when a stage toggles and the next sample is a cancel, the
+* sampler slave steers wp to the new line before DM arrives from the
+* slower toggle slave, which gave a 0.35 ns glitch on that line at slow.
+.subckt q_steer SP SPB DP DPB SM SMB DM DMB TPR TPF TMR TMF VDD VSS
 
-xrise   SB    LAST RISE  VDD VSS q_nor2
-xnfall  SB    LAST NFALL VDD VSS q_nand2
-xfall   NFALL FALL       VDD VSS q_inv
+* q changes only when one SRO toggles alone, when it is not used, so
+* it may settle slowly; small pass devices keep its charge from
+* disturbing the sampler nodes that feed it
+xnq1   q     SP    SM    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpq1   q     SPB   SM    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnq2   q     SPB   SMB   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpq2   q     SP    SMB   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-xnone   RISE  FALL DB    VDD VSS q_nor2
-xd      DB    D          VDD VSS q_inv
-.ends q_stage
+* SRO_P selects. Three PMOS in series from D, 6 um each for about
+* 2 um effective; the NMOS carry two series devices on the bridge
+xpep1  wp    DM    DP    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
+xpep2  wp    q     DP    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
+xprp   TPR   SPB   wp    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
+xpfp   TPF   SP    wp    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
+xnrp   TPR   SPB   VSS   VSS  sg13_lv_nmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u
+xnfp   TPF   SP    VSS   VSS  sg13_lv_nmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u
+xntp   TPR   DPB   TPF   VSS  sg13_lv_nmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u
+xnep1  TPR   DM    bp    VSS  sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
+xnep2  bp    q     TPF   VSS  sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
 
-* ------------------------------------------------------------------
-* Steering of units k and k+4
-* ------------------------------------------------------------------
-* TPR = RISEP and not RISEM, TPF = FALLP and not FALLM, and the same
-* for M with the roles swapped.
-.subckt q_steer SBP LASTP RISEP FALLP NFALLP SBM LASTM RISEM FALLM NFALLM
-+ TPR TMR TPF TMF VDD VSS
-xtpr SBP    LASTP RISEM apr VDD VSS q_nor3
-xtmr SBM    LASTM RISEP amr VDD VSS q_nor3
-xtpf NFALLP FALLM apf       VDD VSS q_nor2
-xtmf NFALLM FALLP amf       VDD VSS q_nor2
-* node names apart from the ports in any case: SPICE ignores case
-xbpr apr TPR VDD VSS q_buf
-xbmr amr TMR VDD VSS q_buf
-xbpf apf TPF VDD VSS q_buf
-xbmf amf TMF VDD VSS q_buf
+* SRO_M selects. Three PMOS in series from D, 6 um each for about
+* 2 um effective; the NMOS carry two series devices on the bridge
+xpem1  wm    DP    DM    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
+xpem2  wm    q     DM    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
+xprm   TMR   SMB   wm    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
+xpfm   TMF   SM    wm    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
+xnrm   TMR   SMB   VSS   VSS  sg13_lv_nmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u
+xnfm   TMF   SM    VSS   VSS  sg13_lv_nmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u
+xntm   TMR   DMB   TMF   VSS  sg13_lv_nmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u
+xnem1  TMR   DP    bm    VSS  sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
+xnem2  bm    q     TMF   VSS  sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
 .ends q_steer
 
 * ------------------------------------------------------------------
@@ -139,30 +135,62 @@ xbmf amf TMF VDD VSS q_buf
 + DM0 DM1 DM2 DM3 TP0 TP1 TP2 TP3 TP4 TP5 TP6 TP7
 + TM0 TM1 TM2 TM3 TM4 TM5 TM6 TM7 VDD VSS
 
-* clock buffer, tapered for sixteen flip-flops (about 40 fF)
-xcp1 ckb CLK VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xcn1 ckb CLK VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xcp2 ck  ckb VDD VDD sg13_lv_pmos w=4.80u l=0.13u as=1.632p ad=1.632p ps=10.28u pd=10.28u
-xcn2 ck  ckb VSS VSS sg13_lv_nmos w=2.40u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+* ckb, made once for all sixteen flip-flops (about 45 fF); ck is CLK.
+* The width keeps ckb within about 50 ps of CLK, which bounds the overlap
+* of master and slave at both edges
+xcp    ckb   CLK   VDD   VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
+xcn    ckb   CLK   VSS   VSS  sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
 
-* sampling, toggle detection and code bits
-xsp0 PP0 ck sbp0 lp0 rp0 fp0 nfp0 DP0 VDD VSS q_stage
-xsp1 PP1 ck sbp1 lp1 rp1 fp1 nfp1 DP1 VDD VSS q_stage
-xsp2 PP2 ck sbp2 lp2 rp2 fp2 nfp2 DP2 VDD VSS q_stage
-xsp3 PP3 ck sbp3 lp3 rp3 fp3 nfp3 DP3 VDD VSS q_stage
-xsm0 PM0 ck sbm0 lm0 rm0 fm0 nfm0 DM0 VDD VSS q_stage
-xsm1 PM1 ck sbm1 lm1 rm1 fm1 nfm1 DM1 VDD VSS q_stage
-xsm2 PM2 ck sbm2 lm2 rm2 fm2 nfm2 DM2 VDD VSS q_stage
-xsm3 PM3 ck sbm3 lm3 rm3 fm3 nfm3 DM3 VDD VSS q_stage
+* SRO_P samplers
+xsp0 PP0 CLK ckb mtp0 mbp0 sp0 sbp0 VDD VSS q_sample
+xsp1 PP1 CLK ckb mtp1 mbp1 sp1 sbp1 VDD VSS q_sample
+xsp2 PP2 CLK ckb mtp2 mbp2 sp2 sbp2 VDD VSS q_sample
+xsp3 PP3 CLK ckb mtp3 mbp3 sp3 sbp3 VDD VSS q_sample
 
-* unit steering, rises to units 0 to 3 and falls to units 4 to 7
-xst0 sbp0 lp0 rp0 fp0 nfp0 sbm0 lm0 rm0 fm0 nfm0 TP0 TM0 TP4 TM4 VDD VSS q_steer
-xst1 sbp1 lp1 rp1 fp1 nfp1 sbm1 lm1 rm1 fm1 nfm1 TP1 TM1 TP5 TM5 VDD VSS q_steer
-xst2 sbp2 lp2 rp2 fp2 nfp2 sbm2 lm2 rm2 fm2 nfm2 TP2 TM2 TP6 TM6 VDD VSS q_steer
-xst3 sbp3 lp3 rp3 fp3 nfp3 sbm3 lm3 rm3 fm3 nfm3 TP3 TM3 TP7 TM7 VDD VSS q_steer
+* SRO_P toggle flip-flops
+xtp0 sp0 CLK ckb mtp0 mbp0 DP0 dbp0 VDD VSS q_toggle
+xtp1 sp1 CLK ckb mtp1 mbp1 DP1 dbp1 VDD VSS q_toggle
+xtp2 sp2 CLK ckb mtp2 mbp2 DP2 dbp2 VDD VSS q_toggle
+xtp3 sp3 CLK ckb mtp3 mbp3 DP3 dbp3 VDD VSS q_toggle
 
-* estimated wire loads, removed once the block is drawn
-cw_ck  ck  VSS 20f
-cw_ckb ckb VSS 5f
+* SRO_M samplers
+xsm0 PM0 CLK ckb mtm0 mbm0 sm0 sbm0 VDD VSS q_sample
+xsm1 PM1 CLK ckb mtm1 mbm1 sm1 sbm1 VDD VSS q_sample
+xsm2 PM2 CLK ckb mtm2 mbm2 sm2 sbm2 VDD VSS q_sample
+xsm3 PM3 CLK ckb mtm3 mbm3 sm3 sbm3 VDD VSS q_sample
+
+* SRO_M toggle flip-flops
+xtm0 sm0 CLK ckb mtm0 mbm0 DM0 dbm0 VDD VSS q_toggle
+xtm1 sm1 CLK ckb mtm1 mbm1 DM1 dbm1 VDD VSS q_toggle
+xtm2 sm2 CLK ckb mtm2 mbm2 DM2 dbm2 VDD VSS q_toggle
+xtm3 sm3 CLK ckb mtm3 mbm3 DM3 dbm3 VDD VSS q_toggle
+
+* unit decode, rises to units 0 to 3 and falls to units 4 to 7
+xd0 sp0 sbp0 DP0 dbp0 sm0 sbm0 DM0 dbm0 TP0 TP4 TM0 TM4 VDD VSS q_steer
+xd1 sp1 sbp1 DP1 dbp1 sm1 sbm1 DM1 dbm1 TP1 TP5 TM1 TM5 VDD VSS q_steer
+xd2 sp2 sbp2 DP2 dbp2 sm2 sbm2 DM2 dbm2 TP2 TP6 TM2 TM6 VDD VSS q_steer
+xd3 sp3 sbp3 DP3 dbp3 sm3 sbm3 DM3 dbm3 TP3 TP7 TM3 TM7 VDD VSS q_steer
+
+* estimated wire loads, removed once the block is drawn; ck and ckb
+* both run to all sixteen flip-flops, and each select line runs to
+* the DAC array
+cw_ck  CLK VSS 20f
+cw_ckb ckb VSS 20f
+cw_tp0 TP0 VSS 5f
+cw_tp1 TP1 VSS 5f
+cw_tp2 TP2 VSS 5f
+cw_tp3 TP3 VSS 5f
+cw_tp4 TP4 VSS 5f
+cw_tp5 TP5 VSS 5f
+cw_tp6 TP6 VSS 5f
+cw_tp7 TP7 VSS 5f
+cw_tm0 TM0 VSS 5f
+cw_tm1 TM1 VSS 5f
+cw_tm2 TM2 VSS 5f
+cw_tm3 TM3 VSS 5f
+cw_tm4 TM4 VSS 5f
+cw_tm5 TM5 VSS 5f
+cw_tm6 TM6 VSS 5f
+cw_tm7 TM7 VSS 5f
 
 .ends quantizer
