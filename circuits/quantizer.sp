@@ -8,11 +8,12 @@
 *
 * All sixteen flip-flops share ck (CLK itself) and ckb. The toggle bit
 * is latched rather than decoded: the toggle flip-flop's slave takes the
-* xnor of its own master (LAST) and the sampling master, which both hold
-* while CK is high. For a toggle between two quiet samples, a select
-* pulse starts and ends at the same latch (D rising, then DB rising one
-* cycle later) for both directions. Between two toggles of one stage the
-* sampler slave moves the pulse from one line to the other.
+* xor of its own master (LAST) and the sampling master, which both hold
+* while CK is high. Each select line is driven by its own inverter from
+* a complement node of the decode. For a toggle between two quiet
+* samples, a select pulse starts and ends at the toggle slave's DB for
+* both directions. Between two toggles of one stage the sampler slave
+* moves the pulse from one line to the other.
 
 * ------------------------------------------------------------------
 * Sampling flip-flop
@@ -35,10 +36,13 @@ xnf    MT    MB    VSS   VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p p
 xnk    m     CK    MT    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xpk    m     CKB   MT    VDD  sg13_lv_pmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
-* slave, open while CK is high
-xns    QB    CK    MB    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Slave, open while CK is high. The NMOS is narrower than the master
+* loop pass, so the steering moves no earlier than the other SRO's
+* toggle bit (with 0.6u, a narrower xor and a symmetric DB inverter, a
+* cancel after a toggle gave full select pulses in the logic check)
+xns    QB    CK    MB    VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 xps    QB    CKB   MB    VDD  sg13_lv_pmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-* drives the steering gates of four select lines, about 9 um of gate
+* drives the steering gates and the samples-differ pass gates
 xpq    Q     QB    VDD   VDD  sg13_lv_pmos w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u
 xnq    Q     QB    VSS   VSS  sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
 * keeper at about a tenth of the writer's current, so every write wins
@@ -49,7 +53,7 @@ xnw    QB    Q     VSS   VSS  sg13_lv_nmos w=0.15u l=0.80u as=0.051p ad=0.051p p
 * ------------------------------------------------------------------
 * Toggle flip-flop
 * ------------------------------------------------------------------
-* D is 1 when the sample differs from LAST. Both xnor inputs come from
+* D is 1 when the sample differs from LAST. Both xor inputs come from
 * masters that are closed while the slave is open, so D settles once
 * per cycle and never glitches on a back-to-back toggle.
 .subckt q_toggle S CK CKB MT MB D DB VDD VSS
@@ -57,75 +61,95 @@ xnw    QB    Q     VSS   VSS  sg13_lv_nmos w=0.15u l=0.80u as=0.051p ad=0.051p p
 * master, holds LAST while CK is high
 xnl    l     CKB   S     VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpl    l     CK    S     VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-* drives only the xnor gates
+* drives only the xor gates
 xpm    lb    l     VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xnm    lb    l     VSS   VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * keeper at about a tenth of the writer's current
 xpw    l     lb    VDD   VDD  sg13_lv_pmos w=0.15u l=0.80u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnw    l     lb    VSS   VSS  sg13_lv_nmos w=0.15u l=0.80u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* xnor of the new sample and LAST
-xna    x     l     MT    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpa    x     lb    MT    VDD  sg13_lv_pmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-xnb    x     lb    MB    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpb    x     l     MB    VDD  sg13_lv_pmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+* xor of the new sample and LAST; wide, since D also carries the 5 fF
+* code load and must switch with the sampler slave
+xna    x     l     MB    VSS  sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xpa    x     lb    MB    VDD  sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
+xnb    x     lb    MT    VSS  sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xpb    x     l     MT    VDD  sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 
 * slave, open while CK is high
-xns    DB    CK    x     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xps    DB    CKB   x     VDD  sg13_lv_pmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
-* D supplies the pull-up of two select lines through two series PMOS
-xpd    D     DB    VDD   VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
-xnd    D     DB    VSS   VSS  sg13_lv_nmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
+xns    D     CK    x     VSS  sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xps    D     CKB   x     VDD  sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
+* D, the slave node, is also the code output. DB is the data of two
+* select lines and the cancel gate of the other SRO's two. Its fall
+* starts a pulse and sets a cancel, its rise ends a pulse and clears
+* the cancel. The strong NMOS and weak PMOS move the cancel earlier and
+* its release later than the steering, and lengthen each
+* pulse by about the charge its edges lose at the DAC switch (select
+* bench at slow, INP: -2.54% of unit charge with 1.2u/1.0u, -1.29% with
+* 0.3u/2.0u)
+xpd    DB    D     VDD   VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnd    DB    D     VSS   VSS  sg13_lv_nmos w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u
 * keeper at about a tenth of the writer's current
-xpk    DB    D     VDD   VDD  sg13_lv_pmos w=0.15u l=0.80u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnk    DB    D     VSS   VSS  sg13_lv_nmos w=0.15u l=0.80u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpk    D     DB    VDD   VDD  sg13_lv_pmos w=0.15u l=0.80u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnk    D     DB    VSS   VSS  sg13_lv_nmos w=0.15u l=0.80u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends q_toggle
 
 * ------------------------------------------------------------------
 * Unit decode for stage k of both SROs
 * ------------------------------------------------------------------
-* A toggle of SRO_P is cancelled when SRO_M toggled the same way, that
-* is when DM and q (both samples equal) are high. The uncancelled toggle
-* reaches wp from DP, and the sample steers wp to the rise or the fall
-* line. The line not selected is pulled down by its own steering NMOS,
-* and when there is no uncancelled toggle the other line follows it
-* through the bridge (DPB, or DM and q), so both are driven low.
-* Hazard: when a stage toggles and the next sample is a cancel, the
-* sampler slave steers wp to the new line before DM arrives from the
-* slower toggle slave, which gave a 0.35 ns glitch on that line at slow.
+* The decode works on complement nodes (z), one inverter per select
+* line. A toggle of SRO_P is cancelled when DM and q (both samples
+* equal) are high. The uncancelled toggle brings DPB low onto wp, and
+* the sample steers wp to the rise or the fall node. The node not
+* selected is pulled up by its own steering PMOS, and when there is no
+* uncancelled toggle the other node follows it through the bridge
+* (DP low, or DM and q high), so both lines are driven low.
+* Hazard: a cancel after a toggle is safe only while the steering
+* moves no earlier than DMB falls. The sampler slave and the DB inverter
+* are sized for that race, which at slow still leaves runts of up to
+* 0.42 V on the line of the cancelled unit (logic check, 15 cycles).
 .subckt q_steer SP SPB DP DPB SM SMB DM DMB TPR TPF TMR TMF VDD VSS
 
-* q changes only when one SRO toggles alone, when it is not used, so
+* qb changes only when one SRO toggles alone, when it is not used, so
 * it may settle slowly; small pass devices keep its charge from
 * disturbing the sampler nodes that feed it
-xnq1   q     SP    SM    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpq1   q     SPB   SM    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xnq2   q     SPB   SMB   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpq2   q     SP    SMB   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnq1   qb    SP    SMB   VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpq1   qb    SPB   SMB   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnq2   qb    SPB   SM    VSS  sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpq2   qb    SP    SM    VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* SRO_P selects. Three PMOS in series from D, 6 um each for about
-* 2 um effective; the NMOS carry two series devices on the bridge
-xpep1  wp    DM    DP    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
-xpep2  wp    q     DP    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
-xprp   TPR   SPB   wp    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
-xpfp   TPF   SP    wp    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
-xnrp   TPR   SPB   VSS   VSS  sg13_lv_nmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u
-xnfp   TPF   SP    VSS   VSS  sg13_lv_nmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u
-xntp   TPR   DPB   TPF   VSS  sg13_lv_nmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u
-xnep1  TPR   DM    bp    VSS  sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
-xnep2  bp    q     TPF   VSS  sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
+* SRO_P selects
+xnep1  wp    DMB   DPB   VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnep2  wp    qb    DPB   VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnrp   zpr   SP    wp    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnfp   zpf   SPB   wp    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xprp   zpr   SP    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpfp   zpf   SPB   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* weak bridge, so a pulse ends when DPB rises and not when DP falls
+xptp   zpr   DP    zpf   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpcp1  zpr   DMB   cp    VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpcp2  cp    qb    zpf   VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* select drivers, for a DAC switch, its park NOR and the wire, about 8 fF
+xpop   TPR   zpr   VDD   VDD  sg13_lv_pmos w=2.20u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+xnop   TPR   zpr   VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpoq   TPF   zpf   VDD   VDD  sg13_lv_pmos w=2.20u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+xnoq   TPF   zpf   VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* SRO_M selects. Three PMOS in series from D, 6 um each for about
-* 2 um effective; the NMOS carry two series devices on the bridge
-xpem1  wm    DP    DM    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
-xpem2  wm    q     DM    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
-xprm   TMR   SMB   wm    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
-xpfm   TMF   SM    wm    VDD  sg13_lv_pmos w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
-xnrm   TMR   SMB   VSS   VSS  sg13_lv_nmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u
-xnfm   TMF   SM    VSS   VSS  sg13_lv_nmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u
-xntm   TMR   DMB   TMF   VSS  sg13_lv_nmos w=2.50u l=0.13u as=0.850p ad=0.850p ps=5.68u pd=5.68u
-xnem1  TMR   DP    bm    VSS  sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
-xnem2  bm    q     TMF   VSS  sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
+* SRO_M selects
+xnem1  wm    DPB   DMB   VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnem2  wm    qb    DMB   VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnrm   zmr   SM    wm    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnfm   zmf   SMB   wm    VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xprm   zmr   SM    VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpfm   zmf   SMB   VDD   VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* weak bridge, so a pulse ends when DMB rises and not when DM falls
+xptm   zmr   DM    zmf   VDD  sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpcm1  zmr   DPB   cm    VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpcm2  cm    qb    zmf   VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* select drivers, for a DAC switch, its park NOR and the wire, about 8 fF
+xpom   TMR   zmr   VDD   VDD  sg13_lv_pmos w=2.20u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+xnom   TMR   zmr   VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xpon   TMF   zmf   VDD   VDD  sg13_lv_pmos w=2.20u l=0.13u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+xnon   TMF   zmf   VSS   VSS  sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .ends q_steer
 
 * ------------------------------------------------------------------
