@@ -1089,8 +1089,63 @@ because the sampler slave switches the line before the other SRO's toggle
 bit arrives. Keepers of minimum length could not be written over (slave
 nodes stuck at 0.40 and 0.27 V), 3 um series PMOS drivers gave
 -1.67/-2.38% at typical, and 12 um drivers or a slower slave pass gate
-made slow worse. The core keeps the 628-device quantizer until a cut
-meets the event charge.
+made slow worse.
+
+2.43 Quantizer within the device budget, second attempt
+-------------------------------------------------------
+
+The second cut, now in the core, decodes on complement nodes and drives
+each of the sixteen select lines with its own 2.2u/1.2u inverter, which
+takes the block to 362 MOSFETs (628 before). The toggle slave takes the
+XOR, so its node D is both the code output and the bridge gate, and DB,
+the line data and the other SRO's mask, comes from a skewed inverter
+(0.3u PMOS, 2.0u NMOS) that falls fast to start a pulse or set a cancel
+early and rises slowly to end a pulse. The sampler slave's pass gate is
+0.45u/0.9u, so the steering does not move before the other SRO's toggle
+bit arrives. The select bench (``signoff sim
+signoff/extra/diagnostics.toml select --samples 0 --corner
+slow,typical,fast``, schematic quantizer, extracted DAC) and the
+quantizer bench gave:
+
+=================================  ==============  ==============  ==============
+Figure                             slow            typical         fast
+=================================  ==============  ==============  ==============
+event error, INP / INM (%)         -1.20 / -1.34   -0.51 / -0.50   +0.20 / +0.42
+event error, 628 devices (%)       -0.38 / -0.53   -0.11 / -0.02   +0.18 / +0.44
+CLK to code, metastable (ns)       1.731           0.501           0.177
+CLK to select (ns)                 0.508           0.288           0.193
+=================================  ==============  ==============  ==============
+
+A hand deck of 20 cycles with seeded random toggles on all eight SRO
+outputs and forced cancels, against a logic model, found no logic error
+at any corner. At slow seven select lines showed runts of up to 0.42 V
+after a toggle followed by a cancel, none reaching mid-supply, and TP and
+TM of one unit overlapped above mid-supply for up to 110 ps, which was
+not traced. The slow event error misses the 0.5% aim, and the spread of
+about 1.6% over the corners is the next step. Five sizings failed on the
+way, among them symmetric slaves (full-height glitches, 7 in 15 cycles),
+a stronger bridge (pulses ending early, -1.70% at typical) and level
+restorers in place of the bridges (pulses that did not end at slow).
+
+2.44 Static divider in the lock (not taken)
+-------------------------------------------
+
+The loop run at typical after the PFD change (``signoff sim
+signoff/linco.toml loop --corner typical --samples 0``) stalled runs A1
+and A2 on their first solver setting, at 1.690 us on CLK and at 2.961 us
+on the lock's half-rate node, which the TSPC divider leaves dynamic. A
+static master-slave divider with 0.15u/1.0u keepers took its master's
+input from the slave's inner node hb, which only a keeper holds. At each
+falling CLK edge that node shared charge with the master and the divider
+followed CLK (29 rises of half in 28 CLK periods in a hand run of the
+lock bench deck at typical), and the lock bench failed at every corner
+with VBS at 0.22 V and the rings stopped. Fed from dp, the driven
+complement of half, the divider divided, but the replica line's fifth
+copy never switched in 300 ns and VBS stayed at VDD, which was not traced
+further. The TSPC divider stays. With it and the quantizer of section
+2.43 the lock bench at typical gave 17.28 settling cycles, 0.649% ripple
+and g = 3.653, with one solver retry (``signoff sim signoff/linco.toml
+lock --corner typical --samples 0``).
 
 3 Simulation rate
 =================
