@@ -810,7 +810,7 @@ typical; the start-up overflow counts, which gate nothing, moved from 6
 and 2 to 5 and 1 at typical.
 
 2.34 Lock start-up at slow after the quantizer change
-----------------------------------------------------
+-----------------------------------------------------
 
 The lock bench at slow (``signoff sim signoff/linco.toml lock --corner
 slow --samples 0``, schematic) gave 23.36 settling cycles after the quantizer change of section
@@ -893,16 +893,16 @@ side by side, on KLU and on ngspice's default sparse solver, at the
 configuration's reltol of 1e-3, and prints ngspice's own statistics. On
 the core of section 2.30 (1451 MOSFETs as simulated) it gave:
 
-==============================  =========  =========  =========  =========
-Figure                          typ KLU    typ sparse slow KLU   slow sparse
-==============================  =========  =========  =========  =========
-CPU seconds                     91.7       103.2      93.8       173.4
-accepted points                 1948       1946       1895       1888
-rejected points                 230        229        217        216
-iterations a point              6.04       6.00       5.08       5.10
-load time (s)                   81.9       86.8       71.5       78.8
-factor time (s)                 3.2        7.9        2.8        77.0
-==============================  =========  =========  =========  =========
+==============================  ===========  ===========  ===========  ===========
+Figure                          typ KLU      typ sparse   slow KLU     slow sparse
+==============================  ===========  ===========  ===========  ===========
+CPU seconds                     91.7         103.2        93.8         173.4
+accepted points                 1948         1946         1895         1888
+rejected points                 230          229          217          216
+iterations a point              6.04         6.00         5.08         5.10
+load time (s)                   81.9         86.8         71.5         78.8
+factor time (s)                 3.2          7.9          2.8          77.0
+==============================  ===========  ===========  ===========  ===========
 
 The slow corner's half rate is the default sparse solver's factorisation,
 which took ten times as long at slow as at typical for the same number of
@@ -1022,7 +1022,7 @@ met before either. Both are pending.
 ----------------------------------
 
 A held ring needs a defined state from power-up (section 2.32). The first
-attempt (kept on a branch, not in the core) replaced each stage's
+attempt replaced each stage's
 restoring inverters and output latch with one restoring inverter on M and
 a static output gate, OUT = not M and (P or the previous stage's restored
 M), which has no state of its own. Each stage latch got a weak hold
@@ -1068,7 +1068,7 @@ row comes with that fix.
 2.42 Quantizer within the device budget, first attempt
 ------------------------------------------------------
 
-A 330-device quantizer (kept on a branch) made ckb once for all sixteen
+A 330-device quantizer made ckb once for all sixteen
 flip-flops from a 6/3 um inverter and used CLK itself as ck. The
 sampling flip-flop has a transmission-gate master with a clocked loop
 and a slave with a 0.15u/0.8u keeper, the toggle flip-flop latches the
@@ -1146,6 +1146,49 @@ further. The TSPC divider stays. With it and the quantizer of section
 2.43 the lock bench at typical gave 17.28 settling cycles, 0.649% ripple
 and g = 3.653, with one solver retry (``signoff sim signoff/linco.toml
 lock --corner typical --samples 0``).
+
+2.45 Loop figures and solver time of the cut core
+-------------------------------------------------
+
+The clean-clone CI run of commit eac58d2 (``.ci/run``, empty HOME, 8
+cores) ran the loop bench on the core of sections 2.35 to 2.43 at the
+configuration's reltol of 1e-3 on KLU. The table gives its figures.
+
+==============================  ===============  ===============  ===============
+Figure                          slow             typical          fast
+==============================  ===============  ===============  ===============
+gain error (%)                  -0.496           -0.505           -2.695
+tracking error (% FS)           0.646            0.683            1.778
+-FS average                     -3.3433          -3.3452          -3.2722
++FS average                     +3.2903          +3.2878          +3.2148
+PFD and SRO overflows           0, 0             0, 0             0, 0
+start-up (cycles)               10               5                11
+power (uW), largest segment     525.4            752.6            793.6
+SRO count g (P, M)              3.59, 3.61       3.58, 3.58       3.66, 3.75
+CLK to code (ns)                0.05 to 0.61     0.04 to 0.15     0.03 to 0.08
+CPU seconds, A1 / A2 / B        860/1286/738     1029/1556/802    1997/2004/826
+iterations a point, A1/A2/B     4.97/5.06/4.34   5.78/5.93/4.68   5.05/5.71/4.70
+solver retries, A1 / A2 / B     0/0/0            0/0/0            2/1/0
+==============================  ===============  ===============  ===============
+
+The core has 1121 MOSFETs as simulated (bias 13, sro_lock 159, CCO pair
+100 and DAC 123 extracted, PFD 166, SRO pair 198, quantizer 362). Run A2
+at slow took 1286 CPU-seconds (2.74 ns a CPU-second) against 3789 before,
+inside its 30-minute budget. The loop bench took 185 CPU-minutes over the
+three corners against 140, because fast A1 stalled twice and A2 once (on
+iref, the bench reference node, and on clk) and each retry ran the whole
+transient again. The slow runs take 4.97 and 5.06 iterations a point
+against 4.5. The whole CI run took 46.6 minutes and 327.6 CPU-minutes
+(printed by ``.ci/run``), of which the cco bench's 20 mismatch seeds and
+its pull run are a large part.
+
+The gain error at fast is -2.695% (attempt 2 at the row, half-width DAC
+switches, section 2.36). Both full-scale averages are short at fast,
++FS by 3.6% and -FS by 1.8%, while the select bench gives only +0.20 and
++0.42% of event charge there, so the steering events are not the main
+cause. The loop's own CCO gains differ by 3.7% between the rings at fast
+(1.369 and 1.421 MHz/uA) against 0.2% in the cco bench, and the unit is
+0.7% high at fast. Tracing that asymmetry is the next step.
 
 3 Simulation rate
 =================

@@ -295,18 +295,20 @@ covers it.
    * - Select pulses that start in the sampler and end in another cell
      - select bench (``make select``, outside CI, design notes 2.30) and
        the loop bench's function and gain_error rows
-     - LAST now comes from a second sampler and each select line has a
-       driver; the event charge still rises with the corner (INM +1.38%
-       at fast), and the switch size is the next step
+     - Half-width switches moved the event charge down by 0.5 to 0.9%
+       (design notes 2.36). The cut quantizer drives each line with an
+       inverter and gives -1.20/-1.34% at slow and +0.20/+0.42% at fast
+       (design notes 2.43, pending item quantizer_event_charge)
    * - Park driver stability over its load range
      - park bench, row park_phase_margin (design notes 2.31)
-     - Missed: 41.2 degrees at slow with no unit parked against 60
-       (pending); a resistor in series with the Miller capacitor is the
-       fix
+     - Met: 66.4 to 77.9 degrees over the corners and 67.1 degrees or more
+       at the crossings, with a 10 kohm rppd in series with the Miller
+       capacitor (design notes 2.35)
    * - Supply current of an SRO that has not run since power-up
      - hand runs with a supply a block (design notes 2.32); no bench yet
-     - Found: 242.9 uA in the held SRO_P at -FS from power-up (pending
-       item sro_unstarted)
+     - Found: 242.9 uA in the held SRO_P at -FS from power-up, and 243 uA
+       a ring in a restart bench with a held pair (design notes 2.41);
+       not fixed (pending item sro_unstarted)
 
 5 Findings on the drawn core
 ============================
@@ -337,7 +339,9 @@ test or run that covers it.
      - Row core_devices (loop.mosfets_core); the CPU seconds, points,
        iterations a point and retries of every loop run; the CI time that
        .ci/run prints.
-     - STATUS_R14
+     - Rows and figures yes; 1121 MOSFETs, three retries at fast, CI 46.6
+       minutes and 327.6 CPU-minutes (design notes 2.45, pending items
+       core_devices and ci_time)
    * - R15
      - An SRO held from power-up has no state: its stage nodes settle at
        0.37 V and its output latches draw about 243 uA.
@@ -345,7 +349,9 @@ test or run that covers it.
      - Every stage of a held ring reaches a rail from power-up.
      - Row sro_held_current (restart.held_ua, at most 5 uA at every
        corner); the power row.
-     - STATUS_R15
+     - Not yet: the first fix broke the gate-pulse gain and the lock
+       start-up and is not in the core (design notes 2.41, pending item
+       sro_unstarted)
    * - R16
      - The drawn rings pull into lock within 0.3 to 0.4% of each other,
        a dead zone of about 0.4 uA near zero input.
@@ -354,7 +360,8 @@ test or run that covers it.
        by comparing the schematic and extracted pairs.
      - Rows cco_pull and cco_pull_resolution (cco bench, typical);
        ``make pull`` at slow and fast.
-     - STATUS_R16
+     - Rows yes; the drawn pair locks at 0.2% detuning, 208 nA at least,
+       and the schematic pair pulls 0.10 nA (design notes 2.39, pending)
    * - R17
      - The loop decks ran at reltol 3e-3 against 1e-3 in the block
        benches, which moved the -FS average at fast by 0.16% FS.
@@ -379,7 +386,8 @@ test or run that covers it.
      - The device count of each block and the solver figures that the
        loop bench prints; the profile bench (``make profile``, design
        notes 2.37).
-     - STATUS_R19
+     - Printed yes; slow A2 1286 CPU-seconds, 5.06 iterations a point
+       against 4.5 (design notes 2.45, pending item slow_iterations)
    * - R20
      - A 3 us run cannot resolve a lock range of 0.02%, whose beat period
        is over 34 us.
@@ -398,7 +406,8 @@ test or run that covers it.
        the start-up row.
      - The schematic and extracted pull figures in the design notes;
        startup_cycles at every corner.
-     - Not yet: the schematic pair's pull is not measured
+     - The schematic pair pulls 0.10 nA with the tail gate nets shared, so
+       the wiring carries the coupling (design notes 2.39)
    * - R22
      - The -60 dBFS tone of the dynamic range has an amplitude of 20 nA,
        which a 20 nA dead zone swallows.

@@ -35,80 +35,74 @@ Magic from the kit's device generators and simulated extracted.
 
 ## 2 Results
 
-The tables give the figures of this revision at the three corners of the
-specification. The CCO pair and the DAC array are simulated extracted
-from their drawn layouts, and every other block from its schematic with
-junction areas and estimated wire loads. No figure comes from a model,
-which is not built yet. Each figure comes from a `signoff sim
-signoff/linco.toml BENCH --corner CORNER --samples 0` run of this
-revision's benches (20 samples for the mismatch row), named in the last
-column.
+The tables give the figures of commit eac58d2 at the three corners of the
+specification, all from its clean-clone CI run (`.ci/run` with an empty
+HOME on 8 cores, `signoff run signoff/linco.toml`). The CCO pair and the
+DAC array are simulated extracted from their drawn layouts, and every
+other block from its schematic with junction areas and estimated wire
+loads. No figure comes from a model, which is not built yet.
 
 The converter rows come from the loop bench, runs A1 (-FS), A2 (-FS, then
-+FS) and B (zero input) side by side, run by hand on this revision
-(`signoff sim signoff/linco.toml loop --corner CORNER --samples 0`). Run
-A2 at fast stalled on the first solver setting and the bench ran it
-again with its second (80 ps step cap, design notes 2.26). The PFD
-overflow figures come from the same records read with the settled start
-of design notes 2.33.
++FS) and B (zero input) side by side, on KLU at the configuration's
+reltol of 1e-3.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| tracking error (% FS) | 1 at typical, 2 | 0.33 | 1.01 | 1.80 |
-| gain error (%) | +-2 | +0.03 | -1.08 | -2.55 (missed) |
+| tracking error (% FS) | 1 at typical, 2 | 0.683 | 0.646 | 1.778 |
+| gain error (%) | +-2 | -0.505 | -0.496 | -2.695 (missed) |
 | offset (% FS) | +-1 | 0.00 | 0.00 | 0.00 |
-| -FS, zero and +FS averages (codes, ideal -+3.3333) | | -3.3553, 0, +3.3133 | -3.3283, 0, +3.2662 | -3.2837, 0, +3.2132 |
+| -FS, zero and +FS averages (codes, ideal -+3.3333) | | -3.3452, 0, +3.2878 | -3.3433, 0, +3.2903 | -3.2722, 0, +3.2148 |
 | PFD overflows after the step | 0 | 0 | 0 | 0 |
 | SRO overflows after the step | 0 | 0 | 0 | 0 |
-| start-up (cycles) | 30 | 11 | 12 | 11 |
-| power (uW), largest segment | 800 at typical | 779.9 | 541.4 | 828.6 |
-| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.59, 3.61 | 3.57, 3.59 | 3.67, 3.74 |
-| CLK to code in the loop (ns) | | 0.54 to 0.63 | 0.87 to 1.40 | 0.35 to 0.47 |
+| start-up (cycles) | 30 | 5 | 10 | 11 |
+| power (uW), largest segment | 800 at typical | 752.6 | 525.4 | 793.6 |
+| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.58, 3.58 | 3.59, 3.61 | 3.66, 3.75 |
+| MOSFETs of the core as simulated | 1000 (project) | 1121 (missed) | | |
 
 The zero-input code is exactly 0 at every corner, because the nominal
-rings stay in phase and the PFD sees no edge to count. Each steering
-event carries more charge at fast than a unit for 10 ns, which makes the
-fast gain error miss (design notes 2.30). The power figure of run A1
-includes about 290 uW of an SRO that never ran since power-up (design
-notes 2.32).
+rings stay in phase and the PFD sees no edge to count. The power figure
+at typical still includes the SRO held since power-up at -FS (design
+notes 2.32 and 2.41), which is not fixed.
 
-The block rows come from the block benches, with the bench named in each
-row.
+The block rows come from the block benches of the same run, with the
+bench named in each row.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| CCO gain (MHz/uA) | 1.2 to 2.5 | 1.330 | 1.283 | 1.393 | cco |
-| CCO centre frequency (MHz) | 110 to 150 | 125.37 | 114.24 | 144.55 | cco |
+| CCO gain (MHz/uA) | 1.2 to 2.5 | 1.330 | 1.283 | 1.394 | cco |
+| CCO centre frequency (MHz) | 110 to 150 | 125.37 | 114.25 | 144.55 | cco |
 | CCO tail current (uA) | 85 +-1% (aim) | 85.25 | 84.39 | 86.24 | cco |
-| CCO gain difference, 20 seeds at typical (sigma) | 0.3% | 0.312% | | | cco |
-| DAC unit current (uA) | 6.000 +-0.5% (aim) | 6.014 | 5.995 | 6.046 | dac_clocked |
-| charge error per INP / INM event (%) | +-0.5 | -0.09 / -0.30 | -0.20 / -0.47 | +0.20 / +0.04 | dac_clocked |
+| CCO gain difference, 20 seeds at typical (sigma) | 0.3% | 0.334% (missed) | | | cco |
+| CCO injection pull (nA) | 10 at typical | at least 208 (locked, missed) | | | cco |
+| DAC unit current (uA) | 6.000 +-0.5% (aim) | 6.009 | 5.989 | 6.043 | dac_clocked |
+| charge error per INP / INM event (%) | +-0.5 | -0.18 / -0.45 | -0.24 / -0.52 (missed) | -0.02 / -0.28 | dac_clocked |
+| DAC park driver phase margin (deg) | 60 | 71.4 | 77.9 | 66.4 | park |
 | PFD against the saturating machine (departures) | 0 | 0 | 0 | 0 | pfd |
-| SRO lock settling (cycles) | 20 | 15.2 | 23.4 (missed) | 8.9 | lock |
-| SRO lock ripple | 2% | 1.00% | 0.89% | 0.55% | lock |
-| SRO count g | 3.45 to 3.95 | 3.69 | 3.67 | 3.80 | lock |
-| CLK to code with a metastable sample (ns) | 3 | 0.79 | 2.06 | 0.50 | quantizer |
-| SRO output skew (ns) | 0.2 | 0.077 | 0.098 | 0.069 | sro |
-| SRO gate-pulse gain (edge a pulse) | +-0.05 | 0.038 | 0.025 | 0.062 | sro |
+| PFD delay, CK to UP or DN (ns) | | 0.505 | 0.835 | 0.360 | pfd |
+| SRO lock settling (cycles) | 20 | 17.3 | 21.2 (missed) | 8.9 | lock |
+| SRO lock ripple | 2% | 0.65% | 1.17% | 0.64% | lock |
+| SRO count g | 3.45 to 3.95 | 3.65 | 3.66 | 3.79 | lock |
+| CLK to code with a metastable sample (ns) | 3 | 0.50 | 1.73 | 0.18 | quantizer |
+| SRO output skew (ns) | 0.2 | 0.082 | 0.097 | 0.075 | sro |
+| SRO gate-pulse gain (edge a pulse) | +-0.05 | 0.038 | 0.024 | 0.062 (missed) | sro |
 | circulating edges after power-up and after a hold | 1 | 1, 1 | 1, 1 | 1, 1 | restart |
-| park driver phase margin, no unit parked (deg) | 60 (project) | 42.4 | 41.2 | 44.7 | park (schematic DAC) |
-| charge error per event through the quantizer, INP / INM (%) | | +0.40 / +0.95 | -0.08 / -0.20 | +0.80 / +1.38 | select (extracted DAC, outside CI) |
 
-The quantizer, lock, sro, park and select figures come from runs of this
-revision (`signoff sim` with `--samples 0`; select from
-signoff/extra/diagnostics.toml). Every row is simulated with the extracted
-CCO pair and DAC and schematic other blocks, except the park row, which
-opens the loop in a copy of the DAC's schematic. The cco, DAC, pfd and restart figures come from runs of the
-same benches on the same netlists before commit 33ef98a, whose
-clean-clone CI run gave the same worst figures (cco gain 1.2826 MHz/uA
-and centre frequency 114.24 MHz at slow, event charge +0.20% and -0.47%);
-none of those blocks or benches changed since. The
-drawn blocks pass their own configurations (signoff/cco_pair.toml and
-signoff/dac.toml): zero DRC errors, an LVS match, 645 fF of extracted
-wiring in the CCO pair and a DAC unit sigma of 0.96% over 40 seeds. The
-overload run (`make overload`, typical, before the quantizer change of
-design notes 2.30) gave no code of the wrong sign during +-30 uA and
-recovered within 7 and 6 cycles of release.
+The drawn blocks pass their own configurations in the same run
+(signoff/cco_pair.toml and signoff/dac.toml: SIGNOFF PASS, zero DRC
+errors and an LVS match). The DAC unit sigma over 40 seeds is 0.74%
+(dac_sigma row, schematic, limit 1.5%). The linco configuration ends
+SIGNOFF OPEN (22 of 37 spec items passed), with every failure on the
+pending list.
+
+The CI run took 46.6 minutes of wall time and 327.6 CPU-minutes, both
+printed by `.ci/run` at its end, against budgets of 45 minutes (aim 30)
+and 240 CPU-minutes. Run A2 at slow took 1286 CPU-seconds, inside its
+30-minute budget, and the loop bench 185 CPU-minutes over the three
+corners, of which the fast runs took 80 with three solver retries (design
+notes 2.45). The pending list (signoff/pending) names every figure not
+yet met. The commits after eac58d2 change only the README, the design
+notes, the review table and the reasons of the pending list, and
+`.ci/run` was not run again on them.
 
 ## 3 Use
 
@@ -135,23 +129,20 @@ configuration in signoff/):
 
     make test
 
-Four targets stay outside CI and keep their results in the design
-notes: `make overload` (30 cycles at zero input, +-30 uA for 50 cycles,
-then zero input), `make trace` (zero-input runs with INM loaded like INP
-and with the phase detector fed from the other ring, not yet run on this
-core), `make select` (select pulses and charge per steering event with
-the quantizer driving the DAC) and `make crossings` (the block benches at
-the crossing corners of signoff/extra/crossings.toml). `make pictures`
-redraws the layout PNGs in doc/.
+Seven targets stay outside CI and keep their results in the design
+notes:
 
-`.ci/run` installs what it uses, builds the layouts and runs `make
-test`. On a clean clone of commit e9ea476 with an empty HOME, `.ci/run`
-exited 0 in 84 minutes on this machine (8 cores) with SIGNOFF OPEN for
-the converter (22 of 34 spec items passed, every failure on the pending
-list) and SIGNOFF PASS for the drawn CCO pair and DAC; its loop figures
-equal the hand runs of section 2. The slow loop runs take the longest
-(run A2 3789 CPU-seconds in that run), solver retries add whole runs
-(design notes 2.26), and the core has 1341 MOSFETs against the 800
-planned, so the 30-minute aim is a pending item. The commits after it
-change only comments, documents and the ci_time pending reason, and
-`.ci/run` was not run again on them.
+| Target | What it runs |
+|---|---|
+| `make overload` | 30 cycles at zero input, +-30 uA for 50 cycles, then zero input |
+| `make trace` | zero-input runs with INM loaded like INP and with the phase detector fed from the other ring (not run on this core) |
+| `make select` | select pulses and charge per steering event with the quantizer driving the DAC |
+| `make crossings` | the block benches at the crossing corners of signoff/extra/crossings.toml |
+| `make pull` | the CCO pair's injection pull at slow and fast (CI runs it at typical) |
+| `make profile` | the first 150 ns of loop run A1 on KLU and on the default solver, with ngspice's statistics |
+| `make lock-seeds` | the SRO count under the lock over 20 fixed seeds at typical |
+
+`make pictures` redraws the layout PNGs in doc/.
+
+`.ci/run` installs what it uses, builds the layouts, runs `make
+test` and prints the pending list and the CI time.
