@@ -966,6 +966,11 @@ less coupled than the drawn one, which locks at 208 nA of detuning, so
 the coupling that matters is in the drawn wiring and not in the shared
 tail gate nets.
 
+``make pull`` (the same run at slow and fast, extracted pair, static PFD)
+found the drawn rings locked at both corners, so the pull is at least
+the detuning there: 197.9 nA at slow and 227.0 nA at fast, in 793 and
+654 CPU-seconds.
+
 2.40 Static phase detector
 --------------------------
 
@@ -1189,6 +1194,15 @@ switches, section 2.36). Both full-scale averages are short at fast,
 cause. The loop's own CCO gains differ by 3.7% between the rings at fast
 (1.369 and 1.421 MHz/uA) against 0.2% in the cco bench, and the unit is
 0.7% high at fast. Tracing that asymmetry is the next step.
+
+2.46 SRO count over 20 seeds
+----------------------------
+
+``make lock-seeds`` (the lock bench over 20 fixed seeds at typical, with
+the cut quantizer as the SRO load) gave an SRO count of 3.567 to 3.825
+in the 20 samples, read from each sample's printed figures, all inside
+3.45 to 3.95. The settling of the samples read so far lay between 13.4
+and 17.7 cycles.
 
 3 Simulation rate
 =================
