@@ -60,9 +60,10 @@ reltol of 1e-3.
 | MOSFETs of the core as simulated | 1000 (project) | 1121 (missed) | | |
 
 The zero-input code is exactly 0 at every corner, because the nominal
-rings stay in phase and the PFD sees no edge to count. The power figure
-at typical still includes the SRO held since power-up at -FS (design
-notes 2.32 and 2.41), which is not fixed.
+rings stay in phase and the PFD sees no edge to count. The SRO held
+since power-up at -FS is not fixed (design notes 2.32 and 2.41), so the
+power figure at typical is taken to still include its current, which
+this run did not measure apart.
 
 The block rows come from the block benches of the same run, with the
 bench named in each row.
