@@ -54,31 +54,43 @@ quit
 """
 
 
-POINT_FIGURES = ["tail_p_ua", "tail_m_ua", "vinp_v", "vinm_v", "vinp85_v", "fcco_mhz",
-                 "fcco_m_mhz", "f85_mhz", "gain_mhz_per_ua", "gain_m_mhz_per_ua",
-                 "gain_diff_pct"]
+GAIN_FIGURES = ["vinp85_v", "f85_mhz", "gain_mhz_per_ua", "gain_m_mhz_per_ua", "gain_diff_pct"]
+FULL_FIGURES = GAIN_FIGURES + ["tail_p_ua", "tail_m_ua", "vinp_v", "vinm_v", "fcco_mhz",
+                               "fcco_m_mhz"]
+GAIN_STOP = "695n"
+FULL_MARK = "* 75 uA points"
 
 
-def points(folder, vdd):
-    """The three-point run of benches/cco.sp and its printed figures."""
+def points(folder, vdd, sample):
+    """The point run of benches/cco.sp and its printed figures.
+
+    A mismatch sample needs only the gain points, so its run stops after
+    them and leaves out the 75 uA points.
+    """
     text = (ROOT / "benches" / "cco.sp").read_text().replace("{vdd}", str(vdd))
     title, body = text.split("\n", 1)
     includes = (f".include {os.environ['SIGNOFF_HEADER']}\n"
                 f".include {os.environ['SIGNOFF_NETLIST']}\n")
-    tran = re.search(r"^tran \S+ (\S+)n\s*$", body, re.M)
-    if tran is None:
-        raise MeasurementError("benches/cco.sp has no 'tran STEP STOPn' line")
+    tran = re.search(r"^tran (\S+) (\S+)n\s*$", body, re.M)
+    if tran is None or FULL_MARK not in body:
+        raise MeasurementError(f"benches/cco.sp has no 'tran STEP STOPn' line or no '{FULL_MARK}'")
+    figures = FULL_FIGURES
+    if sample:
+        body = (body[:tran.start()] + f"tran {tran.group(1)} {GAIN_STOP}"
+                + body[tran.end():body.index(FULL_MARK)] + body[body.index(".endc"):])
+        figures = GAIN_FIGURES
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(f"{title}\n{includes}{body}")
-    run_ngspice(folder, float(tran.group(1)) * 1e-9)
+    stop = re.search(r"^tran \S+ (\S+)n\s*$", body, re.M).group(1)
+    run_ngspice(folder, float(stop) * 1e-9)
 
     log = (folder / "ngspice.log").read_text()
     found = dict(re.findall(r"^(\w+)\s+=\s+(\S+)\s*$", log, re.M))
-    missing = [name for name in POINT_FIGURES if name not in found]
+    missing = [name for name in figures if name not in found]
     if missing:
         raise MeasurementError(f"{folder}/ngspice.log prints no {', '.join(missing)}")
     try:
-        return {name: float(found[name]) for name in POINT_FIGURES}
+        return {name: float(found[name]) for name in figures}
     except ValueError as error:
         raise MeasurementError(f"{folder}/ngspice.log: {error}") from None
 
@@ -125,11 +137,11 @@ def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     work = Path(os.environ.get("SIGNOFF_DIR", "build/cco"))
     corner = os.environ.get("SIGNOFF_CORNER", "typical")
-    printed = points(work / "points", vdd)
+    sample = os.environ.get("SIGNOFF_SEED", "0") not in ("", "0")
+    printed = points(work / "points", vdd, sample)
 
     # The pull run is long, so mismatch samples and other corners leave
     # it out unless asked.
-    sample = os.environ.get("SIGNOFF_SEED", "0") not in ("", "0")
     if sample or corner not in args.pull_corners.split(","):
         print(f"pull run left out at {corner}{' sample' if sample else ''}", file=sys.stderr)
     else:

@@ -1204,6 +1204,66 @@ in the 20 samples, read from each sample's printed figures, all inside
 3.45 to 3.95. The settling of the samples read so far lay between 13.4
 and 17.7 cycles.
 
+2.47 CCO bench step order and its mismatch samples
+--------------------------------------------------
+
+The 20 mismatch samples of the cco bench took about 87 of the 327.6
+CPU-minutes of the CI run of eac58d2. A sample needs only the gain
+points, so the bench now runs each ring's 65 and 85 uA points first and
+the two 75 uA points last, and a sample stops at 695 ns instead of
+915 ns. The change moved the gain difference. ``signoff sim
+signoff/linco.toml cco --corner typical --samples 2`` gave -0.222% for
+the nominal pair (0.119% with the old order) and 0.244 and 0.336% for
+seeds 1 and 2 (0.077 and 0.200%). Only the history before each 8-period
+window changed, so the gain points carry an error of a few tenths of a
+percent that depends on what ran before them. The idle ring at 45 uA
+beats with the measured one at 25 to 40 MHz, and the drawn pair's
+coupling, strong enough to lock the rings at 0.2% detuning (section
+2.39), modulates the measured ring over the two or so beat periods of
+a window. The row is a sigma about the mean, so a shift common to every
+seed does not enter it, but the part that varies with each seed's
+frequencies does. The pull is the subject of the pulling issue, and the
+mismatch figure is read again once the pull is cut.
+
+2.48 Gain error at fast traced to the drawn pair's pull (attempt 3)
+------------------------------------------------------------------
+
+Hand runs of the loop deck at fast (the CI run's netlists of commit
+eac58d2, 1.52 us at +FS or -FS from the supply ramp, gear with a 60 ps
+cap) carried a 0 V source in series with each DAC output, so that the
+DAC's average current into INP and INM could be set against the code.
+Over the last 100 cycles the code averaged +3.20 and -3.27, and the DAC
+drew 19.305 uA from INP at +FS and 19.696 uA from INM at -FS, which is
+6.033 and 6.023 uA a code step. The DAC therefore delivers what the code
+asks within 0.5%, and the converter's input balance is short by 0.695
+and 0.304 uA. That leaves each ring running at a current that differs
+from the other's by +0.64 uA at +FS and -0.36 uA at -FS (after the
+bench's 10 Mohm), an error that changes sign with the input and so acts
+as a gain error of about -2.5%. The cco bench measures the two rings
+within 0.2% of each other in gain and 0.12% in frequency at fast, so the
+difference arises in the loop.
+
+Attempt 3 took the phase detector's state-dependent input load off the
+rings: two inverters (0.6/0.3 um, then 1.2/0.6 um) between each CCO
+output and the detector. The DAC currents did not move (19.332 and
+19.689 uA), so the detector's load is not the cause. The same runs with
+the schematic CCO pair in place of the extracted one drew 19.478 uA at
++FS and 20.244 uA at -FS (over 100 and 50 cycles, the -FS run stopping
+at 821 ns on INP), so the odd part of the error fell from 0.50 to
+0.14 uA, that is from -2.5% to -0.7% of gain. The drawn pair's coupling,
+which locks its rings at 0.2% detuning (section 2.39), pulls each ring
+by an amount that depends on the phase between them, and that phase
+sits in mirrored places at +FS and -FS. So the gain error at fast goes
+with the pull, and its fix is the shielding of the pulling issue.
+gain_error stays pending with its best figure of -2.55% (section 2.36).
+
+Two of these hand runs on trapezoidal integration stopped with
+"timestep too small" on INP at 195 ns, at a falling CLK edge, with
+itl4 of 10 or 50 alike, and the gear run with the schematic pair
+stopped on INP at 821 ns. The loop bench's stalls on iref and CLK are
+the same kind of stop on a node that a current source or a 50 ohm
+source drives.
+
 3 Simulation rate
 =================
 
