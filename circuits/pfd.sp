@@ -3,12 +3,13 @@
 * ------------------------------------------------------------------
 * Each clock drives only its own mod-4 Johnson counter, so close CKP
 * and CKM edges never race inside a state register. A two-bit counter
-* per clock cannot tell +2 from -2, since both are d = nP - nM = 2
-* (mod 4). The UP/DN NAND latch holds that bit: it is set by d = 1,
-* reset by d = 3, cleared at d = 0 and holds at d = 2. It changes only
-* in states whose outcome does not depend on its old value, and d = 2
-* is reached only through d = 1 or 3, which last at least a clock
-* period after a single edge. All sixteen counter codes are used.
+* per clock cannot tell +2 from -2, since both give d = nP - nM = 2
+* (mod 4). The UP/DN NAND latch holds that bit. It is set at d = 1,
+* reset at d = 3 and cleared at d = 0, where the outputs do not depend
+* on its old value, and it holds at d = 2. The machine enters d = 2
+* from 1 or 3 either a full clock period after the edge that set the
+* latch, or straight back from 2 with the latch unchanged. All sixteen
+* counter codes are used, so there is no unused state to leave.
 
 * ------------------------------------------------------------------
 * Static latch
@@ -57,10 +58,11 @@ xpb Y SB B VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58
 
 * YB = not (A and B)
 .subckt pfd_nand A B YB VDD VSS
-xpa YB A VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xpb YB B VDD VDD sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xna YB A n1  VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-xnb n1 B VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+xpa YB A VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpb YB B VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* series pair, twice the single width
+xna YB A n1  VSS sg13_lv_nmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xnb n1 B VSS VSS sg13_lv_nmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 .ends pfd_nand
 
 * ------------------------------------------------------------------
@@ -73,8 +75,10 @@ xnb n1 B VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.
 
 * G = not (CK or H1 and H2). Masters are open while G is high and
 * slaves while it is low, so a hold keeps the masters shut and the
-* slaves open on the count they already hold. The hold only rises in
-* the CK-high half after this counter's own edge.
+* slaves open on the count they already hold. The hold rises only in
+* the CK-high half after this counter's own edge, while the masters are
+* shut anyway. Rising while CK is low, it would open the slaves on a
+* master that already holds the next count.
 * hold side small, since a hold has half a CK period to act
 xpa  s1 H1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpb  s1 H2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -124,10 +128,10 @@ xld b   upb dnb VDD VSS pfd_nand
 
 * Outputs. Each driver takes the SRO gate inverter (1.0u/0.5u) and the
 * 5 fF wire.
-xpu  UP  upb VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xnu  UP  upb VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpd  DN  dnb VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xnd  DN  dnb VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpu  UP  upb VDD VDD sg13_lv_pmos w=1.80u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xnu  UP  upb VSS VSS sg13_lv_nmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
+xpd  DN  dnb VDD VDD sg13_lv_pmos w=1.80u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xnd  DN  dnb VSS VSS sg13_lv_nmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 
 * estimated wire loads, removed once the block is drawn
 cw_up UP VSS 5f
