@@ -39,12 +39,13 @@ PLAN = [(310e-9, 1 / 150e6, 1 / 130e6),
 # Close edges: both clocks at one period, CKP leading CKM by each lead
 # in turn. The pairs start in states 0, +1 and -1, where the order of two
 # close edges cannot change the state they leave, so the ideal machine
-# holds for any lead. The leads from state 0 run past 50 ps so that the
-# dead zone is bracketed.
+# holds for any lead. The leads from state 0 run to 320 ps so that a
+# dead zone wider than 160 ps is still bracketed.
 CLOSE_PERIOD = 1 / 130e6
 CLOSE_GAP    = 5e-9
-LEADS_ZERO   = [160e-12, 120e-12, 80e-12, 60e-12, 40e-12, 20e-12, 10e-12, 5e-12, 0.0,
-                -5e-12, -10e-12, -20e-12, -40e-12, -60e-12, -80e-12, -120e-12, -160e-12]
+LEADS_ZERO   = [320e-12, 240e-12, 160e-12, 120e-12, 80e-12, 60e-12, 40e-12, 20e-12,
+                10e-12, 5e-12, 0.0, -5e-12, -10e-12, -20e-12, -40e-12, -60e-12,
+                -80e-12, -120e-12, -160e-12, -240e-12, -320e-12]
 LEADS_SIDE   = [20e-12, 0.0, -20e-12]
 TAIL         = 20e-9
 

@@ -42,10 +42,12 @@ xnk X  Y  VSS VSS sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0
 * ------------------------------------------------------------------
 * Gates
 * ------------------------------------------------------------------
-* Sized to drive decode data through two pass levels
+* Drives decode data through two pass levels. At 1.2u/0.6u the slow
+* corner delay was 0.841 ns, over the 0.839 ns of the previous detector
+* on the same stimulus.
 .subckt pfd_inv A Y VDD VSS
-xp Y A VDD VDD sg13_lv_pmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xn Y A VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xp Y A VDD VDD sg13_lv_pmos w=1.80u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+xn Y A VSS VSS sg13_lv_nmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 .ends pfd_inv
 
 * Y = A while S is low, B while S is high (SB is the complement of S)
