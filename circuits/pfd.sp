@@ -22,8 +22,8 @@ xnt X  G  D   VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1
 xpt X  GB D   VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpf Y  X  VDD VDD sg13_lv_pmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u
 xnf Y  X  VSS VSS sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-* Keeper. At 0.5u long it held a slave node at 0.47 V against its
-* write gate at slow, so it is 1u long.
+* Keeper. In the previous detector a 0.5u long keeper held a slave
+* node at 0.47 V against its write gate at slow, so it is 1u long.
 xpk X  Y  VDD VDD sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xnk X  Y  VSS VSS sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends pfd_latch
@@ -81,6 +81,7 @@ xnb n1 B VSS VSS sg13_lv_nmos w=0.90u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.
 * the CK-high half after this counter's own edge, while the masters are
 * shut anyway. Rising while CK is low, it would open the slaves on a
 * master that already holds the next count.
+
 * hold side small, since a hold has half a CK period to act
 xpa  s1 H1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xpb  s1 H2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -112,9 +113,9 @@ xip p0  pb0 VDD VSS pfd_inv
 
 * Decode. A = (d is 1 or 2) and B = (d is 2 or 3) are the Johnson code
 * of d, each a 4:1 mux of P bits selected by M (M1 first, since M0
-* has no driven complement). Along any one counter
-* step a tree output either switches cleanly or is passed from one
-* equal source to the other, so neither glitches.
+* has no driven complement). Along any one counter step a tree output
+* either switches cleanly or passes from one equal source to the
+* other, so neither glitches.
 xa0 p0  pb1 m1 mb1 a0 VDD VSS pfd_mux
 xa1 p1  pb0 m1 mb1 a1 VDD VSS pfd_mux
 xa  a0  a1  m0 mx0 a  VDD VSS pfd_mux
