@@ -1264,6 +1264,54 @@ stopped on INP at 821 ns. The loop bench's stalls on iref and CLK are
 the same kind of stop on a node that a current source or a 50 ohm
 source drives.
 
+2.49 Phase detector with a four-state counter per clock
+-------------------------------------------------------
+
+The detector of section 2.40 had 166 MOSFETs against 100. Each clock now
+drives a two-bit Johnson counter of its own (mod 4), each bit a static
+master-slave pair (transmission gate, inverter, 0.15u/1.0u keeper). Two
+bits per clock give the difference d only modulo 4, so +2 and -2 look
+alike. A cross-coupled NAND pair (UP = A and not DN, DN = B and not UP,
+with A for d of 1 or 2 and B for d of 2 or 3, each a 4:1 pass-gate mux
+of P's bits selected by M's) holds that one bit. It is set at d = 1,
+reset at d = 3 and cleared at d = 0, and it holds only at d = 2, so UP
+and DN cannot be high together. A gate of the form not (CK or H1 and H2)
+keeps a counter's masters shut at its end. No register is written by
+both clocks, and all 16 counter codes are states, so there is no unused
+code to leave. A logic model checked every power-up code with random
+edges and every state with coincident edges (a logic check, not a
+transistor run). The detector has 106 MOSFETs, 6 over the budget; the
+eight latches (48 devices) are the floor for two bits a clock, and the
+sign bit needs one more latch.
+
+The pfd bench (``signoff sim signoff/linco.toml pfd --corner CORNER
+--samples 0``) gained leads of 240 and 320 ps from state 0, because no
+lead up to 160 ps gave a pulse and the dead zone was not bracketed.
+
+==========================  =========  =========  =========
+Figure                      slow       typical    fast
+==========================  =========  =========  =========
+disagreements, both high    0, 0       0, 0       0, 0
+CK to UP or DN (ns)         0.828      0.478      0.329
+supply current (uA)         10.63      12.02      15.23
+dead zone (ps)              320        160        120
+==========================  =========  =========  =========
+
+The delay is below that of section 2.40 at every corner (0.839 ns at
+slow on the same stimulus). The dead zone at slow is longer than the old
+detector's 240 ps on the same stimulus. B rose only to 0.54 V in the
+270 ps after its select fell, through two 0.3u/0.45u pass gates in
+series driving 4 to 5 fF, and the NAND latch needs an input pulse of
+about 130 ps at typical. Buffering A and B would cost 4 devices. The
+first sizing gave 0.621 ns at typical, because P's data crawled through
+an extra inverter and two pass levels (190 ps from p1 to A) into the
+wide hold inputs of the gating gate; smaller hold inputs, a wider slave
+write gate and stronger data inverters brought it to 0.478 ns. Taking a
+select complement from the slave's keeper-held node made the mux
+branches fight longer (0.515 ns) and was not kept. The cco bench at
+typical with this detector gave 125.36 MHz, 1.3295 MHz/uA and a gain
+difference of 0.022%.
+
 3 Simulation rate
 =================
 
