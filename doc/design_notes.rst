@@ -1262,7 +1262,10 @@ Two of these hand runs on trapezoidal integration stopped with
 itl4 of 10 or 50 alike, and the gear run with the schematic pair
 stopped on INP at 821 ns. The loop bench's stalls on iref and CLK are
 the same kind of stop on a node that a current source or a 50 ohm
-source drives.
+source drives. The trapezoidal deck ran past 400 ns with xmu of 0.4 or
+with rshunt of 1e12 (213 and 205 CPU-seconds), and stopped at 89 ns on
+CLK with both. A stop moves with any change of setting and no setting
+removed it, so the bench keeps its retries and solver_stalls stays open.
 
 2.49 Phase detector with a four-state counter per clock
 -------------------------------------------------------
