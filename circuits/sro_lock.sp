@@ -44,12 +44,14 @@ xstage IP IM P M S UP UPB VN VK VDD VSS lock_stage
 
 * The ring low follows the tail node, up to 0.45 V at ff, so the
 * output is restored. The buffer reads M, so OUT follows P, and its
-* narrow NMOS keeps the threshold above that low.
-xpo  OUT M VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* narrow NMOS keeps the threshold above that low. Its PMOS source is
+* on UP as in the ring, where it cuts the buffers in a hold; the copies
+* here are never gated.
+xpo  OUT M UP  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xno  OUT M VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * the same inverter on P, as in the ring, so both nodes are loaded alike
-xpp  pb  P VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpp  pb  P UP  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnp  pb  P VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * estimated output wire load

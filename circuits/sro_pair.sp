@@ -50,9 +50,11 @@ xstage IP IM P M S UP UPB VN VK VDD VSS sro_stage
 * The ring low follows the tail node, up to 0.45 V at ff, so both nodes
 * are restored. The narrow NMOS keeps the threshold above that low, and
 * both nodes carry the same load.
-xpp  PB P VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The PMOS sources sit on UP, so in a hold every restored output is
+* pulled low and nothing conducts, wherever the held stage nodes drift.
+xpp  PB P UP  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnp  PB P VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xpm  MB M VDD VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpm  MB M UP  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnm  MB M VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends sro_cell
@@ -65,24 +67,30 @@ xnm  MB M VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0
 * between, whichever way the stage goes, so the direction is taken from
 * the input stage. SET (M restored) with SETQ (the input IM restored)
 * sets the latch, RST (P restored) with RSTQ (IP restored) resets it,
-* and OUT follows P from the write edge in both directions.
+* and OUT follows P from the write edge in both directions. In a hold
+* every restored input is low, so both stacks are off and the latch
+* keeps its state.
 .subckt sro_out SET SETQ RST RSTQ OUT VDD VSS
 
-* set and reset stacks, twice the latch NMOS to win against its PMOS
-xsa  qb   SET  sn   VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xsb  sn   SETQ VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xra  q    RST  rn   VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrb  rn   RSTQ VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* set stack, against the weak latch PMOS on qb, as wide as the reset
+* stack so that every restored node carries the same load
+xsa  qb   SET  sn   VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xsb  sn   SETQ VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* latch
-xlpa q    qb   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlna q    qb   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlpb qb   q    VDD  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xlnb qb   q    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* reset stack, pulls OUT down against the driver PMOS
+xra  OUT  RST  rn   VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrb  rn   RSTQ VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* output driver into the quantizer
-xpo  OUT  qb   VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xno  OUT  qb   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Weak half of the latch. The long PMOS lets the set stack pull qb down
+* sooner, which brings the rise delay to the fall delay at ss, -40 C.
+xlp  qb   OUT  VDD  VDD sg13_lv_pmos w=0.15u l=0.2u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xln  qb   OUT  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* Driver half, into the quantizer. The reset stack fights its PMOS, so
+* the stack is twice as wide as this PMOS; at 0.45u the fall at ss,
+* -40 C was slow enough to bounce.
+xpo  OUT  qb   VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xno  OUT  qb   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * estimated output wire load
 cw_o OUT VSS 3f
@@ -128,8 +136,9 @@ xnks vk  UP  vkl VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 
 * During a hold the tail flows through a copy of a write path, so VN
 * stays up and a gate pulse starts without a burst of write current.
-xdsw vd  upb vn  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xdwr VDD VDD vd  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* One device of twice the length stands for the switch and write
+* device in series.
+xdsw VDD upb vn  VSS sg13_lv_nmos w=0.15u l=0.26u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * four stages, twisted at the closure
 xs0  c3 t3 t0 c0 s0 pb0 mb0 UP upb vn vk VDD VSS sro_cell
