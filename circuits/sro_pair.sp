@@ -81,9 +81,8 @@ xsb  sn   SETQ VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88
 xra  OUT  RST  rn   VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xrb  rn   RSTQ VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* Weak half of the latch. The long PMOS lets the set stack pull qb down
-* sooner, which brings the rise delay to the fall delay at ss, -40 C.
-xlp  qb   OUT  VDD  VDD sg13_lv_pmos w=0.15u l=0.2u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* weak half of the latch
+xlp  qb   OUT  VDD  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xln  qb   OUT  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * Driver half, into the quantizer. The reset stack fights its PMOS, so
