@@ -1315,6 +1315,62 @@ branches fight longer (0.515 ns) and was not kept. The cco bench at
 typical with this detector gave 125.36 MHz, 1.3295 MHz/uA and a gain
 difference of 0.022%.
 
+2.50 Held SRO state, second attempt
+----------------------------------
+
+The crowbar current of section 2.32 flows in the output path, so this
+attempt takes the current out of that path and leaves the stage alone.
+The PMOS sources of each stage's two restoring inverters sit on the
+ring's gate UP. In a hold every restored output is pulled low, so both
+stacks of every output latch are off and the latch holds its output,
+however far the held stage nodes drift. The output latch lost its
+separate driver (8 devices, one latch half drives OUT and the reset
+stack pulls OUT down directly, both stacks 0.6u), and the tail's hold
+path is one 0.15u/0.26u device with its drain on VDD. sro_stage and
+sro_fix are unchanged, so the replica line of sro_lock is too; lock_cell
+took the same restorer change, which does nothing there, because its UP
+is tied to VDD. The pair has 180 MOSFETs (198 before).
+
+The restart bench gained a second pair on its own supply, held from the
+supply ramp, and prints held_ramp_ua and held_run_ua, each the larger of
+an early and a late 200 ns window, and held_ua, the larger of the two.
+The figures below come from ``signoff sim signoff/linco.toml restart``
+and ``sro`` at each corner, schematic, except where marked as a hand
+copy of the restart deck.
+
+=============================  ===============  ===============  ===============
+Figure                         slow             typical          fast
+=============================  ===============  ===============  ===============
+held current, from the ramp    2.76 uA (hand)   3.531 uA         4.261 uA (hand)
+held current, after running    2.76 uA (hand)   3.531 uA         4.241 uA (hand)
+edges after power-up, hold     stalled          1, 1             1, 1 (hand)
+output skew (ns)               0.202            0.119            0.139
+gate-pulse gain (edge)         -0.089           0.061            0.120
+=============================  ===============  ===============  ===============
+
+The held current is the tail's, through the hold path. At typical the
+held ring's outputs stayed within 0.12 uV of 0 V, its P nodes at 0.21 V
+and M nodes at 0.25 V at 400 ns, and 0.34 and 0.75 to 0.84 V at 100 us,
+with VN at 0.607 V (0.303 V running). So the outputs have a defined
+state and no current path opens, but the held stage nodes still float,
+which only a change of sro_stage can give. The lock bench at typical
+gave g = 3.702, 15.4 settling cycles and 0.82% ripple.
+
+The restorers on UP cost gate-pulse gain and skew. At fast the same deck
+with their PMOS sources back on VDD gave 0.032 edge and 0.060 ns, so the
+switching of the restored outputs at each gate edge sets the error; at
+slow the short-pulse ring made no output toggle over 50 pulses of
+0.36 ns. Stacks of 0.45u let OUT fall slowly against the latch PMOS at
+slow, and a falling CLK edge kicked it back (an output edge 15.5 ns after
+its write), so they are 0.6u. A 0.2u latch PMOS raised the fast skew to
+0.202 ns and was not kept. A 1u-long hold device left the slow error at
+-0.086. A ring-local supply switch for the restorers with no hold path
+gave 0.14 to 0.35 edge. The restart bench stalled on VBS with one diode
+on 200 kohm at typical, with any step cap, trap, 0.5 pF on VBS, a bias
+for each pair or a larger itl4; ten diodes on 20 kohm with time marks run
+at typical and, with a 10 ns cap, at fast, while slow still stops on VBS
+after the release. sro_pulse_gain and sro_skew stay pending.
+
 3 Simulation rate
 =================
 
