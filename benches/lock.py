@@ -27,6 +27,11 @@ FINAL       = 50
 REPLICA_TAIL = "xlock.xnt.nsg13_lv_nmos"
 RING_TAILS   = {"p": "xsro.xsrop.xnt.nsg13_lv_nmos", "m": "xsro.xsrom.xnt.nsg13_lv_nmos"}
 
+# pump mirror reference, down sink and up source
+PUMP_REFERENCE = "xlock.xnum.nsg13_lv_nmos"
+PUMP_DOWN      = "xlock.xncs.nsg13_lv_nmos"
+PUMP_UP        = "xlock.xpcs.nsg13_lv_pmos"
+
 DECK = """\
 * lock run
 .include {header}
@@ -67,6 +72,8 @@ def write_deck(folder, vdd, stop, method):
     saves = ["v(vdd)", "v(clk)", "v(vbs)", "v(gate)"]
     saves += [f"v(pp{k})" for k in range(4)] + [f"v(pm{k})" for k in range(4)]
     saves += [f"@n.{REPLICA_TAIL}[ids]"] + [f"@n.{tail}[ids]" for tail in RING_TAILS.values()]
+    saves += [f"@n.{device}[ids]" for device in (PUMP_REFERENCE, PUMP_DOWN, PUMP_UP)]
+    saves += ["v(xlock.vbl)"]
     text = DECK.format(
         header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"],
@@ -101,6 +108,11 @@ def final_mean(record, name, start):
     return float(np.trapezoid(signal(record, name)[inside], t[inside]) / (t[-1] - start))
 
 
+def final_peak(record, name, start):
+    inside = record["time"] >= start
+    return float(np.max(np.abs(signal(record, name)[inside])))
+
+
 # ------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------
@@ -122,21 +134,25 @@ def main():
         result[side] = lock_figures(ends, periods, PERIOD, ramp_done, stop, FINAL)
 
     printed = {
-        "settle_cycles":   max(result[side]["settle_cycles"] for side in result),
-        "ripple_pct":      max(result[side]["ripple_pct"] for side in result),
-        "sro_count":       worst_count(result[side]["sro_count"] for side in result),
-        "settle_cycles_p": result["p"]["settle_cycles"],
-        "settle_cycles_m": result["m"]["settle_cycles"],
-        "ripple_pct_p":    result["p"]["ripple_pct"],
-        "ripple_pct_m":    result["m"]["ripple_pct"],
-        "sro_count_p":     result["p"]["sro_count"],
-        "sro_count_m":     result["m"]["sro_count"],
-        "replica_tail_ua": final_mean(record, REPLICA_TAIL, window_start) * 1e6,
-        "ring_tail_p_ua":  final_mean(record, RING_TAILS["p"], window_start) * 1e6,
-        "ring_tail_m_ua":  final_mean(record, RING_TAILS["m"], window_start) * 1e6,
-        "vbs_v":           final_mean(record, "vbs", window_start),
-        "cpu_seconds":     cpu,
-        "solver_retries":  retried,
+        "settle_cycles":     max(result[side]["settle_cycles"] for side in result),
+        "ripple_pct":        max(result[side]["ripple_pct"] for side in result),
+        "sro_count":         worst_count(result[side]["sro_count"] for side in result),
+        "settle_cycles_p":   result["p"]["settle_cycles"],
+        "settle_cycles_m":   result["m"]["settle_cycles"],
+        "ripple_pct_p":      result["p"]["ripple_pct"],
+        "ripple_pct_m":      result["m"]["ripple_pct"],
+        "sro_count_p":       result["p"]["sro_count"],
+        "sro_count_m":       result["m"]["sro_count"],
+        "replica_tail_ua":   final_mean(record, REPLICA_TAIL, window_start) * 1e6,
+        "ring_tail_p_ua":    final_mean(record, RING_TAILS["p"], window_start) * 1e6,
+        "ring_tail_m_ua":    final_mean(record, RING_TAILS["m"], window_start) * 1e6,
+        "vbs_v":             final_mean(record, "vbs", window_start),
+        "vbl_v":             final_mean(record, "xlock.vbl", window_start),
+        "pump_ref_ua":       abs(final_mean(record, PUMP_REFERENCE, window_start)) * 1e6,
+        "pump_down_peak_ua": final_peak(record, PUMP_DOWN, window_start) * 1e6,
+        "pump_up_peak_ua":   final_peak(record, PUMP_UP, window_start) * 1e6,
+        "cpu_seconds":       cpu,
+        "solver_retries":    retried,
     }
     print_figures(printed)
 

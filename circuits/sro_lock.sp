@@ -73,59 +73,6 @@ xfb  ma NP S   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=
 xfc  P  IM pa  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xfd  pa NM S   VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends lock_fix
-
-* ------------------------------------------------------------------
-* Edge detector
-* ------------------------------------------------------------------
-* Tri-state detector on rising inputs. BU (active low) asks for more
-* tail current, DN for less. ENB high holds the up side in reset.
-.subckt lock_detector REF FB LATE ENB BU DN VDD VSS
-
-* reference side
-xpu1 xu   rst  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpu2 au   REF  xu   VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnu1 au   rst  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnu0 au   ENB  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpu3 BU   au   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnu2 BU   REF  yu   VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnu3 yu   au   zu   VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* A reference edge may raise the up flag only to close a down flag, or
-* while the feedback edge it pairs with is still inside the line (LATE
-* high). After a slip the wrong reference edge finds both low, so the
-* pairing mends itself within one cycle.
-xngl zu   LATE VSS  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xngd zu   DN   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-
-* feedback side
-xpd1 xd   rst  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpd2 ad   FB   xd   VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnd1 ad   rst  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnd0 ad   VSS  VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpd3 bd   ad   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnd2 bd   FB   yd   VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnd3 yd   ad   VSS  VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpdn DN   bd   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xndn DN   bd   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* reset while both flags are low
-xpr1 xr   BU   VDD  VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xpr2 rst  bd   xr   VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xnr1 rst  BU   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xnr2 rst  bd   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* Both flags follow VDD up and both armed nodes stay at VSS, so the
-* detector starts idle. At ff, 125 C the copy-5 buffers both sit high
-* during the supply ramp, and without the armed-node capacitors a false
-* down flag released the start latch and pulled VBS to 0.45 V. The off
-* device xnd0 gives the feedback side the load of xnu0.
-xcbu VDD  BU   cap_cmim w=3u l=3u
-xcbd VDD  bd   cap_cmim w=3u l=3u
-xcau au   VSS  cap_cmim w=2u l=2u
-xcad ad   VSS  cap_cmim w=2u l=2u
-
-.ends lock_detector
-
 * ------------------------------------------------------------------
 * Lock
 * ------------------------------------------------------------------
@@ -136,33 +83,59 @@ xcad ad   VSS  cap_cmim w=2u l=2u
 * ------------------------------------------------------------------
 * One transition enters the line per CLK period, so at lock exactly
 * one edge is inside copies 2 to 5 and their shared tail hands over
-* from copy to copy as the ring tail does.
-xpa1 a1   half VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xpa2 x1   CLK  a1   VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xna1 x1   half VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpa3 y1   CLK  VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xna2 y1   x1   b1   VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xna3 b1   CLK  VSS  VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xpa4 half y1   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xna4 half CLK  c1   VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xna5 c1   y1   VSS  VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* from copy to copy as the ring tail does. The divider is a static
+* master-slave pair that toggles at each rising CLK edge. The master
+* reads dp, which an inverter drives, because a master fed from a node
+* that only a keeper holds shares charge with it and follows CLK. A
+* slave keeper in place of a clocked feedback gate avoids a fight at
+* every edge, and that version stalled the solver on dp at slow.
+
+* clock and its delayed copy
+xpck ckb  CLK  VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnck ckb  CLK  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpc2 ck2  ckb  VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnc2 ck2  ckb  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* The master opens on ckb and ck2, one gate after the slave has shut
+* on CLK and ckb, so a new master value cannot reach the slave at the
+* falling edge.
+xnm1 dp   ckb  ma   VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpm1 dp   ck2  ma   VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpm2 mb   ma   VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnm2 mb   ma   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* master keeper, long L so the pass gate overwrites it at slow
+xpm3 ma   mb   VDD  VDD sg13_lv_pmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnm3 ma   mb   VSS  VSS sg13_lv_nmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* slave, open while CLK is high
+xns1 mb   CLK  sa   VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xps1 mb   ckb  sa   VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* slave keeper, read from the copy-1 drive
+xps2 sa   dm   VDD  VDD sg13_lv_pmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xns2 sa   dm   VSS  VSS sg13_lv_nmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * true and complement drive for copy 1
-xpq  dp   half VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnq  dp   half VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xpqb dm   dp   VDD  VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xnqb dm   dp   VSS  VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpqb dm   sa   VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnqb dm   sa   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpq  dp   dm   VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnq  dp   dm   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------
 * Replica line
 * ------------------------------------------------------------------
-* Replica tails are 1/0.92 of a ring tail. Copy 1 only shapes the edge
-* into copy 2 and has a tail of its own, four times wider. It idles for
+* Replica tails are 1.11 times a ring tail. This detector locks the
+* copy-5 buffer edge onto the copy-1 buffer edge with no offset, and
+* with tails of 1/0.92 the rings then ran at g = 3.86 at slow and fast
+* (hand runs without the quantizer). At 1.13 the lock bench gave 3.60
+* at typical and 3.70 at slow, and 1.11 centres typical for the seeds. Copy 1 only shapes the edge into
+* copy 2 and has a tail of its own, four times wider. It idles for
 * most of a period, its tail node and low side then fall to VSS, and
 * the next write fights a fully driven PMOS, which stalls a copy on the
 * replica current at typical below 0.5 V on the tail gates.
-xnt1 vn1  vbl  VSS  VSS sg13_lv_nmos w=4.348u l=4.0u as=1.48p ad=1.48p ps=8.70u pd=8.70u
-xnt  vn   vbl  VSS  VSS sg13_lv_nmos w=1.087u l=4.0u as=0.37p ad=0.37p ps=2.85u pd=2.85u
+xnt1 vn1  vbl  VSS  VSS sg13_lv_nmos w=4.44u  l=4.0u as=1.51p ad=1.51p ps=8.88u pd=8.88u
+xnt  vn   vbl  VSS  VSS sg13_lv_nmos w=1.11u  l=4.0u as=0.377p ad=0.377p ps=2.90u pd=2.90u
 
 * keeper rails, as in the ring
 xnk1 vk1  vbl  VSS  VSS sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -176,8 +149,8 @@ xc4  p3   m3   p4 m4 s4 o4  VDD VSS vn  vk  VDD VSS lock_cell
 xc5  p4   m4   p5 m5 s5 f5  VDD VSS vn  vk  VDD VSS lock_cell
 xfix p1   m1   p2 m2 s2 p3 m3 VSS lock_fix
 
-* The detector compares only falling stage nodes, each seen through
-* the same buffer, so the rise and fall skew of the buffer cancels.
+* The detector times only falling stage nodes, each seen through the
+* same buffer, so the rise and fall skew of the buffer cancels.
 * Copies 1 and 5 get a second buffer on P for the other polarity.
 xpr  r1b  p1   VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xnr  r1b  p1   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -198,74 +171,121 @@ cw_r1b r1b VSS 3f
 cw_f5b f5b VSS 3f
 
 * ------------------------------------------------------------------
-* Detectors
+* Detector
 * ------------------------------------------------------------------
-* Copy 5 rising pairs with the next copy-1 fall, copy 5 falling with
-* the next copy-1 rise.
-xdr  r1b  f5   f5b  enb  bur  dnr  VDD VSS lock_detector
-xdf  r1   f5b  f5   enb  buf  dnf  VDD VSS lock_detector
+* Copy 5 rising (f5) pairs with the next copy-1 fall (r1b), copy 5
+* falling (f5b) with the next copy-1 rise (r1). The slow PMOS rise
+* makes the other buffer of each copy fall late, so a flag is taken
+* from levels only while its pair is armed. A pair is armed by a
+* C element once both of its inputs are low and disarmed once both are
+* high, which both compared edges do. A down flag is f5 high with r1b
+* still low, an up flag r1b high with f5 still low, and no flag has a
+* reset pulse. The reference reaches the pump through one inverter and
+* the feedback through two, so both compared buffers carry the same
+* load and the pump gates hang on strong drivers. Loaded straight from
+* f5, the pump gates slowed its rise to 1 ns at slow.
 
-* Start latch. enb follows VDD up through its capacitor and holds both
-* up sides in reset until the first down flag, which fixes the pairing.
+* arm latch of the f5 pair
+xpa1 na1   r1b   VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpa2 arma  f5    na1  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xna1 arma  f5    na2  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xna2 na2   r1b   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpa3 armab arma  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xna3 armab arma  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpa4 arma  armab VDD  VDD sg13_lv_pmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xna4 arma  armab VSS  VSS sg13_lv_nmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* arm latch of the f5b pair
+xpb1 nb1   r1    VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpb2 armb  f5b   nb1  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnb1 armb  f5b   nb2  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnb2 nb2   r1    VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpb3 armbb armb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xnb3 armbb armb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xpb4 armb  armbb VDD  VDD sg13_lv_pmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xnb4 armb  armbb VSS  VSS sg13_lv_nmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* reference complements
+xpi1 refa  r1b   VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xni1 refa  r1b   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpi2 refb  r1    VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xni2 refb  r1    VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* feedback drivers
+xpj1 f5n   f5    VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xnj1 f5n   f5    VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpj2 f5d   f5n   VDD  VDD sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xnj2 f5d   f5n   VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xpg1 f5bn  f5b   VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xng1 f5bn  f5b   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xpg2 f5bd  f5bn  VDD  VDD sg13_lv_pmos w=1.2u  l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xng2 f5bd  f5bn  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* ------------------------------------------------------------------
+* Start
+* ------------------------------------------------------------------
+* enb follows VDD up through its capacitor and en stays at VSS, so vbl
+* is held at VDD (largest current, shortest delay) until copy 5 gives
+* an armed edge. The loop then starts from the short side and cannot
+* settle on two periods.
 xea  enb  en   VDD  VDD sg13_lv_pmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xeb  enb  en   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xec  en   enb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xed  en   enb  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xesr enb  dnr  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xesf enb  dnf  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xesa enb  f5d  esa  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xesb esa  arma VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xesc enb  f5bd esc  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xesd esc  armb VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcen en   VSS  cap_cmim w=4u l=4u
 xceb VDD  enb  cap_cmim w=4u l=4u
+
+* start switch
+xpst vbl  en   VDD  VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ------------------------------------------------------------------
 * Charge pump and filter
 * ------------------------------------------------------------------
+* Each flag is a stack of three switches on vbl with the feedback gate
+* on top, so a down flag opens onto lower nodes that already sit at
+* the pump rail. Current sources on vbl with the switches at the rails
+* were tried, and their source nodes gave a fixed charge at every flag
+* and a period-4 limit cycle with 2.2% ripple at fast.
+
+* down
+xda1 vbl  f5d   da1  VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xda2 da1  arma  da2  VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xda3 da2  refa  cpd  VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdb1 vbl  f5bd  db1  VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdb2 db1  armb  db2  VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdb3 db2  refb  cpd  VSS sg13_lv_nmos w=2.0u  l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* up
+xua1 vbl  f5d   ua1  VDD sg13_lv_pmos w=3.0u  l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xua2 ua1  refa  ua2  VDD sg13_lv_pmos w=3.0u  l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xua3 ua2  armab cpu  VDD sg13_lv_pmos w=3.0u  l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xub1 vbl  f5bd  ub1  VDD sg13_lv_pmos w=3.0u  l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xub2 ub1  refb  ub2  VDD sg13_lv_pmos w=3.0u  l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xub3 ub2  armbb cpu  VDD sg13_lv_pmos w=3.0u  l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+
 * Both pump currents follow the tail current, so each flag moves the
-* log of the tail current by a fixed share of the period error.
-xnsr vbl  dnr  cpd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xnsf vbl  dnf  cpd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xncs cpd  vbl  VSS  VSS sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xnum vum  vbl  VSS  VSS sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpum vum  vum  VDD  VDD sg13_lv_pmos w=1.0u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpcs cpu  vum  VDD  VDD sg13_lv_pmos w=1.0u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpsr vbl  bur  cpu  VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpsf vbl  buf  cpu  VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* Fast approach. A down flag longer than about 2.3 ns (2.8 ns at ss)
-* doubles the sink current for the rest of the flag, so the long flags
-* of the start come down fast while the short flags near lock see the
-* plain pump. A larger boost or a shorter delay overshoots into the
-* region beyond one period, where two edges share the tail.
-
-* flag delays
-xhr1 hrb  dnr  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhr2 hrb  dnr  VSS  VSS sg13_lv_nmos w=0.15u l=6.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhr3 hr   hrb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhr4 hr   hrb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xchr hrb  VSS  cap_cmim w=2u l=2u
-xhf1 hfb  dnf  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhf2 hfb  dnf  VSS  VSS sg13_lv_nmos w=0.15u l=6.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xhf3 hf   hfb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xhf4 hf   hfb  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xchf hfb  VSS  cap_cmim w=2u l=2u
-* boost sink
-xfr1 vbl  dnr  fra  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfr2 fra  hr   cfd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xff1 vbl  dnf  ffa  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xff2 ffa  hf   cfd  VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xfc1 cfd  vbl  VSS  VSS sg13_lv_nmos w=1.0u l=4.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* Start switch. vbl is held at VDD (largest current, shortest delay)
-* until the first down flag, so the loop cannot settle on two periods.
-xpst vbl  en   VDD  VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* log of the tail current by a fixed share of the period error. The
+* pump mirror is 3.6 times the replica tail in size and the pump has no
+* boost. At 2.7 times, hand runs settled in 15.8 cycles at slow against
+* 16.1 and in 12.5 at fast against 7.4.
+xncs cpd  vbl   VSS  VSS sg13_lv_nmos w=4.0u  l=4.0u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xnum vum  vbl   VSS  VSS sg13_lv_nmos w=4.0u  l=4.0u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpum vum  vum   VDD  VDD sg13_lv_pmos w=4.0u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpcs cpu  vum   VDD  VDD sg13_lv_pmos w=4.0u  l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * the filter is this 0.5 pF and the tail gates
 xcf  vbl  VSS  cap_cmim w=18.3u l=18.3u
 
-* The line and the pump kick the loop node by about 9 mV at every
-* transition. This 10 ns low-pass keeps those kicks out of the ring
-* tails, and it is outside the loop.
+* The line and the pump kick the loop node at every transition. This
+* 20 ns low-pass keeps those kicks out of the ring tails, and it is
+* outside the loop. With 10 ns the lock bench gave 1.44% ripple at
+* typical.
 xrf  vbl  VBS  VSS  rhigh w=0.5e-6 l=17e-6
-xco  VBS  VSS  cap_cmim w=10u l=10u
+xco  VBS  VSS  cap_cmim w=14u l=14u
 
 * estimated wire loads, removed once the block is drawn
 cw_vbl vbl VSS 10f
