@@ -1371,6 +1371,63 @@ for each pair or a larger itl4; ten diodes on 20 kohm with time marks run
 at typical and, with a 10 ns cap, at fast, while slow still stops on VBS
 after the release. sro_pulse_gain and sro_skew stay pending.
 
+2.51 Static lock with a faster approach
+---------------------------------------
+
+The lock of section 2.44 settled in 21.2 cycles at slow and kept a TSPC
+divider and two dynamic phase detectors. The divider is now a static
+master-slave pair: the master is fed from dp, the driven complement of
+the half-rate clock, with a 0.15u/1.0u keeper, and opens on a delayed
+clock one gate after the slave shuts; the slave is held by a keeper read
+from dm. The detector is static too. A C element for each edge pair
+(copy 5 against the delayed first copy) arms the pair when both inputs
+are low and disarms it when both are high, a down flag is copy 5 high
+while the reference is still low and an up flag the reverse, and each
+flag switches a three-device stack on the filter node with its feedback
+gate on top. The boost sink and the reset pulses are gone, and the start
+latch is released by the first armed copy-5 edge. The pump mirror is 4u
+(3.6 times the replica tail), the replica tails are 1.11 times a ring
+tail, because this detector locks without the 0.45 ns lag of the old
+one that had been lowering g, and the VBS low-pass is 14u by 14u (about
+20 ns). The block has 145 MOSFETs (159 before).
+
+``signoff sim signoff/linco.toml lock --corner CORNER --samples 0``
+gave:
+
+==========================  =========  =========  =========
+Figure                      slow       typical    fast
+==========================  =========  =========  =========
+settling (cycles)           13.79      11.48      6.03
+ripple (%)                  0.790      0.938      0.737
+SRO count g                 3.751      3.658      3.770
+VBS (V)                     0.5648     0.4927     0.4429
+replica, ring tail (uA)     3.61, 3.37 3.43, 3.09 3.23, 2.94
+pump down, up peak (uA)     9.10, 21.2 10.2, 18.4 12.7, 17.1
+CPU seconds, retries        324, 0     295, 0     411, 1
+==========================  =========  =========  =========
+
+The fast run stopped once on CLK with gear and finished on trapezoidal
+integration. The aim of 10 cycles is missed at slow and typical, where
+the descent from VDD is the limit and the first armed flag is partly
+spent against the start switch. A pump of three times the old one with
+the old detector settled at slow in 5.2 cycles but gave 1.77% ripple at
+fast. The first static divider of this attempt divided, and locked at
+typical in 9.2 cycles, so the failure of section 2.44 did not recur; it
+stalled at slow on dp, and the slave keeper and the delayed master clock
+replaced its clocked feedback gate. Stacks of 0.5u/1.0u on the filter
+node driven straight from copy 5 gave 23.8 cycles at slow, because copy
+5 rose in 1 ns under the pump gates, so two-inverter drivers were added.
+Switches at the rails with current sources on the filter node gave a
+period-4 limit cycle at fast (2.57% ripple), because the charge stored
+on each source node was dumped at every flag; the switches went back on
+the filter node. A 10 ns VBS filter gave a period-4 pattern at typical
+(1.44% ripple). At ss, 1.08 V and 125 C the lock does not start in a
+hand run (VBS stays at VDD, because the line at full current is never
+faster than one period there), and the old block crept from 0.71 to
+0.88 V over 32 cycles there, so that crossing stays open. The inner
+nodes of the series stacks float while their stack is open at both ends,
+but none holds logic state.
+
 3 Simulation rate
 =================
 
