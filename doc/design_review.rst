@@ -349,9 +349,10 @@ test or run that covers it.
      - Every stage of a held ring reaches a rail from power-up.
      - Row sro_held_current (restart.held_ua, at most 5 uA at every
        corner); the power row.
-     - Not yet: the first fix broke the gate-pulse gain and the lock
-       start-up and is not in the core (design notes 2.41, pending item
-       sro_unstarted)
+     - Yes for the held current and the outputs: restorers powered
+       from the ring's gate, 2.8 to 4.3 uA held (design notes 2.50);
+       the held stage nodes still float, and the gate-pulse gain and
+       the slow skew are pending
    * - R16
      - The drawn rings pull into lock within 0.3 to 0.4% of each other,
        a dead zone of about 0.4 uA near zero input.
@@ -361,7 +362,8 @@ test or run that covers it.
      - Rows cco_pull and cco_pull_resolution (cco bench, typical);
        ``make pull`` at slow and fast.
      - Rows yes; the drawn pair locks at 0.2% detuning, 208 nA at least,
-       and the schematic pair pulls 0.10 nA (design notes 2.39, pending)
+       and the schematic pair pulls 0.10 nA (design notes 2.39, pending);
+       the pull also makes the gain error at fast (design notes 2.48)
    * - R17
      - The loop decks ran at reltol 3e-3 against 1e-3 in the block
        benches, which moved the -FS average at fast by 0.16% FS.
