@@ -56,6 +56,7 @@ ch3 hp3 0 1.5f
 
 .control
 set num_threads=1
+set filetype=binary
 save v(vdd) v(vbs) v(pp0) v(pp1) v(pp2) v(pp3) v(pm0) v(pm1) v(pm2) v(pm3) v(gate)
 + v(hp0) v(hp1) v(hp2) v(hp3) v(hm0) v(hm1) v(hm2) v(hm3) i(vdda) i(vddh)
 + v(xh.xsrop.t0) v(xh.xsrop.t1) v(xh.xsrop.t2) v(xh.xsrop.t3)
@@ -66,6 +67,7 @@ save v(vdd) v(vbs) v(pp0) v(pp1) v(pp2) v(pp3) v(pm0) v(pm1) v(pm2) v(pm3) v(gat
 * A 10 ns step cap, because without it the fast run stalled on VBS
 * after the release.
 tran 1u 100.7u 0 10n
+write run.raw v(vdd)
 meas tran vdd_end find v(vdd) at=100u
 let half = vdd_end/2
 

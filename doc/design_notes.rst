@@ -1428,6 +1428,46 @@ faster than one period there), and the old block crept from 0.71 to
 nodes of the series stacks float while their stack is open at both ends,
 but none holds logic state.
 
+2.52 Quantizer within the device budget, third attempt
+-----------------------------------------------------
+
+The quantizer keeps 362 MOSFETs against 330: each of the eight bits has
+a sampler and a toggle flip-flop of four static latches (about six
+devices each) with a 4-device xor and the MT inverter, 30 devices, and a
+saving of 4 a bit means one latch sharing an element with another. Four
+such cuts were drawn and checked with a hand deck of seeded SRO toggles
+(seed 11, 30 cycles, 11 forced cancels, five of them right after a
+pulse) against a logic model, with the run folder's DAC and bias as the
+load. Today's block gave no logic error and no glitch at slow and fast.
+Every cut failed at slow, so none was taken:
+
+- A sampler slave without a keeper, held through the toggle master's
+  pass gate, floated at the falling edge and was pulled to the old LAST
+  (1.06 V to 0), and a two-NMOS xor passed a high only to about VDD less
+  a threshold, so D stopped at 0.31 V (330 devices, 424 logic errors).
+- Closing the master loop through the slave, without the MT inverter,
+  drove the previous sample into the master at every rising edge, one
+  slave delay before the new sample reached Q (330, 372 errors).
+- An active-low xnor of two NMOS passes into a DB storage node left DB at
+  0.31 to 0.39 V where it should be high, and the keeperless slave still
+  collapsed (330, 458 errors).
+- The keeperless slave alone, with today's xor and DB inverter, shared
+  its charge with the toggle master's storage node, whose capacitance is
+  about equal to QB's, and QB fell from 1.05 to 0.03 V (346, 482 errors
+  at the first sizing).
+
+A slave NMOS on a clock delayed by one more inverter would let MB drive
+the toggle master for both levels during the overlap, which could make
+the keeperless slave work, but saves only about 14 devices (about 348).
+No decode smaller than today's 22 devices a stage pair was found on
+paper; direct complex gates and cancel-after-steer forms came to 24 to
+32. The same logic deck found TP and TM of one unit both above
+mid-supply for 80 ps with today's block (the lower of the two reaching
+0.786 V at slow and 1.055 V at fast), and runts of up to 0.41 V on a
+select line at slow. The core stays at 1029 MOSFETs as counted from its
+blocks (bias 13, sro_lock 145, CCO pair 100, PFD 106, SRO pair 180,
+quantizer 362, DAC 123), against 1000.
+
 3 Simulation rate
 =================
 
