@@ -72,24 +72,21 @@ xnm  MB M VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0
 * keeps its state.
 .subckt sro_out SET SETQ RST RSTQ OUT VDD VSS
 
-* set stack, against the weak latch PMOS on qb, as wide as the reset
-* stack so that every restored node carries the same load
-xsa  qb   SET  sn   VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xsb  sn   SETQ VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* set and reset stacks, twice the latch NMOS to win against its PMOS
+xsa  qb   SET  sn   VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xsb  sn   SETQ VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xra  q    RST  rn   VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xrb  rn   RSTQ VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* reset stack, pulls OUT down against the driver PMOS
-xra  OUT  RST  rn   VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xrb  rn   RSTQ VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* latch
+xlpa q    qb   VDD  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlna q    qb   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlpb qb   q    VDD  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xlnb qb   q    VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* weak half of the latch
-xlp  qb   OUT  VDD  VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xln  qb   OUT  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-
-* Driver half, into the quantizer. The reset stack fights its PMOS, so
-* the stack is twice as wide as this PMOS; at 0.45u the fall at ss,
-* -40 C was slow enough to bounce.
-xpo  OUT  qb   VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xno  OUT  qb   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* output driver into the quantizer
+xpo  OUT  qb   VDD  VDD sg13_lv_pmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xno  OUT  qb   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * estimated output wire load
 cw_o OUT VSS 3f

@@ -48,6 +48,21 @@ def run_ngspice(folder, stop):
     return record, cpu
 
 
+def stalled_run(folder, error):
+    """True if a failed run stopped on "timestep too small".
+
+    A deck that measures after its transient exits non-zero when the
+    transient stops early, so the log decides as well as the record.
+    """
+    if "transient stopped" in str(error):
+        return True
+    try:
+        log = (Path(folder) / "ngspice.log").read_text(errors="replace")
+    except OSError:
+        return False
+    return "Timestep too small" in log
+
+
 def run_ngspice_retry(folder, stop, write_deck, settings):
     """A run on the first solver setting, and on the next ones if it stalls.
 
@@ -76,7 +91,7 @@ def run_ngspice_retry(folder, stop, write_deck, settings):
         except MeasurementError as error:
             spent += error.cpu_seconds
             last = attempt == len(settings) - 1
-            if "transient stopped" not in str(error) or last:
+            if not stalled_run(folder, error) or last:
                 raise MeasurementError(str(error), spent) from None
             print(f"{error}; run again with {settings[attempt + 1]}", file=sys.stderr)
     raise MeasurementError("no solver setting given")

@@ -7,6 +7,7 @@ import pytest
 
 from linco import (MeasurementError, edges, read_raw, run_ngspice, signal,
                    solver_statistics, toggles)
+from linco.spice import run_ngspice_retry
 
 TIME = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
 CKP  = np.array([0.0, 0.9, 1.8, 0.9, 0.0])
@@ -154,3 +155,33 @@ def test_no_accepted_point_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(MeasurementError, match="cannot read"):
         solver_statistics(tmp_path / "ngspice.log")
+
+
+# ------------------------------------------------------------------
+# Retry after a stall
+# ------------------------------------------------------------------
+
+def test_stall_that_exits_non_zero_runs_again(cases, tmp_path, fake_ngspice):
+    # the first setting stops and its measures fail, as a deck that
+    # measures after its transient does; the second runs to the end
+    fake_ngspice("if grep -q 'setting one' run.sp; then "
+                 "echo 'doAnalyses: TRAN:  Timestep too small; time = 1e-9'; exit 1; fi\n"
+                 f"cp {cases / 'good_ascii.raw'} run.raw\n")
+    folder = tmp_path / "run"
+
+    def write_deck(setting):
+        (folder / "run.sp").write_text(f"* {setting}\n")
+
+    record, _, retries = run_ngspice_retry(folder, 4e-9, write_deck, ["setting one", "setting two"])
+    assert retries == 1
+    assert record["time"][-1] == pytest.approx(4e-9)
+    assert (tmp_path / "run_stalled1" / "ngspice.log").exists()
+
+
+def test_failure_without_a_stall_is_not_retried(tmp_path, fake_ngspice):
+    fake_ngspice("echo 'Error: no such model'; exit 1\n")
+    folder = tmp_path / "run"
+    with pytest.raises(MeasurementError, match="exited with 1"):
+        run_ngspice_retry(folder, 4e-9, lambda setting: (folder / "run.sp").write_text("*\n"),
+                          ["one", "two"])
+    assert not (tmp_path / "run_stalled1").exists()
