@@ -1323,13 +1323,11 @@ attempt takes the current out of that path and leaves the stage alone.
 The PMOS sources of each stage's two restoring inverters sit on the
 ring's gate UP. In a hold every restored output is pulled low, so both
 stacks of every output latch are off and the latch holds its output,
-however far the held stage nodes drift. The output latch lost its
-separate driver (8 devices, one latch half drives OUT and the reset
-stack pulls OUT down directly, both stacks 0.6u), and the tail's hold
-path is one 0.15u/0.26u device with its drain on VDD. sro_stage and
-sro_fix are unchanged, so the replica line of sro_lock is too; lock_cell
-took the same restorer change, which does nothing there, because its UP
-is tied to VDD. The pair has 180 MOSFETs (198 before).
+however far the held stage nodes drift. The tail's hold path is one
+0.15u/0.26u device with its drain on VDD. sro_stage and sro_fix are
+unchanged, so the replica line of sro_lock is too; lock_cell took the
+same restorer change, which does nothing there, because its UP is tied
+to VDD. The pair has 196 MOSFETs (198 before, budget 180).
 
 The restart bench gained a second pair on its own supply, held from the
 supply ramp, and prints held_ramp_ua and held_run_ua, each the larger of
@@ -1344,8 +1342,8 @@ Figure                         slow             typical          fast
 held current, from the ramp    2.76 uA (hand)   3.531 uA         4.261 uA (hand)
 held current, after running    2.76 uA (hand)   3.531 uA         4.241 uA (hand)
 edges after power-up, hold     stalled          1, 1             1, 1 (hand)
-output skew (ns)               0.202            0.119            0.139
-gate-pulse gain (edge)         -0.089           0.061            0.120
+output skew (ns), 8-device     0.202            0.119            0.139
+gate-pulse gain, 8-device      -0.089           0.061            0.120
 =============================  ===============  ===============  ===============
 
 The held current is the tail's, through the hold path. At typical the
@@ -1369,7 +1367,26 @@ gave 0.14 to 0.35 edge. The restart bench stalled on VBS with one diode
 on 200 kohm at typical, with any step cap, trap, 0.5 pF on VBS, a bias
 for each pair or a larger itl4; ten diodes on 20 kohm with time marks run
 at typical and, with a 10 ns cap, at fast, while slow still stops on VBS
-after the release. sro_pulse_gain and sro_skew stay pending.
+after the release. The restart bench is now a command bench
+(benches/restart.py) that runs the deck again on the next solver
+setting when it stops.
+
+The first cut of this attempt also dropped the output latch's separate
+driver (8 devices, one latch half driving OUT and the reset stack pulling
+OUT down against a 0.3u PMOS), which brought the pair to 180. In the
+pre-commit sign-off run of the merged core (``signoff run
+signoff/linco.toml`` in the working tree), the lock bench at slow read
+45.8 settling cycles, because PP0 crossed mid-supply three times within
+100 ps at 465.04 ns, where its write edge met a CLK edge: the samplers'
+kick at the clock edge bounced the weakly driven output. The loop bench
+of that run counted 7, 2 and 2 SRO overflows after the step at slow,
+typical and fast, and the sro bench gave 0.202 ns of skew at slow. The
+pair went back to the 10-device output latch with its own 0.6u/0.3u
+driver, keeping the restorers on UP, so a hold still cuts both stacks.
+At slow that gave 0.106 ns of skew, -0.085 edge of gate-pulse gain and a
+lock settling of 13.82 cycles with 0.46% ripple (``signoff sim
+signoff/linco.toml sro`` and ``lock --corner slow --samples 0``).
+sro_pulse_gain stays pending.
 
 2.51 Static lock with a faster approach
 ---------------------------------------
