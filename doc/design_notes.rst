@@ -1481,9 +1481,9 @@ paper; direct complex gates and cancel-after-steer forms came to 24 to
 32. The same logic deck found TP and TM of one unit both above
 mid-supply for 80 ps with today's block (the lower of the two reaching
 0.786 V at slow and 1.055 V at fast), and runts of up to 0.41 V on a
-select line at slow. The core stays at 1029 MOSFETs as counted from its
-blocks (bias 13, sro_lock 145, CCO pair 100, PFD 106, SRO pair 180,
-quantizer 362, DAC 123), against 1000.
+select line at slow. With the SRO pair of section 2.50 the core has
+1045 MOSFETs as counted from its blocks (bias 13, sro_lock 145, CCO pair
+100, PFD 106, SRO pair 196, quantizer 362, DAC 123), against 1000.
 
 3 Simulation rate
 =================
