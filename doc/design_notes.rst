@@ -1485,6 +1485,33 @@ select line at slow. With the SRO pair of section 2.50 the core has
 1045 MOSFETs as counted from its blocks (bias 13, sro_lock 145, CCO pair
 100, PFD 106, SRO pair 196, quantizer 362, DAC 123), against 1000.
 
+2.53 Gate-pulse gain with the held-state fix
+--------------------------------------------
+
+Hand runs of the sro bench deck on variants of the 180-device pair of
+section 2.50 (schematic; ``signoff sim signoff/linco.toml sro`` where
+marked official) looked for the gate-pulse error that the restorers on
+UP brought. That pair gave -0.013 and 0.0615 edge (short and long
+pulses) at typical. Feeding the restorer sources from UP through an rppd
+of about 5.2 kohm halved the long-pulse error at typical (0.028) and
+left slow unchanged (-0.088, skew 0.202 ns). A 0.15u restorer PMOS cut
+the UP kick on the low stage nodes from about 70 to 20 mV and gave
+0.020 edge at typical, but -0.104 at slow, and the official fast run
+failed with an output rise 8.58 ns after its write (not traced). A 0.26u
+restorer NMOS on top of it did not cure fast (8.96 ns), and a 0.15u
+gate-inverter PMOS moved the slow long-pulse error to -0.009 but left
+the short one at -0.106. None was taken.
+
+At slow the short-pulse ring made no stage toggle in 50 pulses of
+0.35 ns, so the slow error is in the stage and the tail, not in the
+restorers. The written node fell from 1.10 to 0.93 V in each pulse and
+recovered to 1.015 V in the hold, the stage's switched PMOS source was
+kicked to 1.178 V at each fall of UP, and VN sat at 0.419 V in a hold
+against 0.15 to 0.24 V running. The partial write is undone in the hold
+through the held latch PMOS, so the next step is a hold path that keeps
+VN near its running level, or a change of sro_stage together with the
+lock's replica.
+
 3 Simulation rate
 =================
 
