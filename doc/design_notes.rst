@@ -1512,6 +1512,49 @@ through the held latch PMOS, so the next step is a hold path that keeps
 VN near its running level, or a change of sro_stage together with the
 lock's replica.
 
+2.54 Loop figures of the core with the new detector, lock and SRO pair
+----------------------------------------------------------------------
+
+``signoff run signoff/linco.toml`` in the working tree at commit
+31dd501 (8 cores, all benches side by side, not a clean clone) ran the
+loop bench on the core of sections 2.49 to 2.51 with the SRO pair of
+section 2.50 (1045 MOSFETs as simulated). The table gives its figures.
+
+==============================  ===============  ===============  ===============
+Figure                          slow             typical          fast
+==============================  ===============  ===============  ===============
+gain error (%)                  -0.921           +0.259           -1.836
+tracking error (% FS)           0.881            0.297            1.093
+-FS and +FS averages            -3.3307, 3.2746  -3.3531, 3.3308  -3.2838, 3.2605
+PFD and SRO overflows           0, 0             0, 0             0, 3
+start-up (cycles)               11               9                11
+power (uW), largest segment     419.7            487.5            716.5
+SRO count g (P, M)              3.66, 3.67       3.54, 3.59       3.59, 3.69
+CLK to code, largest (ns)       0.98             0.10             0.18
+CPU seconds, A1 / A2 / B        1084/1627/969    1226/2920/1003   1385/3094/1019
+iterations a point, A1/A2/B     4.99/5.09/4.42   5.50/4.80/4.52   6.23/5.49/4.63
+solver retries, A1 / A2 / B     0/0/0            0/1/0            0/1/0
+==============================  ===============  ===============  ===============
+
+The power at typical fell from 752.6 to 487.5 uW, because the held SRO
+no longer draws the crowbar current of section 2.32. The gain error at
+fast is inside its 2% row for the first time, with 8% of the limit to
+spare; the pull of section 2.48 still sets most of it. Three SRO
+overflows after the step at fast are new. The loop bench took 239
+CPU-minutes over the three corners against 140, of which the two A2
+runs that stopped and ran again took about 100 minutes, and every run
+competed with about 15 others for the 8 cores; slow A2 took 1627
+CPU-seconds, inside its 30 minutes. The lock bench at typical stopped
+twice and then ran past its 30-minute time-out on its third setting, so
+its rows had no figure at typical in this run. Run alone (``signoff
+sim signoff/linco.toml lock --corner typical --samples 0``) it stopped
+at the same two times and finished on its third setting in 744
+CPU-seconds, with 11.62 settling cycles, 1.40% ripple and g = 3.645,
+so the bench's time-out is now 60 minutes. The restart bench needed
+no retry at slow and one at typical, and gave 2.76, 3.53 and 4.27 uA of
+held current. The CCO gain difference over 20 seeds came to a sigma of
+0.283% against 0.3. The clean-clone CI run was not made on this commit.
+
 3 Simulation rate
 =================
 

@@ -35,12 +35,13 @@ Magic from the kit's device generators and simulated extracted.
 
 ## 2 Results
 
-The tables give the figures of commit eac58d2 at the three corners of the
-specification, all from its clean-clone CI run (`.ci/run` with an empty
-HOME on 8 cores, `signoff run signoff/linco.toml`). The CCO pair and the
-DAC array are simulated extracted from their drawn layouts, and every
-other block from its schematic with junction areas and estimated wire
-loads. No figure comes from a model, which is not built yet.
+The tables give the figures of commit 31dd501 at the three corners of
+the specification, from one `signoff run signoff/linco.toml` in the
+working tree on 8 cores (design notes 2.54). The clean-clone CI run was
+not made on this commit. The CCO pair and the DAC array are simulated
+extracted from their drawn layouts, and every other block from its
+schematic with junction areas and estimated wire loads. No figure comes
+from a model, which is not built yet.
 
 The converter rows come from the loop bench, runs A1 (-FS), A2 (-FS, then
 +FS) and B (zero input) side by side, on KLU at the configuration's
@@ -48,62 +49,66 @@ reltol of 1e-3.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| tracking error (% FS) | 1 at typical, 2 | 0.683 | 0.646 | 1.778 |
-| gain error (%) | +-2 | -0.505 | -0.496 | -2.695 (missed) |
+| tracking error (% FS) | 1 at typical, 2 | 0.297 | 0.881 | 1.093 |
+| gain error (%) | +-2 | +0.259 | -0.921 | -1.836 |
 | offset (% FS) | +-1 | 0.00 | 0.00 | 0.00 |
-| -FS, zero and +FS averages (codes, ideal -+3.3333) | | -3.3452, 0, +3.2878 | -3.3433, 0, +3.2903 | -3.2722, 0, +3.2148 |
+| -FS and +FS averages (codes, ideal -+3.3333) | | -3.3531, +3.3308 | -3.3307, +3.2746 | -3.2838, +3.2605 |
 | PFD overflows after the step | 0 | 0 | 0 | 0 |
-| SRO overflows after the step | 0 | 0 | 0 | 0 |
-| start-up (cycles) | 30 | 5 | 10 | 11 |
-| power (uW), largest segment | 800 at typical | 752.6 | 525.4 | 793.6 |
-| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.58, 3.58 | 3.59, 3.61 | 3.66, 3.75 |
-| MOSFETs of the core as simulated | 1000 (project) | 1121 (missed) | | |
+| SRO overflows after the step | 0 | 0 | 0 | 3 (missed) |
+| start-up (cycles) | 30 | 9 | 11 | 11 |
+| power (uW), largest segment | 800 at typical | 487.5 | 419.7 | 716.5 |
+| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.54, 3.59 | 3.66, 3.67 | 3.59, 3.69 |
+| MOSFETs of the core as simulated | 1000 (project) | 1045 (missed) | | |
 
-The zero-input code is exactly 0 at every corner, because the nominal
-rings stay in phase and the PFD sees no edge to count. The SRO held
-since power-up at -FS is not fixed (design notes 2.32 and 2.41), so the
-power figure at typical is taken to still include its current, which
-this run did not measure apart.
+The zero-input code is exactly 0 at every corner, because the drawn
+rings pull each other into lock (design notes 2.39). The same pull sets
+most of the gain error at fast (design notes 2.48). A held SRO now draws
+only its tail current, which took the typical power from 752.6 to
+487.5 uW.
 
 The block rows come from the block benches of the same run, with the
 bench named in each row.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| CCO gain (MHz/uA) | 1.2 to 2.5 | 1.330 | 1.283 | 1.394 | cco |
-| CCO centre frequency (MHz) | 110 to 150 | 125.37 | 114.25 | 144.55 | cco |
-| CCO tail current (uA) | 85 +-1% (aim) | 85.25 | 84.39 | 86.24 | cco |
-| CCO gain difference, 20 seeds at typical (sigma) | 0.3% | 0.334% (missed) | | | cco |
-| CCO injection pull (nA) | 10 at typical | at least 208 (locked, missed) | | | cco |
+| CCO gain (MHz/uA) | 1.2 to 2.5 | 1.327 | 1.282 | 1.395 | cco |
+| CCO centre frequency (MHz) | 110 to 150 | 125.32 | 114.21 | 144.54 | cco |
+| CCO tail current (uA) | 85 +-1% (aim) | 85.26 | 84.37 | 86.22 | cco |
+| CCO gain difference, 20 seeds at typical (sigma) | 0.3% | 0.283% | | | cco |
+| CCO injection pull (nA) | 10 at typical | at least 209 (locked, missed) | | | cco |
 | DAC unit current (uA) | 6.000 +-0.5% (aim) | 6.009 | 5.989 | 6.043 | dac_clocked |
 | charge error per INP / INM event (%) | +-0.5 | -0.18 / -0.45 | -0.24 / -0.52 (missed) | -0.02 / -0.28 | dac_clocked |
 | DAC park driver phase margin (deg) | 60 | 71.4 | 77.9 | 66.4 | park |
 | PFD against the saturating machine (departures) | 0 | 0 | 0 | 0 | pfd |
-| PFD delay, CK to UP or DN (ns) | | 0.505 | 0.835 | 0.360 | pfd |
-| SRO lock settling (cycles) | 20 | 17.3 | 21.2 (missed) | 8.9 | lock |
-| SRO lock ripple | 2% | 0.65% | 1.17% | 0.64% | lock |
-| SRO count g | 3.45 to 3.95 | 3.65 | 3.66 | 3.79 | lock |
+| PFD delay, CK to UP or DN (ns) | | 0.483 | 0.835 | 0.333 | pfd |
+| SRO lock settling (cycles) | 20 | 11.6 (note) | 13.8 | 6.2 | lock |
+| SRO lock ripple | 2% | 1.40% (note) | 0.46% | 1.00% | lock |
+| SRO count g | 3.45 to 3.95 | 3.65 (note) | 3.74 | 3.73 | lock |
 | CLK to code with a metastable sample (ns) | 3 | 0.50 | 1.73 | 0.18 | quantizer |
-| SRO output skew (ns) | 0.2 | 0.082 | 0.097 | 0.075 | sro |
-| SRO gate-pulse gain (edge a pulse) | +-0.05 | 0.038 | 0.024 | 0.062 (missed) | sro |
+| SRO output skew (ns) | 0.2 | 0.083 | 0.106 | 0.074 | sro |
+| SRO gate-pulse gain (edge a pulse) | +-0.05 | 0.021 | -0.085 (missed) | -0.077 (missed) | sro |
 | circulating edges after power-up and after a hold | 1 | 1, 1 | 1, 1 | 1, 1 | restart |
+| held SRO ring current (uA) | 5 | 3.53 | 2.76 | 4.27 | restart |
 
-The drawn blocks pass their own configurations in the same run
-(signoff/cco_pair.toml and signoff/dac.toml: SIGNOFF PASS, zero DRC
-errors and an LVS match). The DAC unit sigma over 40 seeds is 0.74%
-(dac_sigma row, schematic, limit 1.5%). The linco configuration ends
-SIGNOFF OPEN (22 of 37 spec items passed), with every failure on the
-pending list.
+The typical lock figures (note) come from `signoff sim
+signoff/linco.toml lock --corner typical --samples 0` run alone, because
+in the full run the bench stopped twice and passed its 30-minute
+time-out on its third setting; the bench now has 60 minutes.
 
-The CI run took 46.6 minutes of wall time and 327.6 CPU-minutes, both
-printed by `.ci/run` at its end, against budgets of 45 minutes (aim 30)
-and 240 CPU-minutes. Run A2 at slow took 1286 CPU-seconds, inside its
-30-minute budget, and the loop bench 185 CPU-minutes over the three
-corners, of which the fast runs took 80 with three solver retries (design
-notes 2.45). The pending list (signoff/pending) names every figure not
-yet met. The commits after eac58d2 change only the README, the design
-notes, the review table and the reasons of the pending list, and
-`.ci/run` was not run again on them.
+The drawn blocks keep their own configurations (signoff/cco_pair.toml
+and signoff/dac.toml, SIGNOFF PASS in the clean-clone CI run of
+eac58d2; neither block changed since). The DAC unit sigma over 40 seeds
+is 0.74% (dac_sigma row, schematic, limit 1.5%). Every figure that is
+not met is on the pending list (signoff/pending).
+
+The loop bench took 239 CPU-minutes over the three corners against a
+budget of 140, two of its nine runs stopping once on "timestep too small"
+and running again, and run A2 at slow took 1627 CPU-seconds, inside its
+30 minutes. The last clean-clone CI run (commit eac58d2) took 46.6
+minutes and 327.6 CPU-minutes, both printed by `.ci/run` at its end,
+against 45 minutes (aim 30) and 240 CPU-minutes. The mismatch samples of
+the cco bench now stop after the gain points, a quarter less CPU a
+sample (design notes 2.47).
 
 ## 3 Use
 
