@@ -15,8 +15,9 @@ from linco import MeasurementError, bench_main, print_figures  # noqa: E402
 from linco.spice import run_ngspice_retry  # noqa: E402
 
 # The first setting is the deck's own. The kit's devices stop this deck
-# with "timestep too small" at slow after the release, at a time that
-# moves with the setting, so a stopped run is repeated on the next one.
+# now and then with "timestep too small" (at typical once in the last
+# sign-off run), at a time that moves with the setting, so a stopped run
+# is repeated on the next one.
 SETTINGS = [("gear", "10n"), ("gear", "5n"), ("gear", "20n")]
 
 OPTIONS = re.compile(r"^\.options method=\w+ (reltol=\S+)\s*$", re.M)

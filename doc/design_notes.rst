@@ -1212,7 +1212,8 @@ CPU-minutes of the CI run of eac58d2. A sample needs only the gain
 points, so the bench now runs each ring's 65 and 85 uA points first and
 the two 75 uA points last, and a sample stops at 695 ns instead of
 915 ns. The change moved the gain difference. ``signoff sim
-signoff/linco.toml cco --corner typical --samples 2`` gave -0.222% for
+signoff/linco.toml cco --corner typical --samples 2`` (extracted pair,
+schematic bias and PFD of section 2.40) gave -0.222% for
 the nominal pair (0.119% with the old order) and 0.244 and 0.336% for
 seeds 1 and 2 (0.077 and 0.200%). Only the history before each 8-period
 window changed, so the gain points carry an error of a few tenths of a
@@ -1229,7 +1230,7 @@ mismatch figure is read again once the pull is cut.
 ------------------------------------------------------------------
 
 Hand runs of the loop deck at fast (the CI run's netlists of commit
-eac58d2, 1.52 us at +FS or -FS from the supply ramp, gear with a 60 ps
+eac58d2: extracted CCO pair and DAC, schematic other blocks; 1.52 us at +FS or -FS from the supply ramp, gear with a 60 ps
 cap) carried a 0 V source in series with each DAC output, so that the
 DAC's average current into INP and INM could be set against the code.
 Over the last 100 cycles the code averaged +3.20 and -3.27, and the DAC
@@ -1288,7 +1289,7 @@ eight latches (48 devices) are the floor for two bits a clock, and the
 sign bit needs one more latch.
 
 The pfd bench (``signoff sim signoff/linco.toml pfd --corner CORNER
---samples 0``) gained leads of 240 and 320 ps from state 0, because no
+--samples 0``, schematic) gained leads of 240 and 320 ps from state 0, because no
 lead up to 160 ps gave a pulse and the dead zone was not bracketed.
 
 ==========================  =========  =========  =========
@@ -1332,9 +1333,11 @@ to VDD. The pair has 196 MOSFETs (198 before, budget 180).
 The restart bench gained a second pair on its own supply, held from the
 supply ramp, and prints held_ramp_ua and held_run_ua, each the larger of
 an early and a late 200 ns window, and held_ua, the larger of the two.
-The figures below come from ``signoff sim signoff/linco.toml restart``
-and ``sro`` at each corner, schematic, except where marked as a hand
-copy of the restart deck.
+The figures below are of the first cut of this attempt, with the
+8-device output latch described at the end of this section, from
+``signoff sim signoff/linco.toml restart`` and ``sro`` at each corner,
+schematic, except where marked as a hand copy of the restart deck. The
+pair as committed is measured in section 2.54.
 
 =============================  ===============  ===============  ===============
 Figure                         slow             typical          fast
@@ -1385,7 +1388,8 @@ pair went back to the 10-device output latch with its own 0.6u/0.3u
 driver, keeping the restorers on UP, so a hold still cuts both stacks.
 At slow that gave 0.106 ns of skew, -0.085 edge of gate-pulse gain and a
 lock settling of 13.82 cycles with 0.46% ripple (``signoff sim
-signoff/linco.toml sro`` and ``lock --corner slow --samples 0``).
+signoff/linco.toml sro`` and ``lock --corner slow --samples 0``,
+schematic).
 sro_pulse_gain stays pending.
 
 2.51 Static lock with a faster approach
@@ -1409,7 +1413,7 @@ one that had been lowering g, and the VBS low-pass is 14u by 14u (about
 20 ns). The block has 145 MOSFETs (159 before).
 
 ``signoff sim signoff/linco.toml lock --corner CORNER --samples 0``
-gave:
+(schematic, with the SRO pair as it was before section 2.50) gave:
 
 ==========================  =========  =========  =========
 Figure                      slow       typical    fast
@@ -1516,7 +1520,8 @@ lock's replica.
 ----------------------------------------------------------------------
 
 ``signoff run signoff/linco.toml`` in the working tree at commit
-31dd501 (8 cores, all benches side by side, not a clean clone) ran the
+31dd501 (8 cores, all benches side by side, not a clean clone; CCO pair
+and DAC extracted, every other block schematic) ran the
 loop bench on the core of sections 2.49 to 2.51 with the SRO pair of
 section 2.50 (1045 MOSFETs as simulated). The table gives its figures.
 

@@ -96,8 +96,9 @@ in the full run the bench stopped twice and passed its 30-minute
 time-out on its third setting; the bench now has 60 minutes.
 
 The drawn blocks keep their own configurations (signoff/cco_pair.toml
-and signoff/dac.toml, SIGNOFF PASS in the clean-clone CI run of
-eac58d2; neither block changed since). The DAC unit sigma over 40 seeds
+and signoff/dac.toml: SIGNOFF PASS, zero DRC errors and an LVS match, in
+`signoff run` of each on a clean clone of commit a8c371c with an empty
+HOME). The DAC unit sigma over 40 seeds
 is 0.74% (dac_sigma row, schematic, limit 1.5%). Every figure that is
 not met is on the pending list (signoff/pending).
 
