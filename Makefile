@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 KLAYOUT   ?= klayout
 MAGIC     ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test deps pytest layout signoff dc overload trace select crossings pictures pull profile lock-seeds
+.PHONY: test deps pytest layout signoff dc startup overload trace select crossings pictures pull profile lock-seeds
 
 test: deps pytest signoff
 
@@ -51,6 +51,11 @@ signoff: layout
 dc: deps layout
 	signoff sim signoff/linco.toml loop --corner typical
 
+# Run S of the loop bench alone: start-up at -FS with the reference and
+# the input rising with the supply and 5 pF on IREF, at typical.
+startup: deps layout
+	signoff sim signoff/extra/diagnostics.toml startup --corner typical
+
 # Overload of +-30 uA for 50 cycles, then zero input, at typical. It
 # runs outside CI and its result is kept in the design notes.
 overload: deps layout
@@ -71,7 +76,7 @@ select: deps layout
 # and hot at low supply) and the lock with its MIM capacitors at the
 # corner opposite to its transistors. Outside CI.
 crossings: deps layout
-	signoff sim signoff/extra/crossings.toml cco dac dac_clocked lock --samples 0 \
+	signoff sim signoff/extra/crossings.toml bias cco dac dac_clocked lock --samples 0 \
 	  --corner slow_hot,fast_cold,fast_hot_low --out build/crossings/blocks
 	signoff sim signoff/extra/crossings.toml lock --samples 0 \
 	  --corner slow_cap_fast,fast_cap_slow --out build/crossings/lock_caps

@@ -52,6 +52,7 @@ PFD_DELAY  = 1.5e-9
 PROBES = (["ckp", "ckm", "up", "dn"]
           + [f"pp{k}" for k in range(4)] + [f"pm{k}" for k in range(4)])
 PINS   = [f"dp{k}" for k in range(4)] + [f"dm{k}" for k in range(4)]
+BIAS_NODES = ["vbn", "vbp", "vbs"]
 
 DECK = """\
 * loop run {name}
@@ -62,11 +63,7 @@ DECK = """\
 * supply ramp, no initial conditions
 vdd   vdd  0 pwl(0 0 {ramp} {vdd})
 
-* Bench reference, ideal 10 uA with 10 Mohm and 1 pF. Without the
-* capacitance the solver stalled on the reference input node.
-iref  vdd  iref 10u
-rref  vdd  iref 10meg
-cref  vdd  iref 1p
+{reference}
 
 * bench input, ideal current with 10 Mohm and 100 fF
 iin   0    iin  pwl({input})
@@ -95,14 +92,35 @@ quit
 .end
 """
 
+# Bench reference. In the runs that measure the converter it is on
+# before the supply ramps, with 1 pF across it. The start-up run lets it
+# rise with the supply, with a pin capacitance to ground.
+REFERENCES = {
+    "early": """\
+* bench reference, ideal 10 uA with 10 Mohm and 1 pF, on before the ramp
+iref  vdd  iref 10u
+rref  vdd  iref 10meg
+cref  vdd  iref 1p""",
+    "ramped": """\
+* bench reference, ideal 10 uA with 10 Mohm rising with the supply, and
+* the pin capacitance of a pad, package and board
+iref  vdd  iref pwl(0 0 {ramp} 10u)
+rref  vdd  iref 10meg
+cpin  iref 0    {pin_pf}p""",
+}
+PIN_PF = 5
+
 # Sparse-matrix solvers: KLU for the transients, the default one for a
 # comparison profile. KLU is never used in a .noise deck.
 SOLVERS = {"klu": " klu", "sparse": ""}
 
 
-def input_wave(segments):
-    """PWL points for consecutive (current, cycles) segments, 1 ns steps."""
-    points = [(0.0, segments[0][0])]
+def input_wave(segments, ramped=False):
+    """PWL points for consecutive (current, cycles) segments, 1 ns steps.
+
+    The input is on before the supply ramp, or rises with it if ramped.
+    """
+    points = [(0.0, 0.0), (RAMP, segments[0][0])] if ramped else [(0.0, segments[0][0])]
     start = RAMP
     for current, cycles in segments:
         if current != points[-1][1]:
@@ -138,11 +156,15 @@ def core_file(folder, variant):
 
 
 def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p"),
-               solver="klu"):
-    wave, stop = input_wave(segments)
+               solver="klu", ramped=False):
+    wave, stop = input_wave(segments, ramped)
+    reference = REFERENCES["ramped" if ramped else "early"].format(
+        ramp=f"{RAMP:.4g}", pin_pf=PIN_PF)
     saves = ["v(vdd)", "i(vdd)", "v(clk)"]
     saves += [f"v(xcore.{node})" for node in PROBES]
     saves += [f"v({pin})" for pin in PINS]
+    if ramped:
+        saves += ["v(iref)"] + [f"v(xcore.{node})" for node in BIAS_NODES]
     text = DECK.format(
         name=name,
         header=os.environ["SIGNOFF_HEADER"],
@@ -150,6 +172,7 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
         core=core_file(folder, variant),
         ramp=f"{RAMP:.4g}",
         vdd=vdd,
+        reference=reference,
         input=wave,
         clock_delay=f"{FIRST_EDGE - 5e-9:.4g}",
         saves=" ".join(saves),
@@ -174,7 +197,7 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
 SETTINGS = [("trap", "100p"), ("trap", "80p"), ("gear", "60p")]
 
 
-def simulate(folder, name, segments, vdd, variant=None, solver="klu"):
+def simulate(folder, name, segments, vdd, variant=None, solver="klu", ramped=False):
     """One run, retried with the next solver setting if the solver stalls.
 
     Returns the record, the CPU seconds of every attempt, the stop time,
@@ -184,7 +207,8 @@ def simulate(folder, name, segments, vdd, variant=None, solver="klu"):
     try:
         record, cpu, retried = run_ngspice_retry(
             folder, stop,
-            lambda setting: write_deck(folder, name, segments, vdd, variant, setting, solver),
+            lambda setting: write_deck(folder, name, segments, vdd, variant, setting, solver,
+                                       ramped),
             SETTINGS)
         statistics = solver_statistics(folder / "ngspice.log")
     except MeasurementError as error:
@@ -196,6 +220,17 @@ def simulate(folder, name, segments, vdd, variant=None, solver="klu"):
 # Measurements of one run
 # ------------------------------------------------------------------
 
+def read_code(record, vdd):
+    """CLK edges, code bits and the code read before each rising edge."""
+    t = record["time"]
+    half = vdd / 2
+    clk = edges(record, "clk", half)
+    dp = [signal(record, pin) for pin in PINS[:4]]
+    dm = [signal(record, pin) for pin in PINS[4:]]
+    codes, code_edges = sample_code(t, dp, dm, clk, half, lead=LEAD)
+    return clk, dp, dm, codes, code_edges
+
+
 def analyse(record, vdd, segments):
     """Codes, segment averages and block activity of one run.
 
@@ -203,10 +238,7 @@ def analyse(record, vdd, segments):
     """
     t = record["time"]
     half = vdd / 2
-    clk = edges(record, "clk", half)
-    dp = [signal(record, pin) for pin in PINS[:4]]
-    dm = [signal(record, pin) for pin in PINS[4:]]
-    codes, code_edges = sample_code(t, dp, dm, clk, half, lead=LEAD)
+    clk, dp, dm, codes, code_edges = read_code(record, vdd)
     instants = code_edges - LEAD
     bits_p = [np.interp(instants, t, bit) > half for bit in dp]
     bits_m = [np.interp(instants, t, bit) > half for bit in dm]
@@ -303,14 +335,14 @@ def run_segments(segments):
     return bounds
 
 
-def run_all(work, runs, vdd, variants=None, solvers=None):
+def run_all(work, runs, vdd, variants=None, solvers=None, ramped=()):
     """Simulate the runs side by side, one ngspice process each."""
     variants = variants or {}
     solvers = solvers or {}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = {name: pool.submit(simulate, work / f"run_{name.lower()}", name,
                                      segments, vdd, variants.get(name),
-                                     solvers.get(name, "klu"))
+                                     solvers.get(name, "klu"), name in ramped)
                    for name, segments in runs.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -334,14 +366,56 @@ def solver_figures(results):
 # Bench
 # ------------------------------------------------------------------
 
+def ramped_startup(record, vdd, segments):
+    """Start-up figures of run S, whose reference rises with the supply.
+
+    A run that never settles reports its whole length, which fails the
+    row, and so does one whose converter never starts.
+    """
+    t = record["time"]
+    codes, code_edges = read_code(record, vdd)[3:]
+    first = code_edges > 0.9 * RAMP
+    codes = codes[first]
+    try:
+        cycles, settled = startup_cycles(codes, segments[0][0] / LSB), 1
+    except MeasurementError as error:
+        print(f"run S start-up: {error}", file=sys.stderr)
+        cycles, settled = len(codes), 0
+    nonzero = np.nonzero(codes)[0]
+    printed = {
+        "startup_ramped_cycles":      cycles,
+        "startup_ramped_settled":     settled,
+        "startup_ramped_first_code":  int(nonzero[0]) if len(nonzero) else len(codes),
+    }
+    # bias and lock nodes within 2% of their final swing from power-up
+    for node in ["iref"] + BIAS_NODES:
+        trace = signal(record, node if node == "iref" else f"xcore.{node}")
+        final = float(np.mean(trace[t >= t[-1] - 20 * PERIOD]))
+        away = np.nonzero(np.abs(trace - final) > 0.02 * vdd)[0]
+        printed[f"startup_ramped_{node}_ns"] = float(t[away[-1]]) * 1e9 if len(away) else 0.0
+        printed[f"startup_ramped_{node}_v"] = final
+    return printed
+
+
+def startup_only(args, vdd, work):
+    """Run S alone, for work on the start-up."""
+    runs = {"S": [(-FULL_SCALE, args.startup_cycles)]}
+    results = run_all(work, runs, vdd, ramped=("S",))
+    printed = ramped_startup(results["S"][0], vdd, runs["S"])
+    printed.update(solver_figures(results))
+    return printed
+
+
 def converter(args, vdd, work):
-    """Runs A1, A2 and B and the converter figures."""
+    """Runs A1, A2, B and S and the converter figures."""
     runs = {
         "A1": [(-FULL_SCALE, args.negative_cycles)],
         "A2": [(-FULL_SCALE, args.lead_cycles), (FULL_SCALE, args.positive_cycles)],
         "B":  [(0.0, args.zero_cycles)],
+        "S":  [(-FULL_SCALE, args.startup_cycles)],
     }
-    results = run_all(work, runs, vdd)
+    results = run_all(work, runs, vdd, ramped=("S",))
+    startup_run = runs.pop("S")
     half = vdd / 2
     ramp_done = 0.9 * RAMP
 
@@ -437,6 +511,7 @@ def converter(args, vdd, work):
         "clk_to_code_min_ns":      min(delay[0] for delay in delays) * 1e9,
         "clk_to_code_max_ns":      max(delay[1] for delay in delays) * 1e9,
     }
+    printed.update(ramped_startup(results["S"][0], vdd, startup_run))
     printed.update(solver_figures(results))
     printed.update(device_figures())
     return printed
@@ -518,6 +593,9 @@ def main():
     parser.add_argument("--lead-cycles", type=int, default=50)
     parser.add_argument("--positive-cycles", type=int, default=300)
     parser.add_argument("--zero-cycles", type=int, default=230)
+    parser.add_argument("--startup-cycles", type=int, default=100)
+    parser.add_argument("--startup-only", action="store_true",
+                        help="only run S, the start-up with the reference rising with the supply")
     parser.add_argument("--trace", action="store_true",
                         help="zero-input runs of the core and its offset-tracing variants")
     parser.add_argument("--overload", action="store_true",
@@ -534,6 +612,8 @@ def main():
     work = Path(os.environ.get("SIGNOFF_DIR", "build/loop"))
     if args.profile_ns:
         printed = profile(args, vdd, work)
+    elif args.startup_only:
+        printed = startup_only(args, vdd, work)
     elif args.overload:
         printed = overload(args, vdd, work)
     elif args.trace:

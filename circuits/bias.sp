@@ -1,21 +1,42 @@
 * ------------------------------------------------------------------
 * bias.sp  low-voltage cascode bias from the 10 uA reference
 * ------------------------------------------------------------------
-* Fed by an external reference current, so it has no self-biased state
-* and needs no start-up circuit. Each reference branch is cascoded like
-* the devices it feeds and runs at their current density, so the
-* reference devices see the drain voltage of the devices they mirror.
+* Fed by an external reference current. Each reference branch is
+* cascoded like the devices it feeds and runs at their current density,
+* so the reference devices see the drain voltage of the devices they
+* mirror. A start-up kick charges the reference pin and VBN from the
+* supply ramp until the mirror conducts.
 
 .subckt bias IREF VBP VBPC VBN VBNC VDD VSS
 
 * ------------------------------------------------------------------
 * Reference input
 * ------------------------------------------------------------------
-* The reference enters through a common-gate PMOS whose gate sits one
-* diode drop below VDD, so IREF rests 60 to 85 mV below VDD and the
-* 10 Mohm of the reference source adds under 0.1%. The input device is
-* twice the diode, and the diode branch copies the reference.
-xin    VBN  vg   IREF VDD sg13_lv_pmos w=4.0u  l=0.5u        as=1.360p ad=1.360p ps=8.68u  pd=8.68u
+* Common-gate PMOS input. Its gate comes from a diode on a long NMOS
+* sink and not from the mirror, because a gate taken from the mirror
+* closes a positive loop through the input device, which a capacitance
+* from IREF to ground turns into an oscillation. The diode runs at about
+* three times the input device's current density, so IREF rests 30 to
+* 115 mV below VDD over the corners and crossings and the 10 Mohm of the
+* reference source adds about 0.1%.
+xin    VBN  vgi  IREF VDD sg13_lv_pmos w=4.0u  l=0.5u        as=1.360p ad=1.360p ps=8.68u  pd=8.68u
+xgd    vgi  vgi  VDD  VDD sg13_lv_pmos w=0.15u l=0.5u        as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+xgn    vgi  VDD  VSS  VSS sg13_lv_nmos w=0.15u l=20u         as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+
+* Start-up. Until VBN carries between a seventh and half of its current
+* (the load against the sensor over the corners), the load holds ka high
+* and the inverter turns the kick device on, which charges IREF and,
+* through the input device, VBN. A reference that rises with the supply
+* would otherwise charge the pin capacitance and the VBN gates alone, and
+* the converter would start with the phase detector saturated. Once the
+* bias runs, kc sits at VDD and the kick device leaks under 5 nA (fast).
+xks    ka   VBN  VSS  VSS sg13_lv_nmos w=3.0u  l=6.0u        as=1.020p ad=1.020p ps=6.68u  pd=6.68u
+xkl    ka   VSS  VDD  VDD sg13_lv_pmos w=0.15u l=4.0u        as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+xkip   kc   ka   VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u       as=0.102p ad=0.102p ps=1.28u  pd=1.28u
+xkin   kc   ka   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u       as=0.051p ad=0.051p ps=0.98u  pd=0.98u
+xkp    IREF kc   VDD  VDD sg13_lv_pmos w=8.0u  l=1.0u  ng=2  as=1.360p ad=2.720p ps=8.68u  pd=17.36u
+
+* Diode copy of the reference for the NMOS cascode gate below
 xvgp   vg   vg   VDD  VDD sg13_lv_pmos w=2.0u  l=0.5u        as=0.680p ad=0.680p ps=4.68u  pd=4.68u
 xvgn   vg   VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
 
@@ -28,7 +49,7 @@ xvgn   vg   VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p
 xnrc   VBN  VBNC snr  VSS sg13_lv_nmos w=5.0u  l=1.0u ng=5   as=1.020p ad=1.020p ps=8.04u  pd=8.04u
 xnrb   snr  VBN  VSS  VSS sg13_lv_nmos w=6.0u  l=6.0u ng=5   as=1.224p ad=1.224p ps=9.24u  pd=9.24u
 
-* NMOS cascode gate. Its current comes from the reference input branch,
+* NMOS cascode gate. Its current comes from the diode copy above,
 * not from VBP, because VBP needs VBNC and the pair would otherwise rest
 * at zero current after power-up. The diode and the 10 kohm drop set
 * the unit source node at 0.2 V (slow) to 0.29 V (fast).

@@ -511,7 +511,8 @@ with 10 Mohm, so nothing but device capacitance held that node. The bench
 reference now carries 1 pF across it, as a real reference source would.
 The block benches had run through with the same reference.
 
-The second clean-clone run got past that point, but stopped run A2 at
+The stall was a symptom of the positive loop through the input device
+(section 2.55). The second clean-clone run got past that point, but stopped run A2 at
 fast at 1.09 us with "timestep too small" on node xcore.xlock.dp of the
 SRO lock, and run A1 at typical at 0.969 us on the bench input node. Both
 were taken up in section 2.26.
@@ -1559,6 +1560,88 @@ so the bench's time-out is now 60 minutes. The restart bench needed
 no retry at slow and one at typical, and gave 2.76, 3.53 and 4.27 uA of
 held current. The CCO gain difference over 20 seeds came to a sigma of
 0.283% against 0.3. The clean-clone CI run was not made on this commit.
+
+2.55 Reference input with pin capacitance and a rising reference
+-----------------------------------------------------------------
+
+The common-gate input device took its gate from a PMOS diode fed by a
+copy of the mirror current, so the input device, the diode and the NMOS
+reference formed a positive loop that only the reference source's own
+impedance broke. With the pin held by a capacitance to ground, the input
+device acts as a common-source stage from its gate to VBN, and the loop
+gain is the product of two density ratios that must exceed one for IREF
+to rest below VDD. The bias bench (reference rising with the supply,
+DAC parked and both CCO tails as loads) on the old block gave VBN
+oscillating by 397.7, 301.9 and 311.0 mV peak to peak with 20 pF at
+typical, slow and fast, an in-phase loop gain of 1.19, 1.18 and 1.18,
+and at 100 pF no bias at all after 8 us, because the 10 uA had to charge
+the pin to within 80 mV of VDD (``signoff sim signoff/linco.toml bias``
+on commit e97a348 with the new bench). Run S of the loop bench (-FS,
+reference and input rising with the supply, 5 pF from IREF to ground)
+read its first code at cycles 78, 82 and 81 at slow, typical and fast
+and had not settled after 100 cycles at any of them. Traced in that run, the pin and the VBN gates (about 3.5 pF)
+came up last, after the lock and before the CCO tails, and the rings
+then started against a DAC that had no current, so the phase detector
+saturated at -2 and unwound at the SRO's excess count. The solver stops
+on the reference node of section 2.25 were this loop.
+
+The input device's gate now comes from a 0.15u/0.5u PMOS diode on a
+0.15u/20u NMOS sink (about 1 uA), which holds IREF 29 to 114 mV below
+VDD over the corners and the three crossings, against 60 to 85 mV
+before. A kick device (8u/1u PMOS) charges IREF from the supply ramp,
+and through the input device VBN, until an NMOS sensor on VBN outruns a
+weak PMOS load, and an inverter then holds the kick device's gate at
+VDD. The sensor trips at a seventh to half of the VBN current over the
+corners and crossings, so the kick cannot stay on. The block has 20
+MOSFETs (13 before). The table gives the bias bench (``signoff sim
+signoff/linco.toml bias --corner slow,typical,fast``) and run S
+(``signoff sim signoff/extra/diagnostics.toml startup --corner CORNER``),
+both on the circuit of this section.
+
+======================================  ==========  ==========  ==========
+Figure                                  slow        typical     fast
+======================================  ==========  ==========  ==========
+VBN peak to peak, 0, 20, 100 pF (uV)    under 0.1   under 0.2   0.6
+in-phase loop gain, largest             0.0066      0.0061      0.0063
+VBN within 1 mV, 0 pF (us)              0.17        0.21        0.29
+VBN within 1 mV, 20 pF (us)             0.77        0.89        1.02
+VBN within 1 mV, 100 pF (us)            3.36        3.73        4.44
+IREF (V)                                1.0166      1.1200      1.2418
+CCO tail copy (uA)                      84.58       85.25       86.19
+run S start-up (cycles)                 11          11          15
+run S first code (cycle)                13          12          12
+run S CPU seconds                       762         837         928
+======================================  ==========  ==========  ==========
+
+The same bench at the crossings (``signoff sim signoff/extra/crossings.toml
+bias``) gave loop gains under 0.009 and VBN within 1 mV after 5.91, 2.18
+and 5.39 us at 100 pF at slow-hot, fast-cold and fast-hot at 1.08 V. The
+kick device leaks 4.6 nA at fast (2.9 nA at fast-hot at 1.08 V, under
+0.4 nA elsewhere). With the IREF level this puts 12.6 nA into the mirror
+at fast against 8.4 nA before, and the DAC unit of the dac bench reads
+5.9900, 6.0103 and 6.0462 uA at slow, typical and fast against 5.9898,
+6.0098 and 6.0439 before. The clocked DAC figures at fast moved from
+-0.02/-0.28% to -0.09/-0.36% (INP/INM), because the old bias was still
+settling at 249 ns, inside the bench's 305 ns window, and now settles
+at 82 ns. At slow they read -0.24/-0.52% as before.
+
+Four versions failed before this one, each in hand decks of the bias
+with its loads at the three corners:
+
+- A PMOS diode on a 136 kohm rhigh resistor for the gate set IREF 27 to
+  201 mV below VDD (0.2% through the 10 Mohm at fast), because the
+  resistor current follows the supply and the resistor corner.
+- A PMOS sensor on the copy diode's gate with an NMOS load driving the
+  kick gate directly (three devices) started the converter in 11, 12 and
+  10 cycles, but the supply ramp coupled the kick gate up to 0.3 to
+  0.6 V, and once running it sat 24 to 37 mV below VDD, so the kick
+  leaked 8 nA at fast and the DAC unit read 6.0501 uA there.
+- A PMOS pulling the input gate down during the kick, to let the input
+  device charge VBN faster, moved it by under 40 mV, because of the body
+  effect.
+- A PMOS from IREF to VBN during the kick charged VBN before the pin, so
+  the sensor tripped with the pin still low and VBN reached only 0.37 V
+  at 200 ns at fast.
 
 3 Simulation rate
 =================

@@ -418,3 +418,10 @@ test or run that covers it.
        carries it.
      - cco_pull; the model's dr_db with its Adler term.
      - Row yes, model no
+   * - R23
+     - 20 pF on IREF makes the self-biased input oscillate; a rising
+       reference with 5 pF starts after 82 cycles.
+     - Breaks the converter
+     - Input gate from an independent diode; start-up kick.
+     - Bias bench rows, startup_ramped_reference.
+     - Yes, design notes 2.55

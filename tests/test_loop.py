@@ -45,6 +45,17 @@ def test_input_wave_constant():
     assert stop == pytest.approx(20e-9 + 2300e-9)
 
 
+def test_input_wave_rising_with_the_supply():
+    wave, stop = loop.input_wave([(-20e-6, 100)], ramped=True)
+    values = [float(item) for item in wave.split()]
+    times, currents = values[0::2], values[1::2]
+    assert (times[0], currents[0]) == (0.0, 0.0)
+    assert np.interp(10e-9, times, currents) == pytest.approx(-10e-6)
+    assert np.interp(20e-9, times, currents) == pytest.approx(-20e-6)
+    assert currents[-1] == pytest.approx(-20e-6)
+    assert stop == pytest.approx(20e-9 + 1000e-9)
+
+
 # ------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------
@@ -59,6 +70,18 @@ def test_deck_takes_the_signoff_netlist(tmp_path, signoff_env):
     assert "pwl(0 0 2e-08 1.08)" in deck
     assert f"tran 10p {stop:.4g}" in deck
     assert "set num_threads=1" in deck
+    assert "iref  vdd  iref 10u" in deck
+    assert "cpin" not in deck
+
+
+def test_start_up_deck_ramps_the_reference_and_loads_the_pin(tmp_path, signoff_env):
+    loop.write_deck(tmp_path, "S", [(-20e-6, 100)], 1.2, ramped=True)
+    deck = (tmp_path / "run.sp").read_text()
+    assert "iref  vdd  iref pwl(0 0 2e-08 10u)" in deck
+    assert "cpin  iref 0    5p" in deck
+    assert "cref" not in deck
+    assert "iin   0    iin  pwl(0 0 2e-08 -2e-05" in deck
+    assert "v(xcore.vbn)" in deck and "v(iref)" in deck
 
 
 # ------------------------------------------------------------------

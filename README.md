@@ -95,6 +95,21 @@ signoff/linco.toml lock --corner typical --samples 0` run alone, because
 in the full run the bench stopped twice and passed its 30-minute
 time-out on its third setting; the bench now has 60 minutes.
 
+The bias reference input holds for a capacitance from 0 to 100 pF
+between IREF and ground, and the converter starts within the 30 cycles
+of the start-up row with the reference and the input rising with the
+supply and 5 pF on IREF. The table gives the bias bench (reference
+rising with the supply, 0, 20 and 100 pF on IREF, DAC and CCO tails as
+loads) and run S of the loop bench on the circuit of design notes 2.55,
+from `signoff sim` of each bench at the three corners.
+
+| Row | Limit | Typical | Slow | Fast | Bench |
+|---|---|---|---|---|---|
+| VBN peak to peak over the last 1 us, largest (mV) | 1 | 0.0001 | 0.00003 | 0.0006 | bias |
+| VBN within 1 mV from the ramp, 100 pF (us) | 10 | 3.73 | 3.36 | 4.44 | bias |
+| in-phase loop gain through the input device | 0.5 | 0.006 | 0.007 | 0.006 | bias |
+| start-up, reference rising, 5 pF on IREF (cycles) | 30 | 11 | 11 | 15 | loop, run S |
+
 The drawn blocks keep their own configurations (signoff/cco_pair.toml
 and signoff/dac.toml: SIGNOFF PASS, zero DRC errors and an LVS match, in
 `signoff run` of each on a clean clone of commit a8c371c with an empty
@@ -136,11 +151,12 @@ configuration in signoff/):
 
     make test
 
-Seven targets stay outside CI and keep their results in the design
+Eight targets stay outside CI and keep their results in the design
 notes:
 
 | Target | What it runs |
 |---|---|
+| `make startup` | run S of the loop bench alone at typical: -FS with the reference and the input rising with the supply and 5 pF on IREF |
 | `make overload` | 30 cycles at zero input, +-30 uA for 50 cycles, then zero input |
 | `make trace` | zero-input runs with INM loaded like INP and with the phase detector fed from the other ring (not run on this core) |
 | `make select` | select pulses and charge per steering event with the quantizer driving the DAC |
