@@ -593,7 +593,7 @@ def main():
     parser.add_argument("--lead-cycles", type=int, default=50)
     parser.add_argument("--positive-cycles", type=int, default=300)
     parser.add_argument("--zero-cycles", type=int, default=230)
-    parser.add_argument("--startup-cycles", type=int, default=100)
+    parser.add_argument("--startup-cycles", type=int, default=60)
     parser.add_argument("--startup-only", action="store_true",
                         help="only run S, the start-up with the reference rising with the supply")
     parser.add_argument("--trace", action="store_true",

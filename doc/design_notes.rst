@@ -1625,6 +1625,22 @@ at fast against 8.4 nA before, and the DAC unit of the dac bench reads
 settling at 249 ns, inside the bench's 305 ns window, and now settles
 at 82 ns. At slow they read -0.24/-0.52% as before.
 
+Run S lasted 100 cycles in these runs and in the clean-clone CI run of
+commit 201f613, which gave 11, 11 and 15 cycles again. It now lasts 60
+cycles. Its codes over the first 60 cycles of those CI records give the
+same figures, and ``make startup`` then read 11 cycles at typical in
+442 CPU-seconds against 837.
+
+In that CI run, run A2 at fast stopped on "timestep too small" at
+2.777 us on iref with the first setting and at 2.288 us on clk with the
+second, and run A1 at fast once on iin, so the loop bench ran far past
+the CI time (pending items solver_stalls and ci_time). The typical and
+slow loop runs needed no retry. The CCO gain difference over the 20
+seeds of the same run read a sigma of 0.332% against the row's 0.3%
+(0.283% before): the bias block's new devices take their own draws, so
+the rings get other ones, and a sigma from 20 samples spreads by about
+16%. It stands on the pending list.
+
 Four versions failed before this one, each in hand decks of the bias
 with its loads at the three corners:
 

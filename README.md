@@ -35,30 +35,30 @@ Magic from the kit's device generators and simulated extracted.
 
 ## 2 Results
 
-The tables give the figures of commit 31dd501 at the three corners of
-the specification, from one `signoff run signoff/linco.toml` in the
-working tree on 8 cores (design notes 2.54). The clean-clone CI run was
-not made on this commit. The CCO pair and the DAC array are simulated
+The tables give the figures of commit 201f613 at the three corners of
+the specification, from the clean-clone CI run (`.ci/run` with an empty
+HOME, 8 cores; design notes 2.55). Run A2 at fast stopped twice on timestep too small and its third setting had not finished when this was written, so the fast column of the converter table is empty (pending items solver_stalls and ci_time). The CCO pair and the DAC array are simulated
 extracted from their drawn layouts, and every other block from its
 schematic with junction areas and estimated wire loads. No figure comes
 from a model, which is not built yet.
 
 The converter rows come from the loop bench, runs A1 (-FS), A2 (-FS, then
-+FS) and B (zero input) side by side, on KLU at the configuration's
-reltol of 1e-3.
++FS), B (zero input) and S (-FS with the reference rising with the
+supply) side by side, on KLU at the configuration's reltol of 1e-3.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| tracking error (% FS) | 1 at typical, 2 | 0.297 | 0.881 | 1.093 |
-| gain error (%) | +-2 | +0.259 | -0.921 | -1.836 |
-| offset (% FS) | +-1 | 0.00 | 0.00 | 0.00 |
-| -FS and +FS averages (codes, ideal -+3.3333) | | -3.3531, +3.3308 | -3.3307, +3.2746 | -3.2838, +3.2605 |
-| PFD overflows after the step | 0 | 0 | 0 | 0 |
-| SRO overflows after the step | 0 | 0 | 0 | 3 (missed) |
-| start-up (cycles) | 30 | 9 | 11 | 11 |
-| power (uW), largest segment | 800 at typical | 487.5 | 419.7 | 716.5 |
-| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.54, 3.59 | 3.66, 3.67 | 3.59, 3.69 |
-| MOSFETs of the core as simulated | 1000 (project) | 1045 (missed) | | |
+| tracking error (% FS) | 1 at typical, 2 | 0.178 | 0.958 | not finished |
+| gain error (%) | +-2 | +0.079 | -1.045 | not finished |
+| offset (% FS) | +-1 | 0.00 | 0.00 | not finished |
+| -FS and +FS averages (codes, ideal -+3.3333) | | -3.3452, +3.3267 | -3.3275, +3.2695 | not finished, not finished |
+| PFD overflows after the step | 0 | 0 | 0 | not finished |
+| SRO overflows after the step | 0 | 0 | 0 | not finished |
+| start-up (cycles) | 30 | 11 | 10 | not finished |
+| start-up, reference rising, 5 pF on IREF (cycles) | 30 (project) | 11 | 11 | 15 (run S record) |
+| power (uW), largest segment | 800 at typical | 490.6 | 421.7 | not finished |
+| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.54, 3.58 | 3.66, 3.67 | not finished, not finished |
+| MOSFETs of the core as simulated | 1000 (project) | 1052 (missed) | | |
 
 The zero-input code is exactly 0 at every corner, because the drawn
 rings pull each other into lock (design notes 2.39). The same pull sets
@@ -71,29 +71,24 @@ bench named in each row.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| CCO gain (MHz/uA) | 1.2 to 2.5 | 1.327 | 1.282 | 1.395 | cco |
-| CCO centre frequency (MHz) | 110 to 150 | 125.32 | 114.21 | 144.54 | cco |
-| CCO tail current (uA) | 85 +-1% (aim) | 85.26 | 84.37 | 86.22 | cco |
-| CCO gain difference, 20 seeds at typical (sigma) | 0.3% | 0.283% | | | cco |
+| CCO gain (MHz/uA) | 1.2 to 2.5 | 1.329 | 1.283 | 1.396 | cco |
+| CCO centre frequency (MHz) | 110 to 150 | 125.42 | 114.19 | 144.63 | cco |
+| CCO tail current (uA) | 85 +-1% (aim) | 85.27 | 84.39 | 86.26 | cco |
+| CCO gain difference, 20 seeds at typical (sigma) | 0.3% | 0.332% (missed) | | | cco |
 | CCO injection pull (nA) | 10 at typical | at least 209 (locked, missed) | | | cco |
-| DAC unit current (uA) | 6.000 +-0.5% (aim) | 6.009 | 5.989 | 6.043 | dac_clocked |
-| charge error per INP / INM event (%) | +-0.5 | -0.18 / -0.45 | -0.24 / -0.52 (missed) | -0.02 / -0.28 | dac_clocked |
+| DAC unit current (uA) | 6.000 +-0.5% (aim) | 6.010 | 5.989 | 6.046 | dac_clocked |
+| charge error per INP / INM event (%) | +-0.5 | -0.19 / -0.46 | -0.24 / -0.52 (missed) | -0.09 / -0.36 | dac_clocked |
 | DAC park driver phase margin (deg) | 60 | 71.4 | 77.9 | 66.4 | park |
 | PFD against the saturating machine (departures) | 0 | 0 | 0 | 0 | pfd |
 | PFD delay, CK to UP or DN (ns) | | 0.483 | 0.835 | 0.333 | pfd |
-| SRO lock settling (cycles) | 20 | 11.6 (note) | 13.8 | 6.2 | lock |
-| SRO lock ripple | 2% | 1.40% (note) | 0.46% | 1.00% | lock |
-| SRO count g | 3.45 to 3.95 | 3.65 (note) | 3.74 | 3.73 | lock |
+| SRO lock settling (cycles) | 20 | 11.6 | 13.8 | 6.2 | lock |
+| SRO lock ripple | 2% | 1.40% | 0.46% | 1.00% | lock |
+| SRO count g | 3.45 to 3.95 | 3.65 | 3.74 | 3.73 | lock |
 | CLK to code with a metastable sample (ns) | 3 | 0.50 | 1.73 | 0.18 | quantizer |
 | SRO output skew (ns) | 0.2 | 0.083 | 0.106 | 0.074 | sro |
 | SRO gate-pulse gain (edge a pulse) | +-0.05 | 0.021 | -0.085 (missed) | -0.077 (missed) | sro |
 | circulating edges after power-up and after a hold | 1 | 1, 1 | 1, 1 | 1, 1 | restart |
 | held SRO ring current (uA) | 5 | 3.53 | 2.76 | 4.27 | restart |
-
-The typical lock figures (note) come from `signoff sim
-signoff/linco.toml lock --corner typical --samples 0` run alone, because
-in the full run the bench stopped twice and passed its 30-minute
-time-out on its third setting; the bench now has 60 minutes.
 
 The bias reference input holds for a capacitance from 0 to 100 pF
 between IREF and ground, and the converter starts within the 30 cycles
@@ -101,7 +96,8 @@ of the start-up row with the reference and the input rising with the
 supply and 5 pF on IREF. The table gives the bias bench (reference
 rising with the supply, 0, 20 and 100 pF on IREF, DAC and CCO tails as
 loads) and run S of the loop bench on the circuit of design notes 2.55,
-from `signoff sim` of each bench at the three corners.
+from the same CI run, which ran S for 100 cycles (now 60, with the
+same figures).
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -112,19 +108,20 @@ from `signoff sim` of each bench at the three corners.
 
 The drawn blocks keep their own configurations (signoff/cco_pair.toml
 and signoff/dac.toml: SIGNOFF PASS, zero DRC errors and an LVS match, in
-`signoff run` of each on a clean clone of commit a8c371c with an empty
-HOME). The DAC unit sigma over 40 seeds
-is 0.74% (dac_sigma row, schematic, limit 1.5%). Every figure that is
+the same CI run). The DAC unit sigma over 40 seeds is 0.77% (dac_sigma
+row, schematic, limit 1.5%). Every figure that is
 not met is on the pending list (signoff/pending).
 
-The loop bench took 239 CPU-minutes over the three corners against a
-budget of 140, two of its nine runs stopping once on "timestep too small"
-and running again, and run A2 at slow took 1627 CPU-seconds, inside its
-30 minutes. The last clean-clone CI run (commit eac58d2) took 46.6
-minutes and 327.6 CPU-minutes, both printed by `.ci/run` at its end,
-against 45 minutes (aim 30) and 240 CPU-minutes. The mismatch samples of
-the cco bench now stop after the gain points, a quarter less CPU a
-sample (design notes 2.47).
+In the CI run of commit 201f613 the loop runs A1, A2, B and S took
+1828, 2839, 1436 and 796 CPU-seconds at typical and 1592, 2452, 1399
+and 697 at slow, about 16 runs sharing the 8 cores, so slow A2 missed
+its 30 minutes. Run A2 at fast stopped on "timestep too small" twice
+and run A1 at fast once, and the run went past the 120 minutes of a CI
+run (pending items ci_time and solver_stalls). The last clean-clone CI
+run that finished (commit eac58d2) took 46.6 minutes and 327.6
+CPU-minutes, both printed by `.ci/run` at its end, against 45 minutes
+(aim 30) and 240 CPU-minutes. The mismatch samples of the cco bench stop
+after the gain points, a quarter less CPU a sample (design notes 2.47).
 
 ## 3 Use
 
