@@ -1632,10 +1632,13 @@ same figures, and ``make startup`` then read 11 cycles at typical in
 442 CPU-seconds against 837.
 
 In that CI run, run A2 at fast stopped on "timestep too small" at
-2.777 us on iref with the first setting and at 2.288 us on clk with the
-second, and run A1 at fast once on iin, so the loop bench ran far past
-the CI time (pending items solver_stalls and ci_time). The typical and
-slow loop runs needed no retry. The CCO gain difference over the 20
+2.777 us on iref with the first setting, at 2.288 us on clk with the
+second and at 1.285 us on iin with the third, and run A1 at fast once on
+iin. The loop bench therefore failed at fast, so the fast loop rows
+have no figure, and the run ended after 133 minutes with SIGNOFF FAIL
+for linco. A stall repeats for one deck (section 2.26), so this core
+fails CI until run A2 at fast runs through. The typical and slow loop
+runs needed no retry. The CCO gain difference over the 20
 seeds of the same run read a sigma of 0.332% against the row's 0.3%
 (0.283% before): the bias block's new devices take their own draws, so
 the rings get other ones, and a sigma from 20 samples spreads by about

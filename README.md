@@ -37,7 +37,10 @@ Magic from the kit's device generators and simulated extracted.
 
 The tables give the figures of commit 201f613 at the three corners of
 the specification, from the clean-clone CI run (`.ci/run` with an empty
-HOME, 8 cores; design notes 2.55). Run A2 at fast stopped twice on timestep too small and its third setting had not finished when this was written, so the fast column of the converter table is empty (pending items solver_stalls and ci_time). The CCO pair and the DAC array are simulated
+HOME, 8 cores; design notes 2.55). Run A2 at fast stopped on "timestep
+too small" with each of its three solver settings, so the loop bench
+failed at fast, its column of the converter table is empty and the CI
+run failed (pending items solver_stalls and ci_time). The CCO pair and the DAC array are simulated
 extracted from their drawn layouts, and every other block from its
 schematic with junction areas and estimated wire loads. No figure comes
 from a model, which is not built yet.
@@ -48,16 +51,16 @@ supply) side by side, on KLU at the configuration's reltol of 1e-3.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| tracking error (% FS) | 1 at typical, 2 | 0.178 | 0.958 | not finished |
-| gain error (%) | +-2 | +0.079 | -1.045 | not finished |
-| offset (% FS) | +-1 | 0.00 | 0.00 | not finished |
-| -FS and +FS averages (codes, ideal -+3.3333) | | -3.3452, +3.3267 | -3.3275, +3.2695 | not finished, not finished |
-| PFD overflows after the step | 0 | 0 | 0 | not finished |
-| SRO overflows after the step | 0 | 0 | 0 | not finished |
-| start-up (cycles) | 30 | 11 | 10 | not finished |
+| tracking error (% FS) | 1 at typical, 2 | 0.178 | 0.958 | no figure |
+| gain error (%) | +-2 | +0.079 | -1.045 | no figure |
+| offset (% FS) | +-1 | 0.00 | 0.00 | no figure |
+| -FS and +FS averages (codes, ideal -+3.3333) | | -3.3452, +3.3267 | -3.3275, +3.2695 | no figure, no figure |
+| PFD overflows after the step | 0 | 0 | 0 | no figure |
+| SRO overflows after the step | 0 | 0 | 0 | no figure |
+| start-up (cycles) | 30 | 11 | 10 | no figure |
 | start-up, reference rising, 5 pF on IREF (cycles) | 30 (project) | 11 | 11 | 15 (run S record) |
-| power (uW), largest segment | 800 at typical | 490.6 | 421.7 | not finished |
-| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.54, 3.58 | 3.66, 3.67 | not finished, not finished |
+| power (uW), largest segment | 800 at typical | 490.6 | 421.7 | no figure |
+| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.54, 3.58 | 3.66, 3.67 | no figure, no figure |
 | MOSFETs of the core as simulated | 1000 (project) | 1052 (missed) | | |
 
 The zero-input code is exactly 0 at every corner, because the drawn
@@ -115,9 +118,9 @@ not met is on the pending list (signoff/pending).
 In the CI run of commit 201f613 the loop runs A1, A2, B and S took
 1828, 2839, 1436 and 796 CPU-seconds at typical and 1592, 2452, 1399
 and 697 at slow, about 16 runs sharing the 8 cores, so slow A2 missed
-its 30 minutes. Run A2 at fast stopped on "timestep too small" twice
-and run A1 at fast once, and the run went past the 120 minutes of a CI
-run (pending items ci_time and solver_stalls). The last clean-clone CI
+its 30 minutes. Run A2 at fast stopped on "timestep too small"
+with all three settings and run A1 at fast once, and the run failed
+after 133 minutes (pending items ci_time and solver_stalls). The last clean-clone CI
 run that finished (commit eac58d2) took 46.6 minutes and 327.6
 CPU-minutes, both printed by `.ci/run` at its end, against 45 minutes
 (aim 30) and 240 CPU-minutes. The mismatch samples of the cco bench stop
