@@ -1638,7 +1638,13 @@ iin. The loop bench therefore failed at fast, so the fast loop rows
 have no figure, and the run ended after 133 minutes with SIGNOFF FAIL
 for linco. A stall repeats for one deck (section 2.26), so this core
 fails CI until run A2 at fast runs through. The typical and slow loop
-runs needed no retry. The CCO gain difference over the 20
+runs needed no retry. The first-setting deck of that run, run again by
+hand alone on the machine, stopped again at 2.77741 us on iref. Copies
+of it with one change each, four side by side, stopped at 1.459 us on
+iin with a 90 ps step cap, at 1.504 us on iin with gmin of 1e-11 and at
+1.824 us on iref with a 110 ps cap. The copy with rshunt of 1e12 was
+still running without a stop after 33 CPU-minutes when these notes were
+written. The CCO gain difference over the 20
 seeds of the same run read a sigma of 0.332% against the row's 0.3%
 (0.283% before): the bias block's new devices take their own draws, so
 the rings get other ones, and a sigma from 20 samples spreads by about
