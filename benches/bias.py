@@ -74,8 +74,10 @@ quit
 """
 
 # The loop through the input device is opened at that device's gate by
-# a series AC source. The gate draws only gate current, so v(gate)/v(fb)
-# is the return ratio of a positive feedback loop.
+# a series AC source, and v(gate)/v(fb) is the return ratio of a positive
+# loop. Above some hundred MHz the gate capacitance loads the node that
+# drives it, which shows as a quadrature term, so the figure is the real
+# part.
 AC_DECK = """\
 * bias input stage loop gain, {pin_pf} pF on IREF
 .include {header}

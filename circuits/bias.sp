@@ -23,9 +23,9 @@ xin    VBN  vgi  IREF VDD sg13_lv_pmos w=4.0u  l=0.5u        as=1.360p ad=1.360p
 xgd    vgi  vgi  VDD  VDD sg13_lv_pmos w=0.15u l=0.5u        as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 xgn    vgi  VDD  VSS  VSS sg13_lv_nmos w=0.15u l=20u         as=0.051p ad=0.051p ps=0.98u  pd=0.98u
 
-* Start-up. Until VBN carries between a seventh and half of its current
-* (the load against the sensor over the corners), the load holds ka high
-* and the inverter turns the kick device on, which charges IREF and,
+* Start-up. Until the sensor (5 uA at the working point) outruns its
+* load (0.7 to 2.6 uA over the corners), ka stays high and the inverter
+* turns the kick device on, which charges IREF and,
 * through the input device, VBN. A reference that rises with the supply
 * would otherwise charge the pin capacitance and the VBN gates alone, and
 * the converter would start with the phase detector saturated. Once the

@@ -511,8 +511,8 @@ with 10 Mohm, so nothing but device capacitance held that node. The bench
 reference now carries 1 pF across it, as a real reference source would.
 The block benches had run through with the same reference.
 
-The stall was a symptom of the positive loop through the input device
-(section 2.55). The second clean-clone run got past that point, but stopped run A2 at
+Section 2.55 later removed the positive loop through the input device,
+and a run of that core still stopped on iref. The second clean-clone run got past that point, but stopped run A2 at
 fast at 1.09 us with "timestep too small" on node xcore.xlock.dp of the
 SRO lock, and run A1 at typical at 0.969 us on the bench input node. Both
 were taken up in section 2.26.
@@ -1579,11 +1579,13 @@ the pin to within 80 mV of VDD (``signoff sim signoff/linco.toml bias``
 on commit e97a348 with the new bench). Run S of the loop bench (-FS,
 reference and input rising with the supply, 5 pF from IREF to ground)
 read its first code at cycles 78, 82 and 81 at slow, typical and fast
-and had not settled after 100 cycles at any of them. Traced in that run, the pin and the VBN gates (about 3.5 pF)
-came up last, after the lock and before the CCO tails, and the rings
-then started against a DAC that had no current, so the phase detector
-saturated at -2 and unwound at the SRO's excess count. The solver stops
-on the reference node of section 2.25 were this loop.
+and had not settled after 100 cycles at any of them (``signoff sim
+signoff/extra/diagnostics.toml startup`` on commit e97a348 with the new
+bench). In the typical run VBS of the lock settled within 76 ns, while
+IREF, VBN and VBP were still at 0.87, 0.14 and 0.89 V at the end of the
+run, so the bias came up last. The VBN gates were estimated at about
+3.5 pF from their areas. The bias block in all these runs is schematic
+and the DAC and CCO pair are extracted.
 
 The input device's gate now comes from a 0.15u/0.5u PMOS diode on a
 0.15u/20u NMOS sink (about 1 uA), which holds IREF 29 to 114 mV below
@@ -1591,12 +1593,14 @@ VDD over the corners and the three crossings, against 60 to 85 mV
 before. A kick device (8u/1u PMOS) charges IREF from the supply ramp,
 and through the input device VBN, until an NMOS sensor on VBN outruns a
 weak PMOS load, and an inverter then holds the kick device's gate at
-VDD. The sensor trips at a seventh to half of the VBN current over the
-corners and crossings, so the kick cannot stay on. The block has 20
+VDD. The sensor, sized for 5 uA at the working point, faces a load of
+0.7 to 2.6 uA over the corners and crossings (operating points), so the
+kick is released well before VBN reaches its working point and cannot
+stay on. The block has 20
 MOSFETs (13 before). The table gives the bias bench (``signoff sim
 signoff/linco.toml bias --corner slow,typical,fast``) and run S
 (``signoff sim signoff/extra/diagnostics.toml startup --corner CORNER``),
-both on the circuit of this section.
+both on the circuit of this section (bias schematic, DAC extracted).
 
 ======================================  ==========  ==========  ==========
 Figure                                  slow        typical     fast
@@ -1651,7 +1655,9 @@ the rings get other ones, and a sigma from 20 samples spreads by about
 16%. It stands on the pending list.
 
 Four versions failed before this one, each in hand decks of the bias
-with its loads at the three corners:
+(schematic) with its loads (extracted DAC) at the three corners; the
+converter figures of the second come from ``signoff sim
+signoff/extra/diagnostics.toml startup`` at each corner:
 
 - A PMOS diode on a 136 kohm rhigh resistor for the gate set IREF 27 to
   201 mV below VDD (0.2% through the 10 Mohm at fast), because the

@@ -58,7 +58,7 @@ supply) side by side, on KLU at the configuration's reltol of 1e-3.
 | PFD overflows after the step | 0 | 0 | 0 | no figure |
 | SRO overflows after the step | 0 | 0 | 0 | no figure |
 | start-up (cycles) | 30 | 11 | 10 | no figure |
-| start-up, reference rising, 5 pF on IREF (cycles) | 30 (project) | 11 | 11 | 15 (run S record) |
+| start-up, reference rising, 5 pF on IREF (cycles) | 30 (project) | 11 | 11 | 15 (run S record read with the bench's code, since the bench failed at fast) |
 | power (uW), largest segment | 800 at typical | 490.6 | 421.7 | no figure |
 | SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.54, 3.58 | 3.66, 3.67 | no figure, no figure |
 | MOSFETs of the core as simulated | 1000 (project) | 1052 (missed) | | |
@@ -93,13 +93,13 @@ bench named in each row.
 | circulating edges after power-up and after a hold | 1 | 1, 1 | 1, 1 | 1, 1 | restart |
 | held SRO ring current (uA) | 5 | 3.53 | 2.76 | 4.27 | restart |
 
-The bias reference input holds for a capacitance from 0 to 100 pF
-between IREF and ground, and the converter starts within the 30 cycles
-of the start-up row with the reference and the input rising with the
-supply and 5 pF on IREF. The table gives the bias bench (reference
+The bias reference input is stable and settles with 0, 20 and 100 pF
+between IREF and ground, the values run, and the converter starts within
+the 30 cycles of the start-up row with the reference and the input
+rising with the supply and 5 pF on IREF, the one value run. The table gives the bias bench (reference
 rising with the supply, 0, 20 and 100 pF on IREF, DAC and CCO tails as
-loads) and run S of the loop bench on the circuit of design notes 2.55,
-from the same CI run, which ran S for 100 cycles (now 60, with the
+loads) and run S of the loop bench on the circuit of design notes 2.55
+(bias schematic, DAC and CCO pair extracted), from the same CI run, which ran S for 100 cycles (now 60, with the
 same figures).
 
 | Row | Limit | Typical | Slow | Fast | Bench |
@@ -107,7 +107,7 @@ same figures).
 | VBN peak to peak over the last 1 us, largest (mV) | 1 | 0.0001 | 0.00003 | 0.0006 | bias |
 | VBN within 1 mV from the ramp, 100 pF (us) | 10 | 3.73 | 3.36 | 4.44 | bias |
 | in-phase loop gain through the input device | 0.5 | 0.006 | 0.007 | 0.006 | bias |
-| start-up, reference rising, 5 pF on IREF (cycles) | 30 | 11 | 11 | 15 | loop, run S |
+| start-up, reference rising, 5 pF on IREF (cycles) | 30 | 11 | 11 | 15 (run S record, as above) | loop, run S |
 
 The drawn blocks keep their own configurations (signoff/cco_pair.toml
 and signoff/dac.toml: SIGNOFF PASS, zero DRC errors and an LVS match, in
