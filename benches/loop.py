@@ -5,6 +5,8 @@
 
 import argparse
 import os
+import shutil
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,18 +25,21 @@ from linco import (  # noqa: E402
     five_state_overflows,
     pfd_disagreements,
     print_figures,
-    run_ngspice_retry,
+    read_raw,
+    run_ngspice,
     sample_code,
     settled_start,
     signal,
     sinc2_average,
     solver_statistics,
     sro_overflows,
+    stalled_run,
     startup_cycles,
     supply_power,
     toggles,
 )
 from linco.netlist import block_counts  # noqa: E402
+from linco.rawfile import raw_names  # noqa: E402
 
 # ------------------------------------------------------------------
 # Stimulus
@@ -61,7 +66,7 @@ DECK = """\
 .include {core}
 
 * supply ramp, no initial conditions
-vdd   vdd  0 pwl(0 0 {ramp} {vdd})
+vdd   vdd  0 pwl({supply})
 
 {reference}
 
@@ -79,18 +84,33 @@ xcore iin iref clk dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3 vdd 0 linco_core
 * The configuration's reltol holds here as in the block benches. The
 * step cap holds the edge timing.
 .options method={method}{solver}
-
+{initial}
 .control
 set num_threads=1
 set filetype=binary
-save {saves}
-tran 10p {stop} 0 {step_cap}
-write {raw}
-rusage all
+{control}
 quit
 .endc
 .end
 """
+
+# The transient. Every node that carries the state of the run is saved
+# as well, and written to the snapshot file if the transient stops short.
+TRANSIENT = """\
+save {saves}
+{state_saves}
+tran 10p {stop} 0 {step_cap}
+write {raw} {saves}
+let tend = time[length(time) - 1]
+if tend < {short}
+  write {snapshot}
+end
+rusage all"""
+
+# The operating point at power-up, whose file names every node of the deck
+NODE_LIST = """\
+op
+write {raw}"""
 
 # Bench reference. In the runs that measure the converter it is on
 # before the supply ramps, with 1 pF across it. The start-up run lets it
@@ -104,7 +124,7 @@ cref  vdd  iref 1p""",
     "ramped": """\
 * bench reference, ideal 10 uA with 10 Mohm rising with the supply, and
 * the pin capacitance of a pad, package and board
-iref  vdd  iref pwl(0 0 {ramp} 10u)
+iref  vdd  iref pwl({reference})
 rref  vdd  iref 10meg
 cpin  iref 0    {pin_pf}p""",
 }
@@ -115,10 +135,11 @@ PIN_PF = 5
 SOLVERS = {"klu": " klu", "sparse": ""}
 
 
-def input_wave(segments, ramped=False):
+def input_points(segments, ramped=False):
     """PWL points for consecutive (current, cycles) segments, 1 ns steps.
 
     The input is on before the supply ramp, or rises with it if ramped.
+    Returns the points and the end of the last segment.
     """
     points = [(0.0, 0.0), (RAMP, segments[0][0])] if ramped else [(0.0, segments[0][0])]
     start = RAMP
@@ -128,7 +149,33 @@ def input_wave(segments, ramped=False):
             points.append((start + 1e-9, current))
         start += cycles * PERIOD
     points.append((start, points[-1][1]))
-    return " ".join(f"{time:.4g} {value:.4g}" for time, value in points), start
+    return points, start
+
+
+def pwl_text(points):
+    return " ".join(f"{time:.10g} {value:.10g}" for time, value in points)
+
+
+def input_wave(segments, ramped=False):
+    """The input's PWL text and the end of the last segment."""
+    points, stop = input_points(segments, ramped)
+    return pwl_text(points), stop
+
+
+def shifted_points(points, start):
+    """PWL points of a source as seen from a run that begins at start."""
+    times = [time for time, _ in points]
+    values = [value for _, value in points]
+    later = [(time - start, value) for time, value in points if time > start]
+    return [(0.0, float(np.interp(start, times, values)))] + later
+
+
+def next_clock_edge(start):
+    """Time of the first rising CLK edge at or after start."""
+    first = FIRST_EDGE - 5e-9
+    if start <= first:
+        return first
+    return first + np.ceil((start - first) / PERIOD - 1e-9) * PERIOD
 
 
 # Core variants for tracing an offset: INM loaded as the bench loads
@@ -156,31 +203,61 @@ def core_file(folder, variant):
 
 
 def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p"),
-               solver="klu", ramped=False):
-    wave, stop = input_wave(segments, ramped)
+               solver="klu", ramped=False, state=(), start=None, node_list=False):
+    """The deck of one run, in folder/run.sp. Returns the run's stop time.
+
+    state names the nodes that are saved for a restart. start, if
+    given, is (time, node voltages): the deck then begins at that time
+    of the run, with its sources shifted and those voltages as initial
+    conditions. node_list writes the operating-point deck that names
+    the nodes instead.
+    """
+    points, stop = input_points(segments, ramped)
+    supply = [(0.0, 0.0), (RAMP, vdd)]
+    rising = [(0.0, 0.0), (RAMP, 10e-6)]
+    clock_delay, begin, initial = FIRST_EDGE - 5e-9, 0.0, ""
+    if start is not None:
+        begin, voltages = start
+        points, supply, rising = (shifted_points(wave, begin)
+                                  for wave in (points, supply, rising))
+        clock_delay = next_clock_edge(begin) - begin
+        initial = "\n* the state of the run at {:.6g} s, where this deck begins\n{}\n".format(
+            begin, "\n".join(f".ic v({node})={value:.12g}" for node, value in voltages.items()))
     reference = REFERENCES["ramped" if ramped else "early"].format(
-        ramp=f"{RAMP:.4g}", pin_pf=PIN_PF)
+        reference=f"0 0 {RAMP:.4g} 10u" if start is None else pwl_text(rising), pin_pf=PIN_PF)
     saves = ["v(vdd)", "i(vdd)", "v(clk)"]
     saves += [f"v(xcore.{node})" for node in PROBES]
     saves += [f"v({pin})" for pin in PINS]
     if ramped:
         saves += ["v(iref)"] + [f"v(xcore.{node})" for node in BIAS_NODES]
+    state_saves = [f"v({node})" for node in state if f"v({node})" not in saves]
+    if node_list:
+        control = NODE_LIST.format(raw=folder / "run.raw")
+    else:
+        control = TRANSIENT.format(
+            saves=" ".join(saves),
+            state_saves="\n".join("save " + " ".join(state_saves[index:index + 16])
+                                   for index in range(0, len(state_saves), 16)),
+            stop=f"{stop - begin:.10g}",
+            short=f"{stop - begin - 1e-9:.10g}",
+            step_cap=setting[1],
+            raw=folder / "run.raw",
+            snapshot=folder / "snapshot.raw",
+        )
     text = DECK.format(
         name=name,
         header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"],
         core=core_file(folder, variant),
-        ramp=f"{RAMP:.4g}",
+        supply=f"0 0 {RAMP:.4g} {vdd}" if start is None else pwl_text(supply),
         vdd=vdd,
         reference=reference,
-        input=wave,
-        clock_delay=f"{FIRST_EDGE - 5e-9:.4g}",
-        saves=" ".join(saves),
-        stop=f"{stop:.4g}",
-        raw=folder / "run.raw",
+        input=pwl_text(points),
+        clock_delay=f"{clock_delay:.10g}",
         method=setting[0],
-        step_cap=setting[1],
         solver=SOLVERS[solver],
+        initial=initial,
+        control=control,
     )
     (folder / "run.sp").write_text(text)
     return stop
@@ -190,30 +267,148 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
 # Simulation
 # ------------------------------------------------------------------
 
-# Solver settings (integration, step cap) in the order they are tried.
-# A stall is repeatable for one deck, so each retry changes the step
-# sequence. A 200 or 400 ps cap stalled within 0.2 us in hand runs, so the
-# retries lower the cap.
+# Solver settings (integration, step cap), taken in turn by the first
+# attempt of a run and by each restart after a stall.
 SETTINGS = [("trap", "100p"), ("trap", "80p"), ("gear", "60p")]
+
+# A stall ("timestep too small") is a Newton step that diverges while a
+# latch regenerates within one time step. The kit's PSP model has no
+# voltage limiting, so the iterate runs off to megavolts, where its
+# junction model returns NaN; ngspice starts every shorter step from
+# that NaN and the step falls to its floor (design notes 2.56). The run
+# then goes on from the node voltages of an accepted point before the
+# stall, which hold the whole state of the loop (ring phases, SRO, lock
+# and bias nodes): a new deck begins at that time with its sources
+# shifted and those voltages as initial conditions.
+RESTART_MARGIN = 2e-9                # the state is taken this long before the stop or more
+CLOCK_LOW      = (5.5e-9, 9.5e-9)    # after a rising CLK edge: CLK is low, no edge near
+RESTARTS       = 4
+HELD_NODES     = {"vdd", "clks"}     # nodes that the deck's voltage sources hold
+
+
+def state_nodes(folder, name, segments, vdd, variant, solver, ramped):
+    """Every node of the run's deck that carries state.
+
+    Read from the file of an operating point at power-up; the kit
+    models' internal nodes (named with '#') follow their terminals.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_deck(folder, name, segments, vdd, variant, solver=solver, ramped=ramped,
+               node_list=True)
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise MeasurementError(f"node list: ngspice exited with {done.returncode}, "
+                               f"see {folder / 'ngspice.log'}")
+    names = raw_names(folder / "run.raw")
+    nodes = [name[2:-1] for name in names
+             if name.startswith("v(") and "#" not in name and name[2:-1] not in HELD_NODES]
+    if not nodes:
+        raise MeasurementError(f"node list: {folder / 'run.raw'} names no node")
+    return nodes
+
+
+def restart_state(folder, begin, state):
+    """The part of a stalled run to keep, and the state to go on from.
+
+    Returns the kept record (time from the run's own start), the time of
+    its last point within the run, and the node voltages there.
+    """
+    _, probes = read_raw(folder / "run.raw")
+    try:
+        _, snapshot = read_raw(folder / "snapshot.raw")
+    except MeasurementError as error:
+        raise MeasurementError(f"the stalled run left no state: {error}") from None
+    t = snapshot["time"]
+    if len(t) != len(probes["time"]) or np.any(t != probes["time"]):
+        raise MeasurementError("the snapshot and the run file hold different points")
+    absolute = t + begin
+    phase = (absolute - (FIRST_EDGE - 5e-9)) % PERIOD
+    quiet = ((phase > CLOCK_LOW[0]) & (phase < CLOCK_LOW[1])) | (absolute < FIRST_EDGE - 5e-9)
+    usable = np.nonzero((t > 0) & (t <= t[-1] - RESTART_MARGIN) & quiet)[0]
+    if not len(usable):
+        raise MeasurementError(f"no point with CLK low at least {RESTART_MARGIN:.0e} s "
+                               f"before the stop at {absolute[-1]:.4g} s")
+    last = usable[-1]
+    missing = [node for node in state if f"v({node})" not in snapshot]
+    if missing:
+        raise MeasurementError(f"the snapshot lacks {len(missing)} nodes, first {missing[0]}")
+    kept = {key: values[:last + 1] for key, values in probes.items()}
+    voltages = {node: float(snapshot[f"v({node})"][last]) for node in state}
+    # the snapshot holds every node at every point: read once, not kept
+    (folder / "snapshot.raw").unlink()
+    return kept, float(t[last]), voltages
+
+
+def joined_record(pieces):
+    """One record from (begin, record) pieces of a run, each from its begin on."""
+    keys = set(pieces[0][1])
+    joined = {key: [] for key in keys}
+    for index, (begin, record) in enumerate(pieces):
+        if set(record) != keys:
+            raise MeasurementError("the parts of a restarted run hold different traces")
+        # a restart's first point repeats the last kept point
+        first = 1 if index else 0
+        for key in keys:
+            values = record[key][first:]
+            joined[key].append(values + begin if key == "time" else values)
+    return {key: np.concatenate(parts) for key, parts in joined.items()}
+
+
+def summed_statistics(parts):
+    total = {key: sum(part[key] for part in parts)
+             for key in ("iterations", "accepted", "rejected", "load_s", "analysis_s")}
+    total["iterations_per_point"] = total["iterations"] / total["accepted"]
+    return total
 
 
 def simulate(folder, name, segments, vdd, variant=None, solver="klu", ramped=False):
-    """One run, retried with the next solver setting if the solver stalls.
+    """One run, taken up again after each solver stall.
 
     Returns the record, the CPU seconds of every attempt, the stop time,
-    the number of retries and the solver statistics of the last attempt.
+    the number of restarts and the solver statistics of all attempts.
+    A stalled attempt is kept as folder_stalled1, 2 and so on.
     """
-    _, stop = input_wave(segments)
+    folder = Path(folder)
+    _, stop = input_points(segments)
+    pieces, statistics, cpu, begin, start, restarts = [], [], 0.0, 0.0, None, 0
     try:
-        record, cpu, retried = run_ngspice_retry(
-            folder, stop,
-            lambda setting: write_deck(folder, name, segments, vdd, variant, setting, solver,
-                                       ramped),
-            SETTINGS)
-        statistics = solver_statistics(folder / "ngspice.log")
+        state = state_nodes(folder.with_name(folder.name + "_nodes"), name, segments, vdd,
+                            variant, solver, ramped)
+        while True:
+            folder.mkdir(parents=True, exist_ok=True)
+            setting = SETTINGS[restarts % len(SETTINGS)]
+            write_deck(folder, name, segments, vdd, variant, setting, solver, ramped,
+                       state, start)
+            try:
+                record, spent = run_ngspice(folder, stop - begin)
+            except MeasurementError as error:
+                cpu += error.cpu_seconds
+                if not stalled_run(folder, error) or restarts == RESTARTS:
+                    raise MeasurementError(str(error), cpu) from None
+                statistics.append(solver_statistics(folder / "ngspice.log"))
+                kept, taken, voltages = restart_state(folder, begin, state)
+                pieces.append((begin, kept))
+                begin += taken
+                start = (begin, voltages)
+                restarts += 1
+                print(f"run {name}: {error}; goes on from {begin:.6g} s with "
+                      f"{SETTINGS[restarts % len(SETTINGS)]}", file=sys.stderr)
+                stalled = folder.with_name(f"{folder.name}_stalled{restarts}")
+                if stalled.exists():
+                    shutil.rmtree(stalled)
+                folder.rename(stalled)
+                continue
+            cpu += spent
+            statistics.append(solver_statistics(folder / "ngspice.log"))
+            pieces.append((begin, record))
+            break
+        record = joined_record(pieces)
     except MeasurementError as error:
-        raise MeasurementError(f"run {name}: {error}", error.cpu_seconds) from None
-    return record, cpu, stop, retried, statistics
+        raise MeasurementError(f"run {name}: {error}", error.cpu_seconds or cpu) from None
+    return record, cpu, stop, restarts, summed_statistics(statistics)
 
 
 # ------------------------------------------------------------------

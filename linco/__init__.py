@@ -25,6 +25,7 @@ from .spice import (
     run_ngspice,
     run_ngspice_retry,
     signal,
+    stalled_run,
     solver_statistics,
     toggles,
 )
@@ -34,6 +35,7 @@ __all__ = [
     "bench_main",
     "print_figures",
     "read_raw",
+    "stalled_run",
     "check_activity",
     "check_segment_activity",
     "crossings",

@@ -95,6 +95,19 @@ def _read_ascii(blob, start, nvars, npoints, path):
 # Reader
 # ------------------------------------------------------------------
 
+def raw_names(path):
+    """The lower-case variable names of an ngspice raw file, of any plot."""
+    try:
+        with open(path, "rb") as handle:
+            blob = handle.read()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
+    fields, names, _, _ = _parse_header(blob, path)
+    if len(names) != _header_int(fields, "no. variables", path):
+        raise MeasurementError(f"{path}: header lists no variables")
+    return names
+
+
 def read_raw(path):
     """Read the first plot of an ngspice raw file.
 

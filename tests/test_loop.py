@@ -85,43 +85,18 @@ def test_start_up_deck_ramps_the_reference_and_loads_the_pin(tmp_path, signoff_e
 
 
 # ------------------------------------------------------------------
-# Failed simulations
+# A stand-in ngspice for the loop decks
 # ------------------------------------------------------------------
 
-def test_failed_ngspice_fails(tmp_path, fake_ngspice, signoff_env):
-    fake_ngspice("exit 1\n")
-    with pytest.raises(MeasurementError, match="run A: ngspice exited with 1"):
-        loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)
-
-
-def test_missing_raw_fails(tmp_path, fake_ngspice, signoff_env):
-    fake_ngspice("exit 0\n")
-    with pytest.raises(MeasurementError):
-        loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)
-
-
-def test_short_transient_fails(cases, tmp_path, fake_ngspice, signoff_env):
-    # a raw file that ends at 50 ns of a 120 ns run
-    raw = cases / "good_ascii.raw"
-    text = raw.read_text().replace("e-09", "e-08")
-    (tmp_path / "short.raw").write_text(text)
-    fake_ngspice(f"cp {tmp_path / 'short.raw'} run.raw\n")
-    with pytest.raises(MeasurementError, match="run A: transient stopped"):
-        loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)
-
-
-# ------------------------------------------------------------------
-# Retry after a solver stall
-# ------------------------------------------------------------------
-
-def stalling_ngspice(cases, tmp_path, fake_ngspice, always):
-    """An ngspice that stops short with the first solver setting, or always."""
-    text = (cases / "good_ascii.raw").read_text()
-    (tmp_path / "short.raw").write_text(text.replace("e-09", "e-08"))
-    (tmp_path / "long.raw").write_text(text.replace("e-09", "e-07"))
-    later = "short" if always else "long"
-    fake_ngspice(f"if grep -q ' 100p$' run.sp; then cp {tmp_path / 'short.raw'} run.raw; "
-                 f"else cp {tmp_path / (later + '.raw')} run.raw; fi\n" + RUSAGE)
+def write_raw(path, names, columns):
+    """A binary transient (or operating-point) raw file."""
+    lines = ["Title: loop test case", "Date: none", "Plotname: case", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}"
+              for index, name in enumerate(names)]
+    lines.append("Binary:")
+    data = np.column_stack(columns).astype("<f8").tobytes()
+    path.write_bytes(("\n".join(lines) + "\n").encode("ascii") + data)
 
 
 # what `rusage all` prints, 3 iterations a point
@@ -131,30 +106,156 @@ RUSAGE = ("echo 'Transient iterations = 300'\n"
           "echo 'Transient analysis time = 2.0'\n"
           "echo 'Transient load time = 1.5'\n")
 
-
-def test_stall_runs_again_with_the_next_setting(cases, tmp_path, fake_ngspice, signoff_env):
-    stalling_ngspice(cases, tmp_path, fake_ngspice, always=False)
-    record, _, stop, retried, statistics = loop.simulate(tmp_path / "run_a", "A",
-                                                         [(0.0, 10)], 1.2)
-    assert retried == 1
-    assert statistics["iterations_per_point"] == pytest.approx(3.0)
-    assert record["time"][-1] >= stop - 1e-9
-    deck = (tmp_path / "run_a" / "run.sp").read_text()
-    assert "method=trap" in deck and deck.count(" 80p\n") == 1
-    assert " 100p\n" in (tmp_path / "run_a_stalled1" / "run.sp").read_text()
+PROBE_NAMES = ["time", "v(ckp)", "i(vdd)"]
 
 
-def test_stall_with_every_setting_fails(cases, tmp_path, fake_ngspice, signoff_env):
-    stalling_ngspice(cases, tmp_path, fake_ngspice, always=True)
-    with pytest.raises(MeasurementError, match="run A: transient stopped"):
+def loop_ngspice(tmp_path, fake_ngspice, transient):
+    """An ngspice that answers the node-list deck, and runs transient otherwise.
+
+    The node list names a, b, the supply, a model's internal node and a
+    branch current; a and b carry the state.
+    """
+    write_raw(tmp_path / "nodes.raw", ["v(a)", "v(b)", "v(vdd)", "v(n.xm#gp)", "i(vdd)"],
+              [[0.1], [0.2], [0.0], [0.0], [0.0]])
+    fake_ngspice(f"if grep -q '^op$' run.sp; then cp {tmp_path / 'nodes.raw'} run.raw; exit 0; fi\n"
+                 + transient)
+
+
+def stalling_ngspice(tmp_path, fake_ngspice, always=False):
+    """The first setting stops at 50 ns and writes its snapshot; later ones run through.
+
+    The run of segments [(0.0, 10)] stops at 120 ns. Its last point with
+    CLK low at least 2 ns before the stop is 37 ns, 7 ns after an edge.
+    """
+    times = np.array([0.0, 10.0, 20.0, 27.0, 37.0, 50.0]) * 1e-9
+    ramp = np.linspace(0.0, 1.0, len(times))
+    write_raw(tmp_path / "short.raw", PROBE_NAMES, [times, ramp, -ramp])
+    write_raw(tmp_path / "snapshot.raw", PROBE_NAMES + ["v(a)", "v(b)"],
+              [times, ramp, -ramp, 0.5 + ramp, 0.7 - ramp])
+    rest = np.array([0.0, 20.0, 40.0, 60.0, 83.0]) * 1e-9
+    write_raw(tmp_path / "rest.raw", PROBE_NAMES, [rest, rest * 1e7, -rest * 1e7])
+    stall = (f"cp {tmp_path / 'short.raw'} run.raw; cp {tmp_path / 'snapshot.raw'} snapshot.raw; "
+             "echo 'doAnalyses: TRAN:  Timestep too small'")
+    first = "true" if always else "grep -q ' 100p$' run.sp"
+    loop_ngspice(tmp_path, fake_ngspice,
+                 f"if {first}; then {stall}; else cp {tmp_path / 'rest.raw'} run.raw; fi\n"
+                 + RUSAGE)
+
+
+# ------------------------------------------------------------------
+# Failed simulations
+# ------------------------------------------------------------------
+
+def test_failed_ngspice_fails(tmp_path, fake_ngspice, signoff_env):
+    loop_ngspice(tmp_path, fake_ngspice, "exit 1\n")
+    with pytest.raises(MeasurementError, match="run A: ngspice exited with 1"):
+        loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)
+
+
+def test_failed_node_list_fails(tmp_path, fake_ngspice, signoff_env):
+    fake_ngspice("exit 1\n")
+    with pytest.raises(MeasurementError, match="run A: node list: ngspice exited with 1"):
+        loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)
+
+
+def test_missing_raw_fails(tmp_path, fake_ngspice, signoff_env):
+    loop_ngspice(tmp_path, fake_ngspice, "exit 0\n")
+    with pytest.raises(MeasurementError):
+        loop.simulate(tmp_path / "run", "A", [(0.0, 10)], 1.2)
+
+
+def test_short_transient_is_taken_as_a_stall(tmp_path, fake_ngspice, signoff_env):
+    # a run that ends at 50 ns of 120 ns, with no stall in its log and no
+    # snapshot: it is taken up again only from a snapshot
+    write_raw(tmp_path / "short.raw", PROBE_NAMES, [np.array([0.0, 50e-9])] * 3)
+    loop_ngspice(tmp_path, fake_ngspice, f"cp {tmp_path / 'short.raw'} run.raw\n" + RUSAGE)
+    with pytest.raises(MeasurementError, match="run A: the stalled run left no state"):
         loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
-    for attempt in range(1, len(loop.SETTINGS)):
-        assert (tmp_path / f"run_a_stalled{attempt}" / "run.raw").exists()
-    assert "method=gear" in (tmp_path / "run_a" / "run.sp").read_text()
+
+
+# ------------------------------------------------------------------
+# Going on after a solver stall
+# ------------------------------------------------------------------
+
+def test_node_list_keeps_the_nodes_that_carry_state(tmp_path, fake_ngspice, signoff_env):
+    loop_ngspice(tmp_path, fake_ngspice, "exit 1\n")
+    nodes = loop.state_nodes(tmp_path / "nodes", "A", [(0.0, 10)], 1.2, None, "klu", False)
+    assert nodes == ["a", "b"]
+    assert "\nop\n" in (tmp_path / "nodes" / "run.sp").read_text()
+
+
+def test_stall_goes_on_from_the_state_before_it(tmp_path, fake_ngspice, signoff_env):
+    stalling_ngspice(tmp_path, fake_ngspice)
+    record, cpu, stop, retried, statistics = loop.simulate(tmp_path / "run_a", "A",
+                                                           [(0.0, 10)], 1.2)
+    assert retried == 1
+    assert stop == pytest.approx(120e-9)
+    # the stalled run up to 37 ns, then the restart from there
+    assert record["time"] == pytest.approx(np.array([0, 10, 20, 27, 37, 57, 77, 97, 120]) * 1e-9)
+    assert record["v(ckp)"][4] == pytest.approx(0.8)
+    assert record["v(ckp)"][5] == pytest.approx(0.2)
+    assert statistics["accepted"] == 200 and statistics["iterations_per_point"] == pytest.approx(3.0)
+
+    deck = (tmp_path / "run_a" / "run.sp").read_text()
+    assert "method=trap" in deck and " 80p\n" in deck
+    assert ".ic v(a)=1.3\n" in deck and ".ic v(b)=-0.1\n" in deck
+    # sources seen from 37 ns: the supply is up, the next CLK edge is at 40 ns
+    assert "pwl(0 1.2)" in deck
+    assert "pulse(0 1.2 3e-09 " in deck
+    assert "tran 10p 8.3e-08 " in deck
+    stalled = tmp_path / "run_a_stalled1"
+    assert " 100p\n" in (stalled / "run.sp").read_text()
+    assert not (stalled / "snapshot.raw").exists()
+
+
+def test_restart_deck_shifts_the_input_step(tmp_path, signoff_env):
+    segments = [(-20e-6, 50), (20e-6, 10)]
+    loop.write_deck(tmp_path, "A2", segments, 1.2, state=["a"], start=(123e-9, {"a": 0.5}))
+    deck = (tmp_path / "run.sp").read_text()
+    # the step at 521 ns of the run lies at 398 ns of this deck
+    assert "iin   0    iin  pwl(0 -2e-05 3.97e-07 -2e-05 3.98e-07 2e-05 4.97e-07 2e-05)" in deck
+    assert "pulse(0 1.2 7e-09 " in deck
+    assert "tran 10p 4.97e-07 " in deck
+
+
+def test_restart_deck_of_the_start_up_run_holds_the_reference(tmp_path, signoff_env):
+    loop.write_deck(tmp_path, "S", [(-20e-6, 60)], 1.2, ramped=True, state=["a"],
+                    start=(10e-9, {"a": 0.5}))
+    deck = (tmp_path / "run.sp").read_text()
+    assert "iref  vdd  iref pwl(0 5e-06 1e-08 1e-05)" in deck
+    assert "vdd   vdd  0 pwl(0 0.6 1e-08 1.2)" in deck
+
+
+def test_stall_without_a_quiet_point_fails(tmp_path, fake_ngspice, signoff_env):
+    # stops at 31 ns: no point before 29 ns lies in a CLK low phase after 20 ns
+    times = np.array([0.0, 21e-9, 31e-9])
+    write_raw(tmp_path / "short.raw", PROBE_NAMES, [times, times, times])
+    write_raw(tmp_path / "snapshot.raw", PROBE_NAMES + ["v(a)", "v(b)"], [times] * 5)
+    loop_ngspice(tmp_path, fake_ngspice,
+                 f"cp {tmp_path / 'short.raw'} run.raw; cp {tmp_path / 'snapshot.raw'} ."
+                 "\necho 'Timestep too small'\n" + RUSAGE)
+    with pytest.raises(MeasurementError, match="run A: no point with CLK low"):
+        loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
+
+
+def test_stall_without_a_snapshot_fails(tmp_path, fake_ngspice, signoff_env):
+    times = np.array([0.0, 10e-9, 50e-9])
+    write_raw(tmp_path / "short.raw", PROBE_NAMES, [times] * 3)
+    loop_ngspice(tmp_path, fake_ngspice,
+                 f"cp {tmp_path / 'short.raw'} run.raw\necho 'Timestep too small'\n" + RUSAGE)
+    with pytest.raises(MeasurementError, match="run A: the stalled run left no state"):
+        loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
+
+
+def test_run_that_stalls_after_every_restart_fails(tmp_path, fake_ngspice, signoff_env):
+    stalling_ngspice(tmp_path, fake_ngspice, always=True)
+    with pytest.raises(MeasurementError, match="run A: "):
+        loop.simulate(tmp_path / "run_a", "A", [(0.0, 100)], 1.2)
+    assert (tmp_path / "run_a_stalled1" / "run.sp").exists()
 
 
 def test_failed_ngspice_is_not_retried(tmp_path, fake_ngspice, signoff_env):
-    fake_ngspice("exit 1\n")
+    loop_ngspice(tmp_path, fake_ngspice, "exit 1\n")
     with pytest.raises(MeasurementError, match="run A: ngspice exited with 1"):
         loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
     assert not (tmp_path / "run_a_stalled1").exists()
@@ -174,10 +275,9 @@ def test_loop_decks_use_klu_and_print_statistics(tmp_path, signoff_env):
     assert ".options method=trap\n" in (tmp_path / "run.sp").read_text()
 
 
-def test_run_without_statistics_fails(cases, tmp_path, fake_ngspice, signoff_env):
-    raw = (cases / "good_ascii.raw").read_text().replace("e-09", "e-07")
-    (tmp_path / "long.raw").write_text(raw)
-    fake_ngspice(f"cp {tmp_path / 'long.raw'} run.raw\n")
+def test_run_without_statistics_fails(tmp_path, fake_ngspice, signoff_env):
+    write_raw(tmp_path / "long.raw", PROBE_NAMES, [np.array([0.0, 120e-9])] * 3)
+    loop_ngspice(tmp_path, fake_ngspice, f"cp {tmp_path / 'long.raw'} run.raw\n")
     with pytest.raises(MeasurementError, match="run A: .*no 'Transient iterations' line"):
         loop.simulate(tmp_path / "run_a", "A", [(0.0, 10)], 1.2)
 
