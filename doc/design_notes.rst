@@ -1674,6 +1674,87 @@ signoff/extra/diagnostics.toml startup`` at each corner:
   the sensor tripped with the pin still low and VBN reached only 0.37 V
   at 200 ns at fast.
 
+2.56 Solver stalls traced to NaN, and restarts from the state
+-------------------------------------------------------------
+
+Cause. Copies of the fast run A2 deck of the clean-clone CI run of
+commit 201f613 (its netlists, run by hand with ``set ngdebug``) stopped
+with "timestep too small" at 247 ns with a 400 ps step cap, at 417 ns
+with 200 ps, and at 43 ns with 400 ps on the sparse solver. Each printed
+"non-convergence, node iref is nan" ten times before the stop, and so
+did the CI's own third-setting deck (gear, 60 ps), run again: it stopped
+at 1.28482 us as in CI. The node that the stop names is a stale one. A
+copy of the 43 ns deck run under gdb with floating-point
+invalid-operation traps enabled (a preloaded library calling
+feenableexcept) trapped in the kit's compiled PSP model on a square root
+of -7.8e-9, which is 1 - 0.0903686629 / 0.0903686622: the SRH term
+of the junction model, 1 - sqrt(1 - two_psistar / (vbi - vjsrh))
+(JUNCAP2 macro definitions in the kit's Verilog-A source). two_psistar
+sits at its floor there, which takes a junction forward biased by some
+megavolts, where the smoothing function's rounding puts vjsrh past its
+limit. The node voltages that the model was given at the trap read
+-1.8e92 on the supply branch, -8e9 V on a model-internal node, -1.3e7 V
+on CKM, -4e5 V and -7.8e3 V on the level shifter of CCO_M (la, lb) and
+some -5.8e3 V in the PFD, and the instance under evaluation was the
+output NMOS of CKM. At the last accepted point that level shifter was
+mid-flip (la 0.035 to 0.458 V, lb 0.376 to 0.052 V across the last
+step, which was 370 ps). A latch that regenerates within one time step
+makes the step's Jacobian near singular, the Newton update runs off,
+and the PSP model, which has no voltage limiting, is evaluated at the
+runaway iterate. In ngspice's source, the OSDI load reads node voltages
+from the last iterate, and the transient loop does not reset them after
+a failed step, so every shorter step starts from NaN and the step falls
+to its floor. Earlier notes (2.26 and on) named the stale node.
+
+No setting removed it. At a 400 ps cap, trtol 3 stopped at 231 ns, gear
+at 389 ns and gear with trtol 1 at 594 ns; at 200 ps, trtol 1 stopped at
+739 ns after 16,183 accepted points, three times the points of the
+100 ps bench deck for the same time. 10 fF added to each level-shifter
+node of both rings (400 ps) stopped at 186 ns, so that latch is not the
+only one. The stop rate grows with the cap and is highest at fast, which
+matches latches whose regeneration time is shortest there.
+
+Restart. The whole state of a loop run lies in its node voltages (ring
+phases, SRO, lock and bias nodes; the PSP models are quasi-static), so a
+run can go on from any accepted point. A restart from 38.6 ns of the
+sparse 400 ps copy, with all its node voltages as ``.ic`` and its
+sources shifted, ran through the stop at 43.28 ns to 138.6 ns, and from
+38.6 to 43.2 ns it followed the original within 0.1 mV on VBN and VBS,
+3 mV on IIN and 70 mV on the CKM edge (a few ps at its slope). The loop
+bench now does this:
+
+- An operating-point deck at power-up lists the run's nodes; the kit
+  models' internal nodes (named with '#') and the two nodes held by
+  voltage sources are left out (429 nodes on this core).
+- Each deck saves those nodes and, if its transient ends short, writes
+  them to snapshot.raw.
+- After a stall the run goes on in a new deck from the last accepted
+  point at least 2 ns before the stop with CLK low (5.5 to 9.5 ns after
+  a rising edge), with the node voltages there as ``.ic``, the supply,
+  reference, input and clock shifted to that time and the next solver
+  setting (trapezoidal 100 ps, trapezoidal 80 ps, gear 60 ps in turn),
+  up to four restarts. The kept part of the stalled run and the new
+  one make one record, the stalled folder stays as run_x_stalled1 and
+  so on, and solver_retries counts the restarts.
+
+A copy of fast run A2 cut to 50 cycles at -FS and 10 at +FS, on a
+400 ps cap, stalled at 247 ns, went on from 239.4 ns on 100 ps and ran
+to 620 ns in 575 CPU-seconds in all, with codes of -3 and -4 at -FS and
++3 after the step.
+
+The clean-clone CI run of commit 186630c (8 cores, empty HOME) ended
+with exit 0 in 97.7 minutes. Fast A1 stopped at 1.293 us and went on
+from 1.28942 us on the 80 ps setting, and fast A2 stopped at 2.777 us
+(where the first setting of commit 201f613 had stopped too) and went on
+from 2.76941 us; no typical or slow run stopped, and their figures
+equal those of the CI run of commit 201f613 to every printed digit, so
+the added saves leave the solution alone. The fast loop rows read a gain
+error of -1.960%, tracking 1.259% FS, offset -0.42% FS (zero-input
+average -0.0282 codes), start-up 9 cycles, run S 15 cycles, no PFD
+overflow and one SRO overflow after the step (pending item
+sro_overflow). Iterations a point of the two restarted runs, 9.0 and
+11.1, count the stalled attempts' iterations at the NaN.
+
 3 Simulation rate
 =================
 

@@ -231,7 +231,8 @@ keeps each finding with its failing case, severity, fix and coverage.
      - ``make trace`` (runs outside CI), recorded in the design notes.
        The offset row at every corner.
      - Target yes, not run on the final core, whose zero-input code is
-       exactly 0 at every corner (pending item offset_trace)
+       exactly 0 at typical and slow and -0.028 at fast (pending item
+       offset_trace)
 
 4 Cases of the corner work
 ==========================
@@ -289,9 +290,11 @@ covers it.
      - The lock range of about 0.3 to 0.4% is estimated, and the dead zone
        near zero input is not measured (pending item cco_pulling)
    * - Solver stalls in long runs
-     - the loop, sro and lock benches retry a stalled run with other solver
-       settings and print solver_retries (design notes 2.26)
-     - Worked around; cause not found (pending item solver_stalls)
+     - the loop bench goes on from the node voltages before a stall; the
+       sro and lock benches retry with other settings (design notes 2.26,
+       2.56)
+     - Cause found: a runaway Newton iterate makes the PSP junction model
+       return NaN; worked around
    * - Select pulses that start in the sampler and end in another cell
      - select bench (``make select``, outside CI, design notes 2.30) and
        the loop bench's function and gain_error rows

@@ -95,17 +95,22 @@ def _read_ascii(blob, start, nvars, npoints, path):
 # Reader
 # ------------------------------------------------------------------
 
-def raw_names(path):
-    """The lower-case variable names of an ngspice raw file, of any plot."""
+def _header(path):
+    """The file's bytes, its header fields, its names and where its data start."""
     try:
         with open(path, "rb") as handle:
             blob = handle.read()
     except OSError as error:
         raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
-    fields, names, _, _ = _parse_header(blob, path)
+    fields, names, kind, start = _parse_header(blob, path)
     if len(names) != _header_int(fields, "no. variables", path):
         raise MeasurementError(f"{path}: header lists no variables")
-    return names
+    return blob, fields, names, kind, start
+
+
+def raw_names(path):
+    """The lower-case variable names of an ngspice raw file, of any plot."""
+    return _header(path)[2]
 
 
 def read_raw(path):
@@ -114,18 +119,10 @@ def read_raw(path):
     Returns the lower-case variable names and a dict of float64 arrays
     keyed by those names.
     """
-    try:
-        with open(path, "rb") as handle:
-            blob = handle.read()
-    except OSError as error:
-        raise MeasurementError(f"{path}: cannot read ({error.strerror})") from None
-
-    fields, names, kind, start = _parse_header(blob, path)
-    nvars = _header_int(fields, "no. variables", path)
+    blob, fields, names, kind, start = _header(path)
+    nvars = len(names)
     npoints = _header_int(fields, "no. points", path)
 
-    if len(names) != nvars:
-        raise MeasurementError(f"{path}: header lists no variables")
     if "complex" in fields.get("flags", "real").lower():
         raise MeasurementError(f"{path}: complex data is not supported")
     if "time" not in names:

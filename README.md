@@ -35,12 +35,12 @@ Magic from the kit's device generators and simulated extracted.
 
 ## 2 Results
 
-The tables give the figures of commit 201f613 at the three corners of
+The tables give the figures of commit 186630c at the three corners of
 the specification, from the clean-clone CI run (`.ci/run` with an empty
-HOME, 8 cores; design notes 2.55). Run A2 at fast stopped on "timestep
-too small" with each of its three solver settings, so the loop bench
-failed at fast, its column of the converter table is empty and the CI
-run failed (pending items solver_stalls and ci_time). The CCO pair and the DAC array are simulated
+HOME, 8 cores, exit 0; design notes 2.56). In that run fast runs A1 and
+A2 each stopped once on "timestep too small" and went on from their node
+voltages before the stop, as the loop bench now does (design notes
+2.56). The CCO pair and the DAC array are simulated
 extracted from their drawn layouts, and every other block from its
 schematic with junction areas and estimated wire loads. No figure comes
 from a model, which is not built yet.
@@ -51,20 +51,21 @@ supply) side by side, on KLU at the configuration's reltol of 1e-3.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| tracking error (% FS) | 1 at typical, 2 | 0.178 | 0.958 | no figure |
-| gain error (%) | +-2 | +0.079 | -1.045 | no figure |
-| offset (% FS) | +-1 | 0.00 | 0.00 | no figure |
-| -FS and +FS averages (codes, ideal -+3.3333) | | -3.3452, +3.3267 | -3.3275, +3.2695 | no figure, no figure |
-| PFD overflows after the step | 0 | 0 | 0 | no figure |
-| SRO overflows after the step | 0 | 0 | 0 | no figure |
-| start-up (cycles) | 30 | 11 | 10 | no figure |
-| start-up, reference rising, 5 pF on IREF (cycles) | 30 (project) | 11 | 11 | 15 (run S record read with the bench's code, since the bench failed at fast) |
-| power (uW), largest segment | 800 at typical | 490.6 | 421.7 | no figure |
-| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.54, 3.58 | 3.66, 3.67 | no figure, no figure |
+| tracking error (% FS) | 1 at typical, 2 | 0.178 | 0.958 | 1.259 |
+| gain error (%) | +-2 | +0.079 | -1.045 | -1.960 |
+| offset (% FS) | +-1 | 0.00 | 0.00 | -0.42 |
+| -FS and +FS averages (codes, ideal -+3.3333) | | -3.3452, +3.3267 | -3.3275, +3.2695 | -3.2866, +3.2494 |
+| PFD overflows after the step | 0 | 0 | 0 | 0 |
+| SRO overflows after the step | 0 | 0 | 0 | 1 (missed) |
+| start-up (cycles) | 30 | 11 | 10 | 9 |
+| start-up, reference rising, 5 pF on IREF (cycles) | 30 (project) | 11 | 11 | 15 |
+| power (uW), largest segment | 800 at typical | 490.6 | 421.7 | 719.7 |
+| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.54, 3.58 | 3.66, 3.67 | 3.61, 3.69 |
 | MOSFETs of the core as simulated | 1000 (project) | 1052 (missed) | | |
 
-The zero-input code is exactly 0 at every corner, because the drawn
-rings pull each other into lock (design notes 2.39). The same pull sets
+The zero-input code is exactly 0 at typical and slow, because the drawn
+rings pull each other into lock (design notes 2.39); at fast it averages
+-0.028 codes (-0.42% FS). The same pull sets
 most of the gain error at fast (design notes 2.48). A held SRO now draws
 only its tail current, which took the typical power from 752.6 to
 487.5 uW.
@@ -98,16 +99,16 @@ between IREF and ground, the values run, and the converter starts within
 the 30 cycles of the start-up row with the reference and the input
 rising with the supply and 5 pF on IREF, the one value run. The table gives the bias bench (reference
 rising with the supply, 0, 20 and 100 pF on IREF, DAC and CCO tails as
-loads) and run S of the loop bench on the circuit of design notes 2.55
-(bias schematic, DAC and CCO pair extracted), from the same CI run, which ran S for 100 cycles (now 60, with the
-same figures).
+loads) and run S of the loop bench (60 cycles) on the circuit of design
+notes 2.55 (bias schematic, DAC and CCO pair extracted), from the same
+CI run.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | VBN peak to peak over the last 1 us, largest (mV) | 1 | 0.0001 | 0.00003 | 0.0006 | bias |
 | VBN within 1 mV from the ramp, 100 pF (us) | 10 | 3.73 | 3.36 | 4.44 | bias |
 | in-phase loop gain through the input device | 0.5 | 0.006 | 0.007 | 0.006 | bias |
-| start-up, reference rising, 5 pF on IREF (cycles) | 30 | 11 | 11 | 15 (run S record, as above) | loop, run S |
+| start-up, reference rising, 5 pF on IREF (cycles) | 30 | 11 | 11 | 15 | loop, run S |
 
 The drawn blocks keep their own configurations (signoff/cco_pair.toml
 and signoff/dac.toml: SIGNOFF PASS, zero DRC errors and an LVS match, in
@@ -115,15 +116,13 @@ the same CI run). The DAC unit sigma over 40 seeds is 0.77% (dac_sigma
 row, schematic, limit 1.5%). Every figure that is
 not met is on the pending list (signoff/pending).
 
-In the CI run of commit 201f613 the loop runs A1, A2, B and S took
-1828, 2839, 1436 and 796 CPU-seconds at typical and 1592, 2452, 1399
-and 697 at slow, about 16 runs sharing the 8 cores, so slow A2 missed
-its 30 minutes. Run A2 at fast stopped on "timestep too small"
-with all three settings and run A1 at fast once, and the run failed
-after 133 minutes (pending items ci_time and solver_stalls). The last clean-clone CI
-run that finished (commit eac58d2) took 46.6 minutes and 327.6
-CPU-minutes, both printed by `.ci/run` at its end, against 45 minutes
-(aim 30) and 240 CPU-minutes. The mismatch samples of the cco bench stop
+In the CI run of commit 186630c the loop runs A1, A2, B and S took
+2041, 3194, 1602 and 523 CPU-seconds at typical, 1793, 2763, 1593 and
+459 at slow and 2358, 3672, 1790 and 589 at fast (A1 and A2 with their
+stalled parts), about 16 runs sharing the 8 cores, so slow A2 missed
+its 30 minutes. The whole run took 97.7 minutes and 718.2 CPU-minutes,
+both printed by `.ci/run` at its end, against 45 minutes (aim 30) and
+240 CPU-minutes (pending item ci_time). The mismatch samples of the cco bench stop
 after the gain points, a quarter less CPU a sample (design notes 2.47).
 
 ## 3 Use
