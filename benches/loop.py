@@ -271,11 +271,12 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
 # attempt of a run and by each restart after a stall.
 SETTINGS = [("trap", "100p"), ("trap", "80p"), ("gear", "60p")]
 
-# A stall ("timestep too small") is a Newton step that diverges while a
-# latch regenerates within one time step. The kit's PSP model has no
-# voltage limiting, so the iterate runs off to megavolts, where its
-# junction model returns NaN; ngspice starts every shorter step from
-# that NaN and the step falls to its floor (design notes 2.56). The run
+# Every stall ("timestep too small") run with ngspice's debug output was
+# NaN. In the one traced, a Newton step diverged while a latch
+# regenerated within one time step; the kit's PSP model, which has no
+# voltage limiting, was evaluated at the megavolt iterate and its
+# junction model returned NaN, and ngspice starts every shorter step
+# from that NaN, so the step falls to its floor (design notes 2.56). The run
 # then goes on from the node voltages of an accepted point before the
 # stall, which hold the whole state of the loop (ring phases, SRO, lock
 # and bias nodes): a new deck begins at that time with its sources

@@ -1678,7 +1678,8 @@ signoff/extra/diagnostics.toml startup`` at each corner:
 -------------------------------------------------------------
 
 Cause. Copies of the fast run A2 deck of the clean-clone CI run of
-commit 201f613 (its netlists, run by hand with ``set ngdebug``) stopped
+commit 201f613 (its netlists: CCO pair and DAC extracted, every other
+block schematic; run by hand with ``set ngdebug``) stopped
 with "timestep too small" at 247 ns with a 400 ps step cap, at 417 ns
 with 200 ps, and at 43 ns with 400 ps on the sparse solver. Each printed
 "non-convergence, node iref is nan" ten times before the stop, and so
@@ -1706,13 +1707,22 @@ from the last iterate, and the transient loop does not reset them after
 a failed step, so every shorter step starts from NaN and the step falls
 to its floor. Earlier notes (2.26 and on) named the stale node.
 
-No setting removed it. At a 400 ps cap, trtol 3 stopped at 231 ns, gear
+No setting removed it. On the 100 ps first-setting deck, the sparse
+solver stopped at 764 ns and xmu 0.4 at 712 ns; the copy with rshunt
+1e12 was stopped by hand, without a stall, after 2357 CPU-seconds and
+short of its end. At a 400 ps cap, trtol 3 stopped at 231 ns, gear
 at 389 ns and gear with trtol 1 at 594 ns; at 200 ps, trtol 1 stopped at
-739 ns after 16,183 accepted points, three times the points of the
-100 ps bench deck for the same time. 10 fF added to each level-shifter
+739 ns after 16,183 accepted points, 1.7 times the points a
+nanosecond of the 100 ps bench deck (35,775 points to its stop at
+2.777 us in the CI run of commit 186630c). 10 fF added to each level-shifter
 node of both rings (400 ps) stopped at 186 ns, so that latch is not the
 only one. The stop rate grows with the cap and is highest at fast, which
-matches latches whose regeneration time is shortest there.
+matches latches whose regeneration time is shortest there. The NaN was
+seen in all four stops run with ``set ngdebug``; the trap and the runaway
+iterate were read in one of them (the 43 ns copy), so the latch as the
+start of every stop is inferred, not traced stop by stop. The stops at
+2.777 us (first setting) and 2.288 us (second) of the CI run were not
+run again with ``set ngdebug``.
 
 Restart. The whole state of a loop run lies in its node voltages (ring
 phases, SRO, lock and bias nodes; the PSP models are quasi-static), so a

@@ -293,8 +293,8 @@ covers it.
      - the loop bench goes on from the node voltages before a stall; the
        sro and lock benches retry with other settings (design notes 2.26,
        2.56)
-     - Cause found: a runaway Newton iterate makes the PSP junction model
-       return NaN; worked around
+     - NaN from the PSP junction model at a runaway Newton iterate, traced
+       in one stop; loop bench worked around
    * - Select pulses that start in the sampler and end in another cell
      - select bench (``make select``, outside CI, design notes 2.30) and
        the loop bench's function and gain_error rows
