@@ -2,9 +2,14 @@
 # ------------------------------------------------------------------
 # lock.py  SRO rate lock from a supply ramp
 # ------------------------------------------------------------------
+# Three runs: CLK from the end of the supply ramp, and CLK starting
+# 100 ns and 1 us later. The first gives the block rows, counted from
+# the end of the ramp as before; the other two give the late-clock rows,
+# counted from their first clock edge.
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -13,16 +18,20 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from linco import bench_main, print_figures, run_ngspice_retry, signal  # noqa: E402
-from linco.lock import lock_figures, revolutions, worst_count  # noqa: E402
+from linco.lock import lock_figures, revolutions, start_figures, worst_count  # noqa: E402
 
 # ------------------------------------------------------------------
 # Stimulus
 # ------------------------------------------------------------------
 PERIOD      = 10e-9
 RAMP        = 20e-9
-FIRST_EDGE  = 20e-9
 CYCLES      = 100
 FINAL       = 50
+
+# first rising CLK edge of each run; a chip's clock may start well
+# after its supply
+FIRST_EDGES = {"ramp": RAMP, "clk_100ns": RAMP + 100e-9, "clk_1us": RAMP + 1e-6}
+LATE        = ("clk_100ns", "clk_1us")
 
 REPLICA_TAIL = "xlock.xnt.nsg13_lv_nmos"
 RING_TAILS   = {"p": "xsro.xsrop.xnt.nsg13_lv_nmos", "m": "xsro.xsrom.xnt.nsg13_lv_nmos"}
@@ -68,8 +77,8 @@ quit
 """
 
 
-def write_deck(folder, vdd, stop, method):
-    saves = ["v(vdd)", "v(clk)", "v(vbs)", "v(gate)"]
+def write_deck(folder, vdd, first_edge, stop, method):
+    saves = ["v(vdd)", "v(clk)", "v(vbs)", "v(gate)", "v(xlock.en)"]
     saves += [f"v(pp{k})" for k in range(4)] + [f"v(pm{k})" for k in range(4)]
     saves += [f"@n.{REPLICA_TAIL}[ids]"] + [f"@n.{tail}[ids]" for tail in RING_TAILS.values()]
     saves += [f"@n.{device}[ids]" for device in (PUMP_REFERENCE, PUMP_DOWN, PUMP_UP)]
@@ -79,7 +88,7 @@ def write_deck(folder, vdd, stop, method):
         netlist=os.environ["SIGNOFF_NETLIST"],
         ramp=f"{RAMP:.4g}",
         vdd=vdd,
-        first_edge=f"{FIRST_EDGE:.4g}",
+        first_edge=f"{first_edge:.4g}",
         saves=" ".join(saves),
         stop=f"{stop:.4g}",
         raw=folder / "run.raw",
@@ -97,9 +106,19 @@ def write_deck(folder, vdd, stop, method):
 SETTINGS = ["gear", "trap", "gear reltol=1e-4"]
 
 
-def simulate(folder, vdd, stop):
-    return run_ngspice_retry(folder, stop, lambda method: write_deck(folder, vdd, stop, method),
-                             SETTINGS)
+def simulate(folder, vdd, first_edge):
+    stop = first_edge + CYCLES * PERIOD
+    record, cpu, retried = run_ngspice_retry(
+        folder, stop, lambda method: write_deck(folder, vdd, first_edge, stop, method), SETTINGS)
+    return record, cpu, retried, stop
+
+
+def simulate_all(work, vdd):
+    """The runs side by side, one ngspice process each."""
+    with ThreadPoolExecutor(max_workers=len(FIRST_EDGES)) as pool:
+        futures = {name: pool.submit(simulate, work / f"run_{name}", vdd, first_edge)
+                   for name, first_edge in FIRST_EDGES.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def final_mean(record, name, start):
@@ -117,11 +136,37 @@ def final_peak(record, name, start):
 # Bench
 # ------------------------------------------------------------------
 
+def value_at(record, name, time):
+    return float(np.interp(time, record["time"], signal(record, name)))
+
+
+def late_figures(record, name, vdd, stop):
+    """Start figures of both rings of one late-clock run, from its first edge."""
+    first_edge = FIRST_EDGES[name]
+    t = record["time"]
+    result = {side: start_figures(t, signal(record, f"p{side}0"), vdd / 2, PERIOD,
+                                  first_edge, stop, FINAL)
+              for side in ("p", "m")}
+    window_start = stop - FINAL * PERIOD
+    printed = {
+        f"settle_cycles_{name}":     max(result[side]["settle_cycles"] for side in result),
+        f"sro_count_{name}":         worst_count(result[side]["sro_count"] for side in result),
+        f"en_before_clock_v_{name}": value_at(record, "xlock.en", first_edge - 10e-9),
+        f"vbs_first_edge_v_{name}":  value_at(record, "vbs", first_edge),
+        f"vbs_v_{name}":             final_mean(record, "vbs", window_start),
+        f"ring_tail_p_ua_{name}":    final_mean(record, RING_TAILS["p"], window_start) * 1e6,
+    }
+    ripples = [result[side]["ripple_pct"] for side in result]
+    if None not in ripples:
+        printed[f"ripple_pct_{name}"] = max(ripples)
+    return printed
+
+
 def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     work = Path(os.environ.get("SIGNOFF_DIR", "build/lock"))
-    stop = FIRST_EDGE + CYCLES * PERIOD
-    record, cpu, retried = simulate(work / "run", vdd, stop)
+    runs = simulate_all(work, vdd)
+    record, cpu, retried, stop = runs["ramp"]
 
     t = record["time"]
     half = vdd / 2
@@ -133,10 +178,14 @@ def main():
         ends, periods = revolutions(t, signal(record, f"p{side}0"), half)
         result[side] = lock_figures(ends, periods, PERIOD, ramp_done, stop, FINAL)
 
+    late = {name: late_figures(runs[name][0], name, vdd, runs[name][3]) for name in LATE}
+
     printed = {
         "settle_cycles":     max(result[side]["settle_cycles"] for side in result),
         "ripple_pct":        max(result[side]["ripple_pct"] for side in result),
         "sro_count":         worst_count(result[side]["sro_count"] for side in result),
+        "settle_cycles_late": max(late[name][f"settle_cycles_{name}"] for name in LATE),
+        "sro_count_late":    worst_count(late[name][f"sro_count_{name}"] for name in LATE),
         "settle_cycles_p":   result["p"]["settle_cycles"],
         "settle_cycles_m":   result["m"]["settle_cycles"],
         "ripple_pct_p":      result["p"]["ripple_pct"],
@@ -154,6 +203,10 @@ def main():
         "cpu_seconds":       cpu,
         "solver_retries":    retried,
     }
+    for name in LATE:
+        printed.update(late[name])
+        printed[f"cpu_seconds_{name}"] = runs[name][1]
+        printed[f"solver_retries_{name}"] = runs[name][2]
     print_figures(printed)
 
 

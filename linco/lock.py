@@ -78,6 +78,28 @@ def lock_figures(ends, periods, clock_period, t_start, t_stop, final_cycles=50,
     }
 
 
+def start_figures(t, v, threshold, clock_period, t_start, t_stop, final_cycles=50):
+    """Settling and SRO count of a ring that may not run at all.
+
+    A ring with fewer than three revolutions in the final window has not
+    locked: its settling is the whole record from t_start, in clock
+    periods, its SRO count is 8 times the rising crossings in that window
+    over final_cycles, and its ripple is None. Otherwise the figures are
+    those of lock_figures, with settling counted from t_start.
+    """
+    rises = crossings(t, v, threshold, "rise")
+    window = t_stop - final_cycles * clock_period
+    if np.count_nonzero(rises > window) <= MINIMUM_REVOLUTIONS:
+        return {
+            "settle_cycles": (t_stop - t_start) / clock_period,
+            "ripple_pct": None,
+            "sro_count": 8 * np.count_nonzero(rises > window) / final_cycles,
+            "period_s": None,
+        }
+    return lock_figures(rises[1:], np.diff(rises), clock_period, t_start, t_stop,
+                        final_cycles)
+
+
 def worst_count(counts, centre=3.7):
     """The SRO count furthest from the centre of its window."""
     counts = [float(count) for count in counts]

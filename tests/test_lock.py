@@ -13,6 +13,7 @@ from linco.lock import (
     circulating_edges,
     lock_figures,
     revolutions,
+    start_figures,
     worst_count,
 )
 
@@ -84,6 +85,36 @@ def test_ripple_of_a_limit_cycle():
     # the final window holds an odd number of revolutions, so the mean is
     # within half a nanosecond of 21.5 ns
     assert result["ripple_pct"] == pytest.approx(100 * 1.0 / 21.5, rel=0.01)
+
+
+# ------------------------------------------------------------------
+# Start with a late clock: a ring that may not run
+# ------------------------------------------------------------------
+
+def test_start_figures_of_a_dead_ring():
+    t = np.arange(0.0, 1.12e-6, 1e-11)
+    result = start_figures(t, np.zeros_like(t), 0.6, PERIOD, 120e-9, 1.12e-6)
+    assert result["settle_cycles"] == pytest.approx(100)
+    assert result["sro_count"] == 0
+    assert result["ripple_pct"] is None
+
+
+def test_start_figures_of_a_ring_that_barely_runs():
+    # a 170 ns period from 60 ns rises at 740, 910 and 1080 ns, three
+    # rises in the last 500 ns
+    t, v = square(170e-9, 1.12e-6, start=60e-9)
+    result = start_figures(t, v, 0.6, PERIOD, 120e-9, 1.12e-6)
+    assert result["settle_cycles"] == pytest.approx(100)
+    assert result["sro_count"] == pytest.approx(8 * 3 / 50)
+    assert result["ripple_pct"] is None
+
+
+def test_start_figures_of_a_running_ring_are_the_lock_figures():
+    t, v = square(21.7e-9, 1.12e-6)
+    result = start_figures(t, v, 0.6, PERIOD, 120e-9, 1.12e-6)
+    ends, periods = revolutions(t, v, 0.6)
+    assert result == lock_figures(ends, periods, PERIOD, 120e-9, 1.12e-6)
+    assert result["sro_count"] == pytest.approx(8 * 10 / 21.7, rel=1e-3)
 
 
 def test_worst_count_in_both_orders():
