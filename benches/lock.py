@@ -102,8 +102,10 @@ def write_deck(folder, vdd, first_edge, stop, method):
 # ------------------------------------------------------------------
 
 # Solver settings in the order they are tried after a stall, each the
-# text after method= on the options line
-SETTINGS = ["gear", "trap", "gear reltol=1e-4"]
+# text after method= on the options line. Trapezoidal integration comes
+# last: on the fast run from the ramp it rang on the driver node and
+# broke both rings' edges (design notes 2.57).
+SETTINGS = ["gear", "gear reltol=1e-4", "gear trtol=1", "trap"]
 
 
 def simulate(folder, vdd, first_edge):

@@ -227,22 +227,39 @@ xng2 f5bd  f5bn  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.
 * Start
 * ------------------------------------------------------------------
 * enb follows VDD up through its capacitor and en stays at VSS, so vbl
-* is held at VDD (largest current, shortest delay) until copy 5 gives
-* an armed edge. The loop then starts from the short side and cannot
-* settle on two periods.
+* is held at VDD (largest current, shortest delay) and both arm latches
+* are held disarmed until CLK first goes high, however late that is.
+* The first edge then enters a line at full current, so the loop starts
+* from the short side and cannot settle on two periods. Without a clock
+* the line is static and the two inputs of each C element differ, so
+* an arm state taken up while the supply ramps would hold a down flag
+* and drain vbl until the replica tails starve. A clock that idles high
+* lets the latch go during the ramp; that case is not simulated.
 xea  enb  en   VDD  VDD sg13_lv_pmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xeb  enb  en   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xec  en   enb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xed  en   enb  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xesa enb  f5d  esa  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xesb esa  arma VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xesc enb  f5bd esc  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xesd esc  armb VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xcen en   VSS  cap_cmim w=4u l=4u
 xceb VDD  enb  cap_cmim w=4u l=4u
 
+* release, far stronger than the 0.15u/1.0u pull-up of enb
+xes  enb  CLK  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* Arm resets. Each outpulls its C element's two 0.6u PMOS in series,
+* which both inputs low turn on while the supply ramps.
+xra  arma enb  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xrb  armb enb  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
 * start switch
 xpst vbl  en   VDD  VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* The ring tails are held off while the start latch is set, so VBS
+* rises from VSS through the filter when the clock starts, as it does
+* from a supply ramp, and meets the falling vbl in a few cycles instead
+* of trailing it down from VDD by several filter time constants. Until
+* the first CLK high it draws VDD over the filter resistor, some tens
+* of microamps.
+xsv  VBS  enb  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------
 * Charge pump and filter

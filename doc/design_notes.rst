@@ -1765,6 +1765,90 @@ overflow and one SRO overflow after the step (pending item
 sro_overflow). Iterations a point of the two restarted runs, 9.0 and
 11.1, count the stalled attempts' iterations at the NaN.
 
+
+2.57 Lock start with a late clock
+---------------------------------
+
+Fault. The lock bench now also runs the lock with CLK starting 100 ns
+and 1 us after the supply ramp, counted from the first clock edge
+(rows lock_startup_late_clock and sro_count_late_clock). On the sro_lock
+of commit d821f3a (``signoff sim signoff/linco.toml lock`` at typical,
+slow and fast) en was at VDD 10 ns before the first clock in all six
+late runs, VBS at the first edge was 0.293, 0.351 and 0.217 V (100 ns)
+and 0.135, 0.226 and 0.054 V (1 us), and no ring ran in the last 50
+cycles except at fast with 100 ns, which settled after 41.9 cycles.
+
+Cause. Hand runs that saved the start and arm nodes (CLK 100 ns late):
+every node starts at VSS, so both inputs of a C element are low early in
+the ramp and it arms (armb 1.26 V at 20 ns at typical). Without a clock
+the line is static, copy 5 equals copy 1 and the two inputs of each C
+element differ, so that arm state holds. An armed pair with its copy-5
+level high is what the release stack took for an armed edge (en rose at
+20.15 ns at typical, 24.1 ns at slow and 16.6 ns at fast, before any
+clock edge), and the same levels turn on all three switches of that
+pair's down stack, so vbl drained through the pump sink for as long as
+the clock stayed away: 0.44 V at 40 ns, 0.28 V at 110 ns and 0.175 V at
+420 ns at typical. The pump currents follow vbl, so the up flags that
+come once the clock starts carry almost no charge. With CLK from the
+ramp the line runs before vbl has drained, so the earlier runs locked;
+their release too came before the first clock edge.
+
+Attempt 1, hand runs: both arm latches held disarmed while the start
+latch is set and CLK is low. The start was never released, with or
+without the delay, because at full current copies 2 to 5 take about
+5 ns, as long as CLK stays high, and the reset disarmed each pair just
+before its copy-5 edge (copy 5 rose at 26.5 ns against a CLK fall at
+25 ns at typical).
+
+Attempt 2, lock bench at the three corners: the start latch released by
+CLK high, one 0.6u NMOS on enb in place of the two release stacks, and
+both arm latches held disarmed by an NMOS on enb each while it is set.
+vbl now waits at VDD however late the clock starts, but VBS waited there
+too and then trailed vbl down through its 20 ns filter: the slow run
+with the 100 ns delay settled in 22.4 cycles against 20 (vbl within
+25 mV of its final value in 9 cycles, VBS 0.68 V against 0.565 V after
+10). The fast run with the 1 us delay stalled on all three solver
+settings during the wait, and the fast run from the ramp, which read
+2.16% ripple on the first setting, was not run again on this circuit.
+
+Fix. As attempt 2, and an NMOS on VBS (0.3u, gate enb) holds the ring
+tails off while the start latch is set, so VBS rises from VSS through the
+filter when the clock starts, as it does from a supply ramp, and meets
+the falling vbl. Until the first clock high the filter resistor carries
+20.5, 12.8 and 36.5 uA at typical, slow and fast (hand runs, 100 ns
+delay). The block keeps 145 MOSFETs (four in, four out). A clock that
+idles high lets the latch go during the ramp as before; that case is
+not simulated.
+
+``signoff sim signoff/linco.toml lock --corner typical,slow,fast
+--samples 0`` on this circuit gave:
+
+=====================================  =========  =========  =========
+Figure                                 slow       typical    fast
+=====================================  =========  =========  =========
+settling from the ramp (cycles)        11.62      10.82      (CI)
+ripple (%)                             1.07       1.15       (CI)
+SRO count g                            3.740      3.650      (CI)
+settling, CLK 100 ns late (cycles)     4.79       10.59      11.93
+settling, CLK 1 us late (cycles)       4.79       10.62      (CI)
+SRO count g, CLK 100 ns / 1 us late    3.740,     3.653,     3.732,
+                                       3.739      3.649      (CI)
+VBS at the first edge, late (V)        0.043      0.053      0.100
+VBS, final (V)                         0.5645     0.4925     0.443
+=====================================  =========  =========  =========
+
+The fast run from the ramp stopped on gear and finished on trapezoidal
+integration, which rang on the ring driver's gate node (1.19 to 1.21 V
+from one point to the next) and broke both rings' edges near the end
+(periods of 45.4 and 18.4 ns while VBS held within 7 mV), and the fast
+run with the 1 us delay stopped too, so the bench now tries two gear
+settings before trapezoidal integration, and the cells marked (CI) come
+from the clean-clone CI run. en stayed below 1 uV until the first clock
+in every late run. The
+settling from the ramp was 13.8, 11.6 and 6.2 cycles at slow, typical
+and fast before (section 2.51), when the released latch and the held
+down flag hurried the descent; at fast it is now longer.
+
 3 Simulation rate
 =================
 

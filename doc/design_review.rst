@@ -428,3 +428,12 @@ test or run that covers it.
      - Input gate from an independent diode; start-up kick.
      - Bias bench rows, startup_ramped_reference.
      - Yes, design notes 2.55
+   * - R24
+     - CLK starting after the supply: the start latch let go in the ramp,
+       a held down flag drained vbl, and the lock stayed dead.
+     - Breaks the converter
+     - Start latch released by CLK high; arm latches and VBS held until
+       then.
+     - lock_startup_late_clock and sro_count_late_clock at every corner
+       (lock bench).
+     - Yes, design notes 2.57
