@@ -69,7 +69,7 @@ xquant clk pp0 pp1 pp2 pp3 pm0 pm1 pm2 pm3 dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3
 set num_threads=1
 set filetype=binary
 save {saves}
-tran 50p {stop} 0 100p
+tran 50p {stop} 0 {step_cap}
 write {raw}
 quit
 .endc
@@ -77,7 +77,7 @@ quit
 """
 
 
-def write_deck(folder, vdd, first_edge, stop, method):
+def write_deck(folder, vdd, first_edge, stop, setting):
     saves = ["v(vdd)", "v(clk)", "v(vbs)", "v(gate)", "v(xlock.en)"]
     saves += [f"v(pp{k})" for k in range(4)] + [f"v(pm{k})" for k in range(4)]
     saves += [f"@n.{REPLICA_TAIL}[ids]"] + [f"@n.{tail}[ids]" for tail in RING_TAILS.values()]
@@ -92,7 +92,8 @@ def write_deck(folder, vdd, first_edge, stop, method):
         saves=" ".join(saves),
         stop=f"{stop:.4g}",
         raw=folder / "run.raw",
-        method=method,
+        method=setting[0],
+        step_cap=setting[1],
     )
     (folder / "run.sp").write_text(text)
 
@@ -101,17 +102,21 @@ def write_deck(folder, vdd, first_edge, stop, method):
 # Simulation
 # ------------------------------------------------------------------
 
-# Solver settings in the order they are tried after a stall, each the
-# text after method= on the options line. Trapezoidal integration comes
-# last: on the fast run from the ramp it rang on the driver node and
-# broke both rings' edges (design notes 2.57).
-SETTINGS = ["gear", "gear reltol=1e-4", "gear trtol=1", "trap"]
+# Solver settings (integration, step cap) in the order they are tried
+# after a stall; a stalled run starts again from the beginning. On the
+# fast run from the ramp, gear stopped at 402 ns with the 100 ps cap
+# and at 281 ns with 80 ps, gear with reltol 1e-4 at 46 and 116 ns, and
+# trapezoidal integration with the 100 ps cap rang on the ring driver's
+# gate and broke both rings' edges; trapezoidal 80 and 60 ps and gear
+# 60 ps ran through (design notes 2.57).
+SETTINGS = [("gear", "100p"), ("trap", "80p"), ("gear", "60p"), ("trap", "60p")]
 
 
 def simulate(folder, vdd, first_edge):
     stop = first_edge + CYCLES * PERIOD
     record, cpu, retried = run_ngspice_retry(
-        folder, stop, lambda method: write_deck(folder, vdd, first_edge, stop, method), SETTINGS)
+        folder, stop, lambda setting: write_deck(folder, vdd, first_edge, stop, setting),
+        SETTINGS)
     return record, cpu, retried, stop
 
 

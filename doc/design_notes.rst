@@ -1837,14 +1837,26 @@ VBS at the first edge, late (V)        0.043      0.053      0.100
 VBS, final (V)                         0.5645     0.4925     0.443
 =====================================  =========  =========  =========
 
-The fast run from the ramp stopped on gear and finished on trapezoidal
-integration, which rang on the ring driver's gate node (1.19 to 1.21 V
-from one point to the next) and broke both rings' edges near the end
-(periods of 45.4 and 18.4 ns while VBS held within 7 mV), and the fast
-run with the 1 us delay stopped too, so the bench now tries two gear
-settings before trapezoidal integration, and the cells marked (CI) come
-from the clean-clone CI run. en stayed below 1 uV until the first clock
-in every late run. The
+Solver. The fast run from the ramp stopped with "timestep too small" on
+gear at 402 ns (100 ps cap; the same with maxord 3 and with trtol 1) and
+at 281 ns with an 80 ps cap, and on gear with reltol 1e-4 at 46 ns
+(100 ps) and 116 ns (80 ps); at the stop both rings' first stages were
+mid-flip together. Trapezoidal integration with the 100 ps cap ran
+through but rang on the ring driver's gate node (1.19 to 1.21 V from one
+point to the next) and broke both rings' edges near the end (periods of
+45.4 and 18.4 ns while VBS held within 7 mV), which read as 106% ripple
+and 98.7 cycles. With 80 and 60 ps caps it ran through and read 8.12 and
+12.41 cycles, 1.07 and 0.80% ripple and g 3.730 and 3.730, and gear with
+60 and 50 ps caps ran through with 8.12 cycles and 0.65 and 1.03% ripple
+(hand copies of the deck of the clean-clone CI run of commit fb3567f,
+which was stopped once it had come to that trapezoidal setting).
+Trapezoidal 80 ps also ran through the decks of that CI run that had
+stopped at typical, from the ramp (10.84 cycles, 0.88%, g 3.649) and
+with the 100 ns delay (10.59 cycles, g 3.652). The lock bench now tries
+trapezoidal 80 ps, gear 60 ps and trapezoidal 60 ps after gear 100 ps;
+a stalled run still starts again from the beginning. The cells marked
+(CI) come from the clean-clone CI run. en stayed below 1 uV until the
+first clock in every late run. The
 settling from the ramp was 13.8, 11.6 and 6.2 cycles at slow, typical
 and fast before (section 2.51), when the released latch and the held
 down flag hurried the descent; at fast it is now longer.
