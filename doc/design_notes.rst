@@ -1820,21 +1820,24 @@ delay). The block keeps 145 MOSFETs (four in, four out). A clock that
 idles high lets the latch go during the ramp as before; that case is
 not simulated.
 
-``signoff sim signoff/linco.toml lock --corner typical,slow,fast
---samples 0`` on this circuit gave:
+The lock bench of the clean-clone CI run of commit ed48ea7 (this
+circuit, with the solver settings below) gave:
 
 =====================================  =========  =========  =========
 Figure                                 slow       typical    fast
 =====================================  =========  =========  =========
-settling from the ramp (cycles)        11.62      10.82      (CI)
-ripple (%)                             1.07       1.15       (CI)
-SRO count g                            3.740      3.650      (CI)
+settling from the ramp (cycles)        11.62      10.84      8.12
+ripple (%)                             1.07       0.88       1.07
+SRO count g                            3.740      3.649      3.730
 settling, CLK 100 ns late (cycles)     4.79       10.59      11.93
-settling, CLK 1 us late (cycles)       4.79       10.62      (CI)
-SRO count g, CLK 100 ns / 1 us late    3.740,     3.653,     3.732,
-                                       3.739      3.649      (CI)
-VBS at the first edge, late (V)        0.043      0.053      0.100
-VBS, final (V)                         0.5645     0.4925     0.443
+settling, CLK 1 us late (cycles)       4.79       10.62      11.93
+SRO count g, CLK 100 ns late           3.740      3.652      3.732
+SRO count g, CLK 1 us late             3.739      3.649      3.730
+ripple, CLK 100 ns late (%)            0.65       0.92       0.83
+ripple, CLK 1 us late (%)              0.71       1.80       0.90
+VBS at the first edge, 1 us late (V)   0.043      0.053      0.100
+VBS, final, from the ramp (V)          0.5645     0.4925     0.4428
+ring tail, from the ramp (uA)          3.36       3.09       2.93
 =====================================  =========  =========  =========
 
 Solver. The fast run from the ramp stopped with "timestep too small" on
@@ -1852,14 +1855,18 @@ and 98.7 cycles. With 80 and 60 ps caps it ran through and read 8.12 and
 which was stopped once it had come to that trapezoidal setting).
 Trapezoidal 80 ps also ran through the decks of that CI run that had
 stopped at typical, from the ramp (10.84 cycles, 0.88%, g 3.649) and
-with the 100 ns delay (10.59 cycles, g 3.652). The lock bench now tries
-trapezoidal 80 ps, gear 60 ps and trapezoidal 60 ps after gear 100 ps;
-a stalled run still starts again from the beginning. The cells marked
-(CI) come from the clean-clone CI run. en stayed below 1 uV until the
-first clock in every late run. The
-settling from the ramp was 13.8, 11.6 and 6.2 cycles at slow, typical
-and fast before (section 2.51), when the released latch and the held
-down flag hurried the descent; at fast it is now longer.
+with the 100 ns delay (10.59 cycles, g 3.652), and at fast with the 1 us
+delay (11.93 cycles, g 3.730). The lock bench now tries trapezoidal
+80 ps, gear 60 ps and trapezoidal 60 ps after gear 100 ps; a stalled
+run still starts again from the beginning. In the CI run of commit
+ed48ea7 four of the nine lock runs stopped once on gear (typical from
+the ramp and 100 ns late, fast from the ramp and 1 us late) and each
+finished on trapezoidal 80 ps; the lock bench took 9035 CPU-seconds
+over the three corners. en read at most 15 uV 10 ns before the first
+clock in the late runs (fast). The settling from the ramp was 13.8,
+11.6 and 6.2 cycles at slow, typical and fast before (section 2.51),
+when the released latch and the held down flag hurried the descent; at
+fast it is now longer.
 
 3 Simulation rate
 =================

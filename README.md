@@ -85,14 +85,21 @@ bench named in each row.
 | DAC park driver phase margin (deg) | 60 | 71.4 | 77.9 | 66.4 | park |
 | PFD against the saturating machine (departures) | 0 | 0 | 0 | 0 | pfd |
 | PFD delay, CK to UP or DN (ns) | | 0.483 | 0.835 | 0.333 | pfd |
-| SRO lock settling (cycles) | 20 | 11.6 | 13.8 | 6.2 | lock |
-| SRO lock ripple | 2% | 1.40% | 0.46% | 1.00% | lock |
+| SRO lock settling (cycles) | 20 | 10.8 | 11.6 | 8.1 | lock |
+| SRO lock ripple | 2% | 0.88% | 1.07% | 1.07% | lock |
 | SRO count g | 3.45 to 3.95 | 3.65 | 3.74 | 3.73 | lock |
+| SRO lock settling from the first clock, CLK 100 ns / 1 us after the ramp (cycles) | 20 (project) | 10.6 / 10.6 | 4.8 / 4.8 | 11.9 / 11.9 | lock |
+| SRO count g, CLK 100 ns / 1 us after the ramp | 3.45 to 3.95 (project) | 3.65 / 3.65 | 3.74 / 3.74 | 3.73 / 3.73 | lock |
 | CLK to code with a metastable sample (ns) | 3 | 0.50 | 1.73 | 0.18 | quantizer |
 | SRO output skew (ns) | 0.2 | 0.083 | 0.106 | 0.074 | sro |
 | SRO gate-pulse gain (edge a pulse) | +-0.05 | 0.021 | -0.085 (missed) | -0.077 (missed) | sro |
 | circulating edges after power-up and after a hold | 1 | 1, 1 | 1, 1 | 1, 1 | restart |
 | held SRO ring current (uA) | 5 | 3.53 | 2.76 | 4.27 | restart |
+
+The lock rows come from the clean-clone CI run of commit ed48ea7, whose
+sro_lock holds vbl at VDD, VBS at VSS and both arm latches disarmed
+until CLK first goes high (design notes 2.57); every other row is from
+the run of commit 186630c named above.
 
 The bias reference input is stable and settles with 0, 20 and 100 pF
 between IREF and ground, the values run, and the converter starts within
