@@ -1868,6 +1868,13 @@ clock in the late runs (fast). The settling from the ramp was 13.8,
 when the released latch and the held down flag hurried the descent; at
 fast it is now longer.
 
+The loop bench of the same CI run changed with the new power-up: the
+fast start-up fell from 9 to 3 cycles, the fast gain error moved from
+-1.960% to -2.125% against 2% (pending item gain_error; the fast gain
+error follows the drawn pair's pull, section 2.48), the fast SRO
+overflow after the step from 1 to 0, and the slow and typical gain
+errors read -0.880% and +0.026% (-1.045% and +0.079% before).
+
 3 Simulation rate
 =================
 

@@ -45,27 +45,30 @@ extracted from their drawn layouts, and every other block from its
 schematic with junction areas and estimated wire loads. No figure comes
 from a model, which is not built yet.
 
-The converter rows come from the loop bench, runs A1 (-FS), A2 (-FS, then
+The converter rows come from the clean-clone CI run of commit ed48ea7,
+whose lock start (design notes 2.57) changed the loop's power-up: the
+fast gain error moved from -1.960% to -2.125% and misses its limit,
+and the fast SRO overflow went from 1 to 0. They come from the loop bench, runs A1 (-FS), A2 (-FS, then
 +FS), B (zero input) and S (-FS with the reference rising with the
 supply) side by side, on KLU at the configuration's reltol of 1e-3.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| tracking error (% FS) | 1 at typical, 2 | 0.178 | 0.958 | 1.259 |
-| gain error (%) | +-2 | +0.079 | -1.045 | -1.960 |
-| offset (% FS) | +-1 | 0.00 | 0.00 | -0.42 |
-| -FS and +FS averages (codes, ideal -+3.3333) | | -3.3452, +3.3267 | -3.3275, +3.2695 | -3.2866, +3.2494 |
+| tracking error (% FS) | 1 at typical, 2 | 0.291 | 0.844 | 1.408 |
+| gain error (%) | +-2 | +0.026 | -0.880 | -2.125 (missed) |
+| offset (% FS) | +-1 | 0.00 | 0.00 | -0.57 |
+| -FS and +FS averages (codes, ideal -+3.3333) | | -3.3527, +3.3157 | -3.3309, +3.2771 | -3.2855, +3.2395 |
 | PFD overflows after the step | 0 | 0 | 0 | 0 |
-| SRO overflows after the step | 0 | 0 | 0 | 1 (missed) |
-| start-up (cycles) | 30 | 11 | 10 | 9 |
+| SRO overflows after the step | 0 | 0 | 0 | 0 |
+| start-up (cycles) | 30 | 11 | 10 | 3 |
 | start-up, reference rising, 5 pF on IREF (cycles) | 30 (project) | 11 | 11 | 15 |
-| power (uW), largest segment | 800 at typical | 490.6 | 421.7 | 719.7 |
-| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.54, 3.58 | 3.66, 3.67 | 3.61, 3.69 |
+| power (uW), largest segment | 800 at typical | 490.3 | 421.6 | 719.2 |
+| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.55, 3.57 | 3.65, 3.67 | 3.62, 3.70 |
 | MOSFETs of the core as simulated | 1000 (project) | 1052 (missed) | | |
 
 The zero-input code is exactly 0 at typical and slow, because the drawn
 rings pull each other into lock (design notes 2.39); at fast it averages
--0.028 codes (-0.42% FS). The same pull sets
+-0.038 codes (-0.57% FS). The same pull sets
 most of the gain error at fast (design notes 2.48). A held SRO now draws
 only its tail current, which took the typical power from 752.6 to
 487.5 uW.
@@ -98,8 +101,8 @@ bench named in each row.
 
 The lock rows come from the clean-clone CI run of commit ed48ea7, whose
 sro_lock holds vbl at VDD, VBS at VSS and both arm latches disarmed
-until CLK first goes high (design notes 2.57); every other row is from
-the run of commit 186630c named above.
+until CLK first goes high (design notes 2.57); every other block row is
+from the run of commit 186630c named above.
 
 The bias reference input is stable and settles with 0, 20 and 100 pF
 between IREF and ground, the values run, and the converter starts within
