@@ -1873,7 +1873,11 @@ fast start-up fell from 9 to 3 cycles, the fast gain error moved from
 -1.960% to -2.125% against 2% (pending item gain_error; the fast gain
 error follows the drawn pair's pull, section 2.48), the fast SRO
 overflow after the step from 1 to 0, and the slow and typical gain
-errors read -0.880% and +0.026% (-1.045% and +0.079% before).
+errors read -0.880% and +0.026% (-1.045% and +0.079% before). That run ended SIGNOFF FAIL: on gain_error at
+fast, and because the cco bench at typical had not finished after its
+60 minutes, sharing the 8 cores with the loop runs and the lock bench's
+nine runs (cco_gain and cco_frequency gave no value at typical). The
+run took about 109 minutes of wall time.
 
 3 Simulation rate
 =================
