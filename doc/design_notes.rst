@@ -1821,7 +1821,7 @@ idles high lets the latch go during the ramp as before; that case is
 not simulated.
 
 The lock bench of the clean-clone CI run of commit ed48ea7 (this
-circuit, with the solver settings below) gave:
+circuit, schematic, with the solver settings below) gave:
 
 =====================================  =========  =========  =========
 Figure                                 slow       typical    fast

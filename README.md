@@ -99,8 +99,8 @@ bench named in each row.
 | circulating edges after power-up and after a hold | 1 | 1, 1 | 1, 1 | 1, 1 | restart |
 | held SRO ring current (uA) | 5 | 3.53 | 2.76 | 4.27 | restart |
 
-The lock rows come from the clean-clone CI run of commit ed48ea7, whose
-sro_lock holds vbl at VDD, VBS at VSS and both arm latches disarmed
+The lock rows come from the clean-clone CI run of commit ed48ea7
+(schematic), whose sro_lock holds vbl at VDD, VBS at VSS and both arm latches disarmed
 until CLK first goes high (design notes 2.57); every other block row is
 from the run of commit 186630c named above.
 
