@@ -228,7 +228,8 @@ xng2 f5bd  f5bn  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.
 * ------------------------------------------------------------------
 * enb follows VDD up through its capacitor and en stays at VSS, so vbl
 * is held at VDD (largest current, shortest delay) and both arm latches
-* are held disarmed until CLK first goes high, however late that is.
+* are held disarmed until CLK first goes high (run with the clock
+* 100 ns and 1 us after the supply ramp).
 * The first edge then enters a line at full current, so the loop starts
 * from the short side and cannot settle on two periods. Without a clock
 * the line is static and the two inputs of each C element differ, so
@@ -257,8 +258,8 @@ xpst vbl  en   VDD  VDD sg13_lv_pmos w=4.0u l=0.13u as=1.36p ad=1.36p ps=8.68u p
 * rises from VSS through the filter when the clock starts, as it does
 * from a supply ramp, and meets the falling vbl in a few cycles instead
 * of trailing it down from VDD by several filter time constants. Until
-* the first CLK high it draws VDD over the filter resistor, some tens
-* of microamps.
+* the first CLK high it draws VDD over the filter resistor, 13 to 37 uA
+* at the three corners in hand runs.
 xsv  VBS  enb  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * ------------------------------------------------------------------
