@@ -1877,7 +1877,8 @@ errors read -0.880% and +0.026% (-1.045% and +0.079% before). That run ended SIG
 fast, and because the cco bench at typical had not finished after its
 60 minutes, sharing the 8 cores with the loop runs and the lock bench's
 nine runs (cco_gain and cco_frequency gave no value at typical). The
-run took about 109 minutes of wall time.
+run took about 109 minutes of wall time. The cco bench's time-out is
+now 120 minutes; it bounds a hung run and no figure of the bench.
 
 3 Simulation rate
 =================
