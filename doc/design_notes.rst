@@ -1878,7 +1878,10 @@ fast, and because the cco bench at typical had not finished after its
 60 minutes, sharing the 8 cores with the loop runs and the lock bench's
 nine runs (cco_gain and cco_frequency gave no value at typical). The
 run took about 109 minutes of wall time. The cco bench's time-out is
-now 120 minutes; it bounds a hung run and no figure of the bench.
+now 120 minutes; it bounds a hung run and no figure of the bench. The
+clean-clone CI run of commit 966f4d6 (this circuit) ended SIGNOFF OPEN,
+exit 0, in 90.7 minutes and 429.4 CPU-minutes, with every figure of
+that run as above and the cco bench finished at every corner.
 
 3 Simulation rate
 =================
