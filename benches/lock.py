@@ -2,10 +2,12 @@
 # ------------------------------------------------------------------
 # lock.py  SRO rate lock from a supply ramp
 # ------------------------------------------------------------------
-# Three runs: CLK from the end of the supply ramp, and CLK starting
-# 100 ns and 1 us later. The first gives the block rows, counted from
-# the end of the ramp as before; the other two give the late-clock rows,
-# counted from their first clock edge.
+# Five runs: CLK from the end of the supply ramp, CLK starting 100 ns
+# and 1 us later, and CLK from a kit buffer on VDD, either running
+# through the ramp or held high from the ramp and toggling from 1 us.
+# The first gives the block rows, counted from the end of the ramp as
+# before; the late runs give the late-clock rows and the buffered runs
+# the buffered-clock rows, each counted from its first clock edge.
 
 import os
 import sys
@@ -17,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from linco import bench_main, print_figures, run_ngspice_retry, signal  # noqa: E402
+from linco import MeasurementError, bench_main, print_figures, run_ngspice_retry, signal  # noqa: E402
 from linco.lock import lock_figures, revolutions, start_figures, worst_count  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -28,10 +30,32 @@ RAMP        = 20e-9
 CYCLES      = 100
 FINAL       = 50
 
-# first rising CLK edge of each run; a chip's clock may start well
-# after its supply
-FIRST_EDGES = {"ramp": RAMP, "clk_100ns": RAMP + 100e-9, "clk_1us": RAMP + 1e-6}
+# first CLK edge of each run; a chip's clock may start well after its
+# supply, run before it is up, or idle high
+FIRST_EDGES = {"ramp": RAMP, "clk_100ns": RAMP + 100e-9, "clk_1us": RAMP + 1e-6,
+               "clk_running": 0.0, "clk_high_1us": RAMP + 1e-6}
 LATE        = ("clk_100ns", "clk_1us")
+BUFFERED    = ("clk_running", "clk_high_1us")
+
+# The bench clock is an ideal source through 50 ohm at its full swing.
+# A buffered clock comes from a kit buffer on VDD, so it follows the
+# supply up; its source has 100 ps edges and either toggles from t = 0,
+# whose first rise the ramping buffer passes at about mid-ramp, or is
+# held high and falls at its first edge.
+CLOCKS = {
+    "bench": """\
+* clock through 50 ohm, 50 ps edges
+vclk  clks 0    pulse(0 {vdd} {first_edge} 50p 50p 4.95n 10n)
+rclk  clks clk  50""",
+    "clk_running": """\
+* clock from a kit buffer on VDD, its source toggling from t = 0
+vclk  clks 0    pulse(0 {vdd} {first_edge} 100p 100p 4.9n 10n)
+xckb  clk  clks vdd 0 sg13g2_buf_4""",
+    "clk_high_1us": """\
+* clock from a kit buffer on VDD, its source high from t = 0 until its first edge
+vclk  clks 0    pulse({vdd} 0 {first_edge} 100p 100p 4.9n 10n)
+xckb  clk  clks vdd 0 sg13g2_buf_4""",
+}
 
 REPLICA_TAIL = "xlock.xnt.nsg13_lv_nmos"
 RING_TAILS   = {"p": "xsro.xsrop.xnt.nsg13_lv_nmos", "m": "xsro.xsrom.xnt.nsg13_lv_nmos"}
@@ -45,13 +69,11 @@ DECK = """\
 * lock run
 .include {header}
 .include {netlist}
-
+{cells}
 * supply ramp, no initial conditions
 vdd   vdd  0 pwl(0 0 {ramp} {vdd})
 
-* clock through 50 ohm, 50 ps edges
-vclk  clks 0    pulse(0 {vdd} {first_edge} 50p 50p 4.95n 10n)
-rclk  clks clk  50
+{clock}
 
 xlock clk vbs vdd 0 sro_lock
 
@@ -77,7 +99,18 @@ quit
 """
 
 
-def write_deck(folder, vdd, first_edge, stop, setting):
+def kit_cells():
+    """The kit's standard-cell netlist, for the clock buffer."""
+    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" \
+        / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise MeasurementError(f"no kit standard-cell netlist at {path}")
+    return path
+
+
+def write_deck(folder, name, vdd, stop, setting):
+    first_edge = FIRST_EDGES[name]
+    clock = CLOCKS.get(name, CLOCKS["bench"])
     saves = ["v(vdd)", "v(clk)", "v(vbs)", "v(gate)", "v(xlock.en)"]
     saves += [f"v(pp{k})" for k in range(4)] + [f"v(pm{k})" for k in range(4)]
     saves += [f"@n.{REPLICA_TAIL}[ids]"] + [f"@n.{tail}[ids]" for tail in RING_TAILS.values()]
@@ -86,9 +119,10 @@ def write_deck(folder, vdd, first_edge, stop, setting):
     text = DECK.format(
         header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"],
+        cells=f".include {kit_cells()}\n" if name in CLOCKS else "",
+        clock=clock.format(vdd=vdd, first_edge=f"{first_edge:.4g}"),
         ramp=f"{RAMP:.4g}",
         vdd=vdd,
-        first_edge=f"{first_edge:.4g}",
         saves=" ".join(saves),
         stop=f"{stop:.4g}",
         raw=folder / "run.raw",
@@ -108,23 +142,27 @@ def write_deck(folder, vdd, first_edge, stop, setting):
 # and at 281 ns with 80 ps, gear with reltol 1e-4 at 46 and 116 ns, and
 # trapezoidal integration with the 100 ps cap rang on the ring driver's
 # gate and broke both rings' edges; trapezoidal 80 and 60 ps and gear
-# 60 ps ran through (design notes 2.57).
-SETTINGS = [("gear", "100p"), ("trap", "80p"), ("gear", "60p"), ("trap", "60p")]
+# 60 ps ran through (design notes 2.57). On the fast run with the clock
+# running through the ramp, gear with the 100 ps cap ran through but
+# broke both rings' edges after 780 ns while VBS held, and gear 60 ps
+# did not; the buffered runs stopped on "timestep too small" at the
+# clock buffer's inner node at typical and fast, the fast run idling
+# high on three settings (design notes 2.58).
+SETTINGS = [("gear", "60p"), ("trap", "80p"), ("trap", "60p"), ("gear", "50p"), ("trap", "50p")]
 
 
-def simulate(folder, vdd, first_edge):
-    stop = first_edge + CYCLES * PERIOD
+def simulate(folder, vdd, name):
+    stop = FIRST_EDGES[name] + CYCLES * PERIOD
     record, cpu, retried = run_ngspice_retry(
-        folder, stop, lambda setting: write_deck(folder, vdd, first_edge, stop, setting),
-        SETTINGS)
+        folder, stop, lambda setting: write_deck(folder, name, vdd, stop, setting), SETTINGS)
     return record, cpu, retried, stop
 
 
 def simulate_all(work, vdd):
     """The runs side by side, one ngspice process each."""
     with ThreadPoolExecutor(max_workers=len(FIRST_EDGES)) as pool:
-        futures = {name: pool.submit(simulate, work / f"run_{name}", vdd, first_edge)
-                   for name, first_edge in FIRST_EDGES.items()}
+        futures = {name: pool.submit(simulate, work / f"run_{name}", vdd, name)
+                   for name in FIRST_EDGES}
         return {name: future.result() for name, future in futures.items()}
 
 
@@ -147,8 +185,19 @@ def value_at(record, name, time):
     return float(np.interp(time, record["time"], signal(record, name)))
 
 
+def release_time(record, vdd):
+    """When the start latch lets go: en first above half the supply, or
+    the end of the run where it never does."""
+    t = record["time"]
+    above = np.nonzero(signal(record, "xlock.en") > vdd / 2)[0]
+    if not len(above):
+        print("the start latch never lets go (en stays low)", file=sys.stderr)
+        return float(t[-1])
+    return float(t[above[0]])
+
+
 def late_figures(record, name, vdd, stop):
-    """Start figures of both rings of one late-clock run, from its first edge."""
+    """Start figures of both rings of one late or buffered run, from its first edge."""
     first_edge = FIRST_EDGES[name]
     t = record["time"]
     result = {side: start_figures(t, signal(record, f"p{side}0"), vdd / 2, PERIOD,
@@ -158,11 +207,13 @@ def late_figures(record, name, vdd, stop):
     printed = {
         f"settle_cycles_{name}":     max(result[side]["settle_cycles"] for side in result),
         f"sro_count_{name}":         worst_count(result[side]["sro_count"] for side in result),
-        f"en_before_clock_v_{name}": value_at(record, "xlock.en", first_edge - 10e-9),
+        f"release_ns_{name}":        release_time(record, vdd) * 1e9,
         f"vbs_first_edge_v_{name}":  value_at(record, "vbs", first_edge),
         f"vbs_v_{name}":             final_mean(record, "vbs", window_start),
         f"ring_tail_p_ua_{name}":    final_mean(record, RING_TAILS["p"], window_start) * 1e6,
     }
+    if first_edge >= 10e-9:
+        printed[f"en_before_clock_v_{name}"] = value_at(record, "xlock.en", first_edge - 10e-9)
     ripples = [result[side]["ripple_pct"] for side in result]
     if None not in ripples:
         printed[f"ripple_pct_{name}"] = max(ripples)
@@ -185,7 +236,8 @@ def main():
         ends, periods = revolutions(t, signal(record, f"p{side}0"), half)
         result[side] = lock_figures(ends, periods, PERIOD, ramp_done, stop, FINAL)
 
-    late = {name: late_figures(runs[name][0], name, vdd, runs[name][3]) for name in LATE}
+    late = {name: late_figures(runs[name][0], name, vdd, runs[name][3])
+            for name in LATE + BUFFERED}
 
     printed = {
         "settle_cycles":     max(result[side]["settle_cycles"] for side in result),
@@ -193,6 +245,8 @@ def main():
         "sro_count":         worst_count(result[side]["sro_count"] for side in result),
         "settle_cycles_late": max(late[name][f"settle_cycles_{name}"] for name in LATE),
         "sro_count_late":    worst_count(late[name][f"sro_count_{name}"] for name in LATE),
+        "settle_cycles_buffered": max(late[name][f"settle_cycles_{name}"] for name in BUFFERED),
+        "sro_count_buffered": worst_count(late[name][f"sro_count_{name}"] for name in BUFFERED),
         "settle_cycles_p":   result["p"]["settle_cycles"],
         "settle_cycles_m":   result["m"]["settle_cycles"],
         "ripple_pct_p":      result["p"]["ripple_pct"],
@@ -210,7 +264,7 @@ def main():
         "cpu_seconds":       cpu,
         "solver_retries":    retried,
     }
-    for name in LATE:
+    for name in LATE + BUFFERED:
         printed.update(late[name])
         printed[f"cpu_seconds_{name}"] = runs[name][1]
         printed[f"solver_retries_{name}"] = runs[name][2]

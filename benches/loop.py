@@ -64,7 +64,7 @@ DECK = """\
 .include {header}
 .include {netlist}
 .include {core}
-
+{cells}
 * supply ramp, no initial conditions
 vdd   vdd  0 pwl({supply})
 
@@ -75,9 +75,7 @@ iin   0    iin  pwl({input})
 rin   iin  0    10meg
 cin   iin  0    100f
 
-* clock through 50 ohm, 50 ps edges
-vclk  clks 0    pulse(0 {vdd} {clock_delay} 50p 50p 4.95n 10n)
-rclk  clks clk  50
+{clock}
 
 xcore iin iref clk dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3 vdd 0 linco_core
 
@@ -130,6 +128,32 @@ cpin  iref 0    {pin_pf}p""",
 }
 PIN_PF = 5
 
+# Clocks. The bench clock's first rising edge comes 5 ns after the
+# supply ramp. The running clock's source toggles from t = 0 and reaches
+# CLK through a kit buffer on VDD, so its first edges fall in the ramp,
+# as a clock that runs before the chip's supply is up.
+CLOCKS = {
+    "bench": """\
+* clock through 50 ohm, 50 ps edges
+vclk  clks 0    pulse(0 {vdd} {delay} 50p 50p 4.95n 10n)
+rclk  clks clk  50""",
+    "running": """\
+* clock from a kit buffer on VDD, its source toggling from t = 0 with 100 ps edges
+vclk  clks 0    pulse(0 {vdd} {delay} 100p 100p 4.9n 10n)
+xckb  clk  clks vdd 0 sg13g2_buf_4""",
+}
+CLOCK_FIRST = {"bench": FIRST_EDGE - 5e-9, "running": 0.0}
+
+
+def kit_cells():
+    """The kit's standard-cell netlist, for the clock buffer."""
+    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" \
+        / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise MeasurementError(f"no kit standard-cell netlist at {path}")
+    return path
+
+
 # Sparse-matrix solvers: KLU for the transients, the default one for a
 # comparison profile. KLU is never used in a .noise deck.
 SOLVERS = {"klu": " klu", "sparse": ""}
@@ -170,9 +194,8 @@ def shifted_points(points, start):
     return [(0.0, float(np.interp(start, times, values)))] + later
 
 
-def next_clock_edge(start):
+def next_clock_edge(start, first=FIRST_EDGE - 5e-9):
     """Time of the first rising CLK edge at or after start."""
-    first = FIRST_EDGE - 5e-9
     if start <= first:
         return first
     return first + np.ceil((start - first) / PERIOD - 1e-9) * PERIOD
@@ -203,24 +226,25 @@ def core_file(folder, variant):
 
 
 def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p"),
-               solver="klu", ramped=False, state=(), start=None, node_list=False):
+               solver="klu", ramped=False, state=(), start=None, node_list=False,
+               clock="bench"):
     """The deck of one run, in folder/run.sp. Returns the run's stop time.
 
     state names the nodes that are saved for a restart. start, if
     given, is (time, node voltages): the deck then begins at that time
     of the run, with its sources shifted and those voltages as initial
     conditions. node_list writes the operating-point deck that names
-    the nodes instead.
+    the nodes instead. clock is a key of CLOCKS.
     """
     points, stop = input_points(segments, ramped)
     supply = [(0.0, 0.0), (RAMP, vdd)]
     rising = [(0.0, 0.0), (RAMP, 10e-6)]
-    clock_delay, begin, initial = FIRST_EDGE - 5e-9, 0.0, ""
+    clock_delay, begin, initial = CLOCK_FIRST[clock], 0.0, ""
     if start is not None:
         begin, voltages = start
         points, supply, rising = (shifted_points(wave, begin)
                                   for wave in (points, supply, rising))
-        clock_delay = next_clock_edge(begin) - begin
+        clock_delay = next_clock_edge(begin, CLOCK_FIRST[clock]) - begin
         initial = "\n* the state of the run at {:.6g} s, where this deck begins\n{}\n".format(
             begin, "\n".join(f".ic v({node})={value:.12g}" for node, value in voltages.items()))
     reference = REFERENCES["ramped" if ramped else "early"].format(
@@ -249,11 +273,12 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
         header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"],
         core=core_file(folder, variant),
+        cells=f".include {kit_cells()}\n" if clock == "running" else "",
+        clock=CLOCKS[clock].format(vdd=vdd, delay=f"{clock_delay:.10g}"),
         supply=f"0 0 {RAMP:.4g} {vdd}" if start is None else pwl_text(supply),
         vdd=vdd,
         reference=reference,
         input=pwl_text(points),
-        clock_delay=f"{clock_delay:.10g}",
         method=setting[0],
         solver=SOLVERS[solver],
         initial=initial,
@@ -287,7 +312,7 @@ RESTARTS       = 4
 HELD_NODES     = {"vdd", "clks"}     # nodes that the deck's voltage sources hold
 
 
-def state_nodes(folder, name, segments, vdd, variant, solver, ramped):
+def state_nodes(folder, name, segments, vdd, variant, solver, ramped, clock="bench"):
     """Every node of the run's deck that carries state.
 
     Read from the file of an operating point at power-up; the kit
@@ -296,7 +321,7 @@ def state_nodes(folder, name, segments, vdd, variant, solver, ramped):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_deck(folder, name, segments, vdd, variant, solver=solver, ramped=ramped,
-               node_list=True)
+               node_list=True, clock=clock)
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
@@ -311,7 +336,7 @@ def state_nodes(folder, name, segments, vdd, variant, solver, ramped):
     return nodes
 
 
-def restart_state(folder, begin, state):
+def restart_state(folder, begin, state, first=FIRST_EDGE - 5e-9):
     """The part of a stalled run to keep, and the state to go on from.
 
     Returns the kept record (time from the run's own start), the time of
@@ -326,8 +351,8 @@ def restart_state(folder, begin, state):
     if len(t) != len(probes["time"]) or np.any(t != probes["time"]):
         raise MeasurementError("the snapshot and the run file hold different points")
     absolute = t + begin
-    phase = (absolute - (FIRST_EDGE - 5e-9)) % PERIOD
-    quiet = ((phase > CLOCK_LOW[0]) & (phase < CLOCK_LOW[1])) | (absolute < FIRST_EDGE - 5e-9)
+    phase = (absolute - first) % PERIOD
+    quiet = ((phase > CLOCK_LOW[0]) & (phase < CLOCK_LOW[1])) | (absolute < first)
     usable = np.nonzero((t > 0) & (t <= t[-1] - RESTART_MARGIN) & quiet)[0]
     if not len(usable):
         raise MeasurementError(f"no point with CLK low at least {RESTART_MARGIN:.0e} s "
@@ -365,7 +390,8 @@ def summed_statistics(parts):
     return total
 
 
-def simulate(folder, name, segments, vdd, variant=None, solver="klu", ramped=False):
+def simulate(folder, name, segments, vdd, variant=None, solver="klu", ramped=False,
+             clock="bench"):
     """One run, taken up again after each solver stall.
 
     Returns the record, the CPU seconds of every attempt, the stop time,
@@ -377,12 +403,12 @@ def simulate(folder, name, segments, vdd, variant=None, solver="klu", ramped=Fal
     pieces, statistics, cpu, begin, start, restarts = [], [], 0.0, 0.0, None, 0
     try:
         state = state_nodes(folder.with_name(folder.name + "_nodes"), name, segments, vdd,
-                            variant, solver, ramped)
+                            variant, solver, ramped, clock)
         while True:
             folder.mkdir(parents=True, exist_ok=True)
             setting = SETTINGS[restarts % len(SETTINGS)]
             write_deck(folder, name, segments, vdd, variant, setting, solver, ramped,
-                       state, start)
+                       state, start, clock=clock)
             try:
                 record, spent = run_ngspice(folder, stop - begin)
             except MeasurementError as error:
@@ -390,7 +416,7 @@ def simulate(folder, name, segments, vdd, variant=None, solver="klu", ramped=Fal
                 if not stalled_run(folder, error) or restarts == RESTARTS:
                     raise MeasurementError(str(error), cpu) from None
                 statistics.append(solver_statistics(folder / "ngspice.log"))
-                kept, taken, voltages = restart_state(folder, begin, state)
+                kept, taken, voltages = restart_state(folder, begin, state, CLOCK_FIRST[clock])
                 pieces.append((begin, kept))
                 begin += taken
                 start = (begin, voltages)
@@ -531,14 +557,15 @@ def run_segments(segments):
     return bounds
 
 
-def run_all(work, runs, vdd, variants=None, solvers=None, ramped=()):
+def run_all(work, runs, vdd, variants=None, solvers=None, ramped=(), running=()):
     """Simulate the runs side by side, one ngspice process each."""
     variants = variants or {}
     solvers = solvers or {}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = {name: pool.submit(simulate, work / f"run_{name.lower()}", name,
                                      segments, vdd, variants.get(name),
-                                     solvers.get(name, "klu"), name in ramped)
+                                     solvers.get(name, "klu"), name in ramped,
+                                     "running" if name in running else "bench")
                    for name, segments in runs.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -562,8 +589,8 @@ def solver_figures(results):
 # Bench
 # ------------------------------------------------------------------
 
-def ramped_startup(record, vdd, segments):
-    """Start-up figures of run S, whose reference rises with the supply.
+def ramped_startup(record, vdd, segments, prefix="startup_ramped"):
+    """Start-up figures of run S or SC, whose reference rises with the supply.
 
     A run that never settles reports its whole length, which fails the
     row, and so does one whose converter never starts.
@@ -575,43 +602,46 @@ def ramped_startup(record, vdd, segments):
     try:
         cycles, settled = startup_cycles(codes, segments[0][0] / LSB), 1
     except MeasurementError as error:
-        print(f"run S start-up: {error}", file=sys.stderr)
+        print(f"{prefix}: {error}", file=sys.stderr)
         cycles, settled = len(codes), 0
     nonzero = np.nonzero(codes)[0]
     printed = {
-        "startup_ramped_cycles":      cycles,
-        "startup_ramped_settled":     settled,
-        "startup_ramped_first_code":  int(nonzero[0]) if len(nonzero) else len(codes),
+        f"{prefix}_cycles":      cycles,
+        f"{prefix}_settled":     settled,
+        f"{prefix}_first_code":  int(nonzero[0]) if len(nonzero) else len(codes),
     }
     # bias and lock nodes within 2% of their final swing from power-up
     for node in ["iref"] + BIAS_NODES:
         trace = signal(record, node if node == "iref" else f"xcore.{node}")
         final = float(np.mean(trace[t >= t[-1] - 20 * PERIOD]))
         away = np.nonzero(np.abs(trace - final) > 0.02 * vdd)[0]
-        printed[f"startup_ramped_{node}_ns"] = float(t[away[-1]]) * 1e9 if len(away) else 0.0
-        printed[f"startup_ramped_{node}_v"] = final
+        printed[f"{prefix}_{node}_ns"] = float(t[away[-1]]) * 1e9 if len(away) else 0.0
+        printed[f"{prefix}_{node}_v"] = final
     return printed
 
 
 def startup_only(args, vdd, work):
-    """Run S alone, for work on the start-up."""
-    runs = {"S": [(-FULL_SCALE, args.startup_cycles)]}
-    results = run_all(work, runs, vdd, ramped=("S",))
+    """Runs S and SC alone, for work on the start-up."""
+    runs = {"S": [(-FULL_SCALE, args.startup_cycles)], "SC": [(-FULL_SCALE, args.startup_cycles)]}
+    results = run_all(work, runs, vdd, ramped=("S", "SC"), running=("SC",))
     printed = ramped_startup(results["S"][0], vdd, runs["S"])
+    printed.update(ramped_startup(results["SC"][0], vdd, runs["SC"], "startup_running"))
     printed.update(solver_figures(results))
     return printed
 
 
 def converter(args, vdd, work):
-    """Runs A1, A2, B and S and the converter figures."""
+    """Runs A1, A2, B, S and SC and the converter figures."""
     runs = {
         "A1": [(-FULL_SCALE, args.negative_cycles)],
         "A2": [(-FULL_SCALE, args.lead_cycles), (FULL_SCALE, args.positive_cycles)],
         "B":  [(0.0, args.zero_cycles)],
         "S":  [(-FULL_SCALE, args.startup_cycles)],
+        "SC": [(-FULL_SCALE, args.startup_cycles)],
     }
-    results = run_all(work, runs, vdd, ramped=("S",))
+    results = run_all(work, runs, vdd, ramped=("S", "SC"), running=("SC",))
     startup_run = runs.pop("S")
+    running_run = runs.pop("SC")
     half = vdd / 2
     ramp_done = 0.9 * RAMP
 
@@ -708,6 +738,7 @@ def converter(args, vdd, work):
         "clk_to_code_max_ns":      max(delay[1] for delay in delays) * 1e9,
     }
     printed.update(ramped_startup(results["S"][0], vdd, startup_run))
+    printed.update(ramped_startup(results["SC"][0], vdd, running_run, "startup_running"))
     printed.update(solver_figures(results))
     printed.update(device_figures())
     return printed
@@ -791,7 +822,8 @@ def main():
     parser.add_argument("--zero-cycles", type=int, default=230)
     parser.add_argument("--startup-cycles", type=int, default=60)
     parser.add_argument("--startup-only", action="store_true",
-                        help="only run S, the start-up with the reference rising with the supply")
+                        help="only runs S and SC, the start-up with the reference rising "
+                             "with the supply, SC with the clock running through the ramp")
     parser.add_argument("--trace", action="store_true",
                         help="zero-input runs of the core and its offset-tracing variants")
     parser.add_argument("--overload", action="store_true",

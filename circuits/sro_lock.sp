@@ -228,14 +228,19 @@ xng2 f5bd  f5bn  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.
 * ------------------------------------------------------------------
 * enb follows VDD up through its capacitor and en stays at VSS, so vbl
 * is held at VDD (largest current, shortest delay) and both arm latches
-* are held disarmed until CLK first goes high (run with the clock
-* 100 ns and 1 us after the supply ramp).
-* The first edge then enters a line at full current, so the loop starts
-* from the short side and cannot settle on two periods. Without a clock
-* the line is static and the two inputs of each C element differ, so
-* an arm state taken up while the supply ramps would hold a down flag
-* and drain vbl until the replica tails starve. A clock that idles high
-* lets the latch go during the ramp; that case is not simulated.
+* are held disarmed until the start lets go. The first edge then enters
+* a line at full current, so the loop starts from the short side and
+* cannot settle on two periods. Without a clock the line is static and
+* the two inputs of each C element differ, so an arm state taken up
+* while the supply ramps would hold a down flag and drain vbl until the
+* replica tails starve; with vbl starved the line stops and gives no
+* flag, so the lock cannot come back. The start therefore lets go only
+* at a rising CLK edge after vbl has come up: the prime latch below is
+* set by CLK low with vbl high, and the start latch by CLK high with the
+* prime latch set. A clock that runs while the supply ramps, or idles
+* high or low, lets go at its first rising edge after that (runs with
+* the clock running from t = 0, idling low for 100 ns and 1 us, and
+* idling high for 1 us).
 xea  enb  en   VDD  VDD sg13_lv_pmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xeb  enb  en   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xec  en   enb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -243,8 +248,28 @@ xed  en   enb  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28
 xcen en   VSS  cap_cmim w=4u l=4u
 xceb VDD  enb  cap_cmim w=4u l=4u
 
-* release, far stronger than the 0.15u/1.0u pull-up of enb
-xes  enb  CLK  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* release, CLK high with the prime latch set, far stronger than the
+* 0.15u/1.0u pull-up of enb
+xes  enb  CLK  esx  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xep  esx  pr   VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* Prime latch, a copy of the start latch: pr powers up low with its
+* capacitor and prb follows VDD.
+xqa  prb  pr   VDD  VDD sg13_lv_pmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xqb  prb  pr   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xqc  pr   prb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xqd  pr   prb  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xcpr pr   VSS  cap_cmim w=4u l=4u
+xcpb VDD  prb  cap_cmim w=4u l=4u
+
+* Prime, CLK low (ckb high) with vbl high. With the capacitor of prb
+* pulling it up with VDD, the stack set the latch only once vbl was near
+* VDD: with the clock running from t = 0 at 17.4, 20.6 and 16.2 ns
+* (typical, slow, fast; vbl 0.96, 1.03 and 1.01 V, hand runs), and the
+* start let go at the next rising edge, at 20.9, 22.3 and 20.7 ns. Once
+* set, both devices sit at VSS and do not kick vbl.
+xqp  prb  ckb  qx   VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xqv  qx   vbl  VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * Arm resets. Each outpulls its C element's two 0.6u PMOS in series,
 * which both inputs low turn on while the supply ramps.

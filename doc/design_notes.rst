@@ -1883,6 +1883,89 @@ clean-clone CI run of commit 966f4d6 (this circuit) ended SIGNOFF OPEN,
 exit 0, in 90.7 minutes and 429.4 CPU-minutes, with every figure of
 that run as above and the cco bench finished at every corner.
 
+2.58 Lock start with a clock that runs through the supply ramp
+--------------------------------------------------------------
+
+Fault. The lock bench now also runs the lock with CLK from a kit buffer
+(sg13g2_buf_4) on VDD, its source with 100 ps edges either toggling
+from t = 0, so that the buffer passes its first rise at about mid-ramp,
+or held high from the ramp and falling first 1 us after it (rows
+lock_startup_buffered_clock and sro_count_buffered_clock, counted from
+the first source edge), and the loop bench runs SC, run S with that
+running clock (row startup_running_clock). On the sro_lock of design
+notes 2.57 (lock bench runs by hand, the bench's own run and figure
+functions on one run at a time, schematic), the running clock left the
+lock dead at typical (VBS 0.200 V, g 0, the run's 100 cycles) and slow
+(VBS 0.119 V) and locked at fast (13.76 cycles, g 3.731); the clock
+idling high left it dead at all three corners (VBS 0.102, 0.121 and
+0.049 V). The start latch let go at 13.7, 16.2 and 12.0 ns (running)
+and 13.2, 16.2 and 10.6 ns (idling high) at typical, slow and fast,
+inside the 20 ns ramp. Run SC (``benches/loop.py --startup-only`` by
+hand) never settled at typical and slow (60 cycles, VBS 0.200 and
+0.120 V) and settled in 15 cycles at fast; run S took 11, 11 and 15.
+
+Cause. A hand run at typical with the running clock that saved the
+start, arm and line nodes: the buffer's first full rise came at
+10.3 ns with VDD at 0.6 V, and en rose from 12 to 14 ns. The start
+switch, a PMOS with its gate at VSS, had brought vbl only to 0.056 V
+by 10 ns and 0.25 V by 12.5 ns, because its gate drive is VDD itself.
+Released there, vbl stayed at 0.26 V and sagged to 0.200 V: the replica
+tails starved, copy 1 barely switched (p1 between 1.17 and 1.20 V),
+copy 5 stayed high, and both arm latches stayed disarmed, so no flag
+came and nothing charged vbl again. A lock whose vbl is below its
+working range has no way back; the start latch is all that keeps it out
+of that state, and a CLK high during the ramp let it go early. The
+idling-high runs were not traced node by node.
+
+Fix. The start lets go only at a rising CLK edge after vbl has come
+up. A prime latch, a copy of the start latch (four MOSFETs and two
+4 um capacitors), powers up unset and is set by CLK low (ckb) with vbl
+high through a two-NMOS stack; the release stack of the start latch
+gets a second NMOS, gated by the prime latch. A clock idling high
+cannot prime it, a clock in the ramp primes it only once vbl is near
+VDD, and the first rising edge after that lets the start go. With the
+clock running from t = 0 the prime latch set at 17.4, 20.6 and 16.2 ns
+(vbl 0.96, 1.03 and 1.01 V) and the start let go at 20.9, 22.3 and
+20.7 ns at typical, slow and fast (hand decks). The block has 152
+MOSFETs against 145.
+
+Runs of this circuit (schematic), each counted from its first source
+edge:
+
+=============================================  =============  =============  =============
+Run                                            slow           typical        fast
+=============================================  =============  =============  =============
+running clock: settling (cycles), g            11.12, 3.733   12.60, 3.659   16.40, 3.731
+idling high, 1 us: settling (cycles), g        7.64, 3.732    11.25, 3.659   14.71, 3.732
+first source edge at 10 ns: settling, g        10.15, 3.733   11.61, 3.656   15.40, 3.731
+idling high, 100 ns: settling, g               9.85, 3.733    11.25, 3.656   10.40, 3.732
+run SC, start-up (cycles)                      11             11             15
+run S, start-up (cycles)                       11             11             15
+=============================================  =============  =============  =============
+
+The slow runs with the clock running and idling high for 1 us and the
+fast running-clock run are hand decks of the same circuit and clock
+(the fast one with gear and a 60 ps cap); the other lock runs are lock
+bench runs by hand as above; the start-up rows are ``benches/loop.py
+--startup-only`` by hand. With VDD ramped in 2 us and the clock running from t = 0
+(typical, lock bench run by hand, 300 cycles) the start let go at
+1.000 us, with VDD at 0.60 V, and the lock followed the rest of the
+ramp and ran at g 3.647 with 1.04% ripple in its last 50 cycles; the
+2 us ramp is run at typical only.
+
+Solver. On the fast running-clock deck, gear with the 100 ps cap ran
+through but broke both rings' edges after 780 ns while VBS held at
+0.443 V (periods of 27 to 40 ns, read as 98.1 cycles and 94.5% ripple);
+gear with a 60 ps cap ran through with 16.40 cycles and 1.11%. The
+buffered decks stopped on "timestep too small" at the buffer's inner
+node (xckb.net1): once at typical (first source edge at 10 ns, and
+idling high 100 ns), once on the old circuit at fast, and three times
+on the fast run idling high, which finished on trapezoidal 60 ps; a
+50 ohm source resistance did not stop it (two hand decks). The lock
+bench now tries gear 60 ps, trapezoidal 80 ps, trapezoidal 60 ps, gear
+50 ps and trapezoidal 50 ps, and its time-out is 200 minutes for its
+five runs.
+
 3 Simulation rate
 =================
 

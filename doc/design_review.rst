@@ -432,8 +432,15 @@ test or run that covers it.
      - CLK starting after the supply: the start latch let go in the ramp,
        a held down flag drained vbl, and the lock stayed dead.
      - Breaks the converter
-     - Start latch released by CLK high; arm latches and VBS held until
-       then.
+     - Start latch released at a rising CLK edge (R25); arm latches and
+       VBS held until then.
      - lock_startup_late_clock and sro_count_late_clock at every corner
        (lock bench).
      - Yes, design notes 2.57
+   * - R25
+     - CLK running or idling high in the ramp released the start before
+       vbl rose; the lock stayed dead.
+     - Breaks the converter
+     - Prime latch gates the release: CLK low with vbl high.
+     - Buffered-clock lock rows; startup_running_clock.
+     - Yes, design notes 2.58

@@ -187,3 +187,45 @@ def test_replica_cells_equal_the_ring_cells(name):
     ring = device_lines(ROOT / "circuits" / "sro_pair.sp", f"sro_{name}")
     replica = device_lines(ROOT / "circuits" / "sro_lock.sp", f"lock_{name}")
     assert ring == replica
+
+
+# ------------------------------------------------------------------
+# Lock bench decks
+# ------------------------------------------------------------------
+
+@pytest.fixture
+def lock_bench(tmp_path, monkeypatch):
+    import lock
+    for name in ("header", "cells"):
+        (tmp_path / f"{name}.spice").write_text(f"* {name}\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    cells = tmp_path / "kit" / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    cells.mkdir(parents=True)
+    (cells / "sg13g2_stdcell.spice").write_text("* kit cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    return lock
+
+
+def test_lock_deck_of_a_running_clock(tmp_path, lock_bench):
+    lock_bench.write_deck(tmp_path, "clk_running", 1.2, 1e-6, ("gear", "100p"))
+    deck = (tmp_path / "run.sp").read_text()
+    assert "sg13g2_stdcell.spice" in deck
+    assert "vclk  clks 0    pulse(0 1.2 0 100p 100p 4.9n 10n)" in deck
+    assert "xckb  clk  clks vdd 0 sg13g2_buf_4" in deck
+
+
+def test_lock_deck_of_a_clock_idling_high(tmp_path, lock_bench):
+    lock_bench.write_deck(tmp_path, "clk_high_1us", 1.2, 2.02e-6, ("gear", "100p"))
+    deck = (tmp_path / "run.sp").read_text()
+    # high from t = 0, first falls 1 us after the 20 ns ramp
+    assert "vclk  clks 0    pulse(1.2 0 1.02e-06 100p 100p 4.9n 10n)" in deck
+    assert "xckb  clk  clks vdd 0 sg13g2_buf_4" in deck
+
+
+def test_lock_deck_of_the_bench_clock(tmp_path, lock_bench):
+    lock_bench.write_deck(tmp_path, "clk_100ns", 1.2, 1.12e-6, ("gear", "100p"))
+    deck = (tmp_path / "run.sp").read_text()
+    assert "vclk  clks 0    pulse(0 1.2 1.2e-07 50p 50p 4.95n 10n)" in deck
+    assert "rclk  clks clk  50" in deck
+    assert "stdcell" not in deck

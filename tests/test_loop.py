@@ -84,6 +84,47 @@ def test_start_up_deck_ramps_the_reference_and_loads_the_pin(tmp_path, signoff_e
     assert "v(xcore.vbn)" in deck and "v(iref)" in deck
 
 
+def kit_tree(tmp_path, monkeypatch):
+    """A kit folder holding a standard-cell netlist."""
+    cells = tmp_path / "kit" / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice"
+    cells.mkdir(parents=True)
+    (cells / "sg13g2_stdcell.spice").write_text("* cells\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    return cells / "sg13g2_stdcell.spice"
+
+
+def test_running_clock_deck_buffers_a_clock_from_t_zero(tmp_path, signoff_env, monkeypatch):
+    library = kit_tree(tmp_path, monkeypatch)
+    loop.write_deck(tmp_path, "SC", [(-20e-6, 60)], 1.2, ramped=True, clock="running")
+    deck = (tmp_path / "run.sp").read_text()
+    assert f".include {library}" in deck
+    assert "vclk  clks 0    pulse(0 1.2 0 100p 100p 4.9n 10n)" in deck
+    assert "xckb  clk  clks vdd 0 sg13g2_buf_4" in deck
+    assert "rclk" not in deck
+
+
+def test_restart_of_a_running_clock_keeps_its_edges(tmp_path, signoff_env, monkeypatch):
+    kit_tree(tmp_path, monkeypatch)
+    loop.write_deck(tmp_path, "SC", [(-20e-6, 60)], 1.2, ramped=True, clock="running",
+                    state=["a"], start=(123e-9, {"a": 0.5}))
+    deck = (tmp_path / "run.sp").read_text()
+    # source edges at 0, 10, 20 ns and on: the next one after 123 ns is at 130 ns
+    assert "pulse(0 1.2 7e-09 100p" in deck
+
+
+def test_running_clock_without_the_kit_fails(tmp_path, signoff_env, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(MeasurementError, match="standard-cell"):
+        loop.write_deck(tmp_path, "SC", [(-20e-6, 60)], 1.2, ramped=True, clock="running")
+
+
+def test_bench_clock_deck_has_no_buffer(tmp_path, signoff_env):
+    loop.write_deck(tmp_path, "S", [(-20e-6, 60)], 1.2, ramped=True)
+    deck = (tmp_path / "run.sp").read_text()
+    assert "sg13g2_buf_4" not in deck and "stdcell" not in deck
+    assert "vclk  clks 0    pulse(0 1.2 2e-08 50p 50p 4.95n 10n)" in deck
+
+
 # ------------------------------------------------------------------
 # A stand-in ngspice for the loop decks
 # ------------------------------------------------------------------

@@ -64,7 +64,7 @@ supply) side by side, on KLU at the configuration's reltol of 1e-3.
 | start-up, reference rising, 5 pF on IREF (cycles) | 30 (project) | 11 | 11 | 15 |
 | power (uW), largest segment | 800 at typical | 490.3 | 421.6 | 719.2 |
 | SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.55, 3.57 | 3.65, 3.67 | 3.62, 3.70 |
-| MOSFETs of the core as simulated | 1000 (project) | 1052 (missed) | | |
+| MOSFETs of the core as simulated | 1000 (project) | 1059 (missed; 1052 in that run, before the prime latch of design notes 2.58) | | |
 
 The zero-input code is exactly 0 at typical and slow, because the drawn
 rings pull each other into lock (design notes 2.39); at fast it averages
@@ -93,16 +93,22 @@ bench named in each row.
 | SRO count g | 3.45 to 3.95 | 3.65 | 3.74 | 3.73 | lock |
 | SRO lock settling from the first clock, CLK 100 ns / 1 us after the ramp (cycles) | 20 (project) | 10.6 / 10.6 | 4.8 / 4.8 | 11.9 / 11.9 | lock |
 | SRO count g, CLK 100 ns / 1 us after the ramp | 3.45 to 3.95 (project) | 3.65 / 3.65 | 3.74 / 3.74 | 3.73 / 3.73 | lock |
+| SRO lock settling from the first source edge, buffered CLK running through the ramp / idling high for 1 us (cycles) | 20 (project) | 12.6 / 11.3 | 11.1 / 7.6 | 16.4 / 14.7 | lock (hand runs) |
+| SRO count g, buffered CLK running through the ramp / idling high for 1 us | 3.45 to 3.95 (project) | 3.66 / 3.66 | 3.73 / 3.73 | 3.73 / 3.73 | lock (hand runs) |
 | CLK to code with a metastable sample (ns) | 3 | 0.50 | 1.73 | 0.18 | quantizer |
 | SRO output skew (ns) | 0.2 | 0.083 | 0.106 | 0.074 | sro |
 | SRO gate-pulse gain (edge a pulse) | +-0.05 | 0.021 | -0.085 (missed) | -0.077 (missed) | sro |
 | circulating edges after power-up and after a hold | 1 | 1, 1 | 1, 1 | 1, 1 | restart |
 | held SRO ring current (uA) | 5 | 3.53 | 2.76 | 4.27 | restart |
 
-The lock rows come from the clean-clone CI run of commit ed48ea7
-(schematic), whose sro_lock holds vbl at VDD, VBS at VSS and both arm latches disarmed
-until CLK first goes high (design notes 2.57); every other block row is
-from the run of commit 186630c named above.
+The lock rows but the last two come from the clean-clone CI run of
+commit ed48ea7 (schematic), whose sro_lock held vbl at VDD, VBS at VSS
+and both arm latches disarmed until CLK first went high (design notes
+2.57). The present sro_lock lets go only at a rising CLK edge after a
+CLK low with vbl up (design notes 2.58); the last two rows come from
+hand runs of it (schematic, CLK from a kit buffer on VDD), and the
+other lock rows are not yet run on it. Every other block row is from
+the run of commit 186630c named above.
 
 The bias reference input is stable and settles with 0, 20 and 100 pF
 between IREF and ground, the values run, and the converter starts within
@@ -119,6 +125,7 @@ CI run.
 | VBN within 1 mV from the ramp, 100 pF (us) | 10 | 3.73 | 3.36 | 4.44 | bias |
 | in-phase loop gain through the input device | 0.5 | 0.006 | 0.007 | 0.006 | bias |
 | start-up, reference rising, 5 pF on IREF (cycles) | 30 | 11 | 11 | 15 | loop, run S |
+| start-up as run S, buffered CLK running through the ramp (cycles) | 30 (project) | 11 | 11 | 15 | loop, run SC (hand runs, design notes 2.58) |
 
 The drawn blocks keep their own configurations (signoff/cco_pair.toml
 and signoff/dac.toml: SIGNOFF PASS, zero DRC errors and an LVS match, in
@@ -165,7 +172,7 @@ notes:
 
 | Target | What it runs |
 |---|---|
-| `make startup` | run S of the loop bench alone at typical: -FS with the reference and the input rising with the supply and 5 pF on IREF |
+| `make startup` | runs S and SC of the loop bench alone at typical: -FS with the reference and the input rising with the supply and 5 pF on IREF, SC with CLK from a kit buffer running through the ramp |
 | `make overload` | 30 cycles at zero input, +-30 uA for 50 cycles, then zero input |
 | `make trace` | zero-input runs with INM loaded like INP and with the phase detector fed from the other ring (not run on this core) |
 | `make select` | select pulses and charge per steering event with the quantizer driving the DAC |
