@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from linco import MeasurementError, bench_main, print_figures, run_ngspice_retry, signal  # noqa: E402
+from linco import bench_main, clock_source, print_figures, run_ngspice_retry, signal  # noqa: E402
 from linco.lock import lock_figures, revolutions, start_figures, worst_count  # noqa: E402
 
 # ------------------------------------------------------------------
@@ -37,25 +37,9 @@ FIRST_EDGES = {"ramp": RAMP, "clk_100ns": RAMP + 100e-9, "clk_1us": RAMP + 1e-6,
 LATE        = ("clk_100ns", "clk_1us")
 BUFFERED    = ("clk_running", "clk_high_1us")
 
-# The bench clock is an ideal source through 50 ohm at its full swing.
-# A buffered clock comes from a kit buffer on VDD, so it follows the
-# supply up; its source has 100 ps edges and either toggles from t = 0,
-# whose first rise the ramping buffer passes at about mid-ramp, or is
-# held high and falls at its first edge.
-CLOCKS = {
-    "bench": """\
-* clock through 50 ohm, 50 ps edges
-vclk  clks 0    pulse(0 {vdd} {first_edge} 50p 50p 4.95n 10n)
-rclk  clks clk  50""",
-    "clk_running": """\
-* clock from a kit buffer on VDD, its source toggling from t = 0
-vclk  clks 0    pulse(0 {vdd} {first_edge} 100p 100p 4.9n 10n)
-xckb  clk  clks vdd 0 sg13g2_buf_4""",
-    "clk_high_1us": """\
-* clock from a kit buffer on VDD, its source high from t = 0 until its first edge
-vclk  clks 0    pulse({vdd} 0 {first_edge} 100p 100p 4.9n 10n)
-xckb  clk  clks vdd 0 sg13g2_buf_4""",
-}
+# CLK source of each run (linco.spice.CLOCK_SOURCES); the buffered
+# running clock's first rise passes the ramping buffer at about mid-ramp
+CLOCKS = {"clk_running": "running", "clk_high_1us": "high"}
 
 REPLICA_TAIL = "xlock.xnt.nsg13_lv_nmos"
 RING_TAILS   = {"p": "xsro.xsrop.xnt.nsg13_lv_nmos", "m": "xsro.xsrom.xnt.nsg13_lv_nmos"}
@@ -99,18 +83,8 @@ quit
 """
 
 
-def kit_cells():
-    """The kit's standard-cell netlist, for the clock buffer."""
-    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" \
-        / "spice" / "sg13g2_stdcell.spice"
-    if not path.is_file():
-        raise MeasurementError(f"no kit standard-cell netlist at {path}")
-    return path
-
-
 def write_deck(folder, name, vdd, stop, setting):
-    first_edge = FIRST_EDGES[name]
-    clock = CLOCKS.get(name, CLOCKS["bench"])
+    clock, cells = clock_source(CLOCKS.get(name, "bench"), vdd, f"{FIRST_EDGES[name]:.4g}")
     saves = ["v(vdd)", "v(clk)", "v(vbs)", "v(gate)", "v(xlock.en)"]
     saves += [f"v(pp{k})" for k in range(4)] + [f"v(pm{k})" for k in range(4)]
     saves += [f"@n.{REPLICA_TAIL}[ids]"] + [f"@n.{tail}[ids]" for tail in RING_TAILS.values()]
@@ -119,8 +93,8 @@ def write_deck(folder, name, vdd, stop, setting):
     text = DECK.format(
         header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"],
-        cells=f".include {kit_cells()}\n" if name in CLOCKS else "",
-        clock=clock.format(vdd=vdd, first_edge=f"{first_edge:.4g}"),
+        cells=cells,
+        clock=clock,
         ramp=f"{RAMP:.4g}",
         vdd=vdd,
         saves=" ".join(saves),

@@ -22,6 +22,7 @@ from linco import (  # noqa: E402
     check_segment_activity,
     edges,
     figures,
+    clock_source,
     five_state_overflows,
     pfd_disagreements,
     print_figures,
@@ -128,30 +129,12 @@ cpin  iref 0    {pin_pf}p""",
 }
 PIN_PF = 5
 
-# Clocks. The bench clock's first rising edge comes 5 ns after the
-# supply ramp. The running clock's source toggles from t = 0 and reaches
-# CLK through a kit buffer on VDD, so its first edges fall in the ramp,
-# as a clock that runs before the chip's supply is up.
-CLOCKS = {
-    "bench": """\
-* clock through 50 ohm, 50 ps edges
-vclk  clks 0    pulse(0 {vdd} {delay} 50p 50p 4.95n 10n)
-rclk  clks clk  50""",
-    "running": """\
-* clock from a kit buffer on VDD, its source toggling from t = 0 with 100 ps edges
-vclk  clks 0    pulse(0 {vdd} {delay} 100p 100p 4.9n 10n)
-xckb  clk  clks vdd 0 sg13g2_buf_4""",
-}
+# Clocks (linco.spice.CLOCK_SOURCES). The bench clock's first rising
+# edge comes 5 ns after the supply ramp. The running clock's source
+# toggles from t = 0 and reaches CLK through a kit buffer on VDD, so its
+# first edges fall in the ramp, as a clock that runs before the chip's
+# supply is up.
 CLOCK_FIRST = {"bench": FIRST_EDGE - 5e-9, "running": 0.0}
-
-
-def kit_cells():
-    """The kit's standard-cell netlist, for the clock buffer."""
-    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" \
-        / "spice" / "sg13g2_stdcell.spice"
-    if not path.is_file():
-        raise MeasurementError(f"no kit standard-cell netlist at {path}")
-    return path
 
 
 # Sparse-matrix solvers: KLU for the transients, the default one for a
@@ -234,7 +217,7 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
     given, is (time, node voltages): the deck then begins at that time
     of the run, with its sources shifted and those voltages as initial
     conditions. node_list writes the operating-point deck that names
-    the nodes instead. clock is a key of CLOCKS.
+    the nodes instead. clock is "bench" or "running".
     """
     points, stop = input_points(segments, ramped)
     supply = [(0.0, 0.0), (RAMP, vdd)]
@@ -268,13 +251,14 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
             raw=folder / "run.raw",
             snapshot=folder / "snapshot.raw",
         )
+    source, cells = clock_source(clock, vdd, f"{clock_delay:.10g}")
     text = DECK.format(
         name=name,
         header=os.environ["SIGNOFF_HEADER"],
         netlist=os.environ["SIGNOFF_NETLIST"],
         core=core_file(folder, variant),
-        cells=f".include {kit_cells()}\n" if clock == "running" else "",
-        clock=CLOCKS[clock].format(vdd=vdd, delay=f"{clock_delay:.10g}"),
+        cells=cells,
+        clock=source,
         supply=f"0 0 {RAMP:.4g} {vdd}" if start is None else pwl_text(supply),
         vdd=vdd,
         reference=reference,

@@ -21,6 +21,8 @@ from .measure import (
 from .spice import (
     bench_main,
     edges,
+    clock_source,
+    kit_cells,
     print_figures,
     run_ngspice,
     run_ngspice_retry,
@@ -34,6 +36,8 @@ __all__ = [
     "MeasurementError",
     "bench_main",
     "print_figures",
+    "kit_cells",
+    "clock_source",
     "read_raw",
     "stalled_run",
     "check_activity",

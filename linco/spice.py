@@ -17,6 +17,47 @@ from .rawfile import read_raw
 
 
 # ------------------------------------------------------------------
+# Kit files
+# ------------------------------------------------------------------
+
+# CLK sources of the benches. The bench clock is an ideal source through
+# 50 ohm at its full swing. A buffered clock comes from a kit buffer on
+# VDD, so it follows the supply up; its source has 100 ps edges and
+# either toggles from its first rising edge or is held high from t = 0
+# and falls at its first edge.
+CLOCK_SOURCES = {
+    "bench": """\
+* clock through 50 ohm, 50 ps edges
+vclk  clks 0    pulse(0 {vdd} {delay} 50p 50p 4.95n 10n)
+rclk  clks clk  50""",
+    "running": """\
+* clock from a kit buffer on VDD, its source toggling with 100 ps edges
+vclk  clks 0    pulse(0 {vdd} {delay} 100p 100p 4.9n 10n)
+xckb  clk  clks vdd 0 sg13g2_buf_4""",
+    "high": """\
+* clock from a kit buffer on VDD, its source high from t = 0 until its first edge
+vclk  clks 0    pulse({vdd} 0 {delay} 100p 100p 4.9n 10n)
+xckb  clk  clks vdd 0 sg13g2_buf_4""",
+}
+
+
+def clock_source(kind, vdd, delay):
+    """The deck lines of a CLK source (a key of CLOCK_SOURCES) and the
+    include of the kit's cells that a buffered one needs."""
+    cells = "" if kind == "bench" else f".include {kit_cells()}\n"
+    return CLOCK_SOURCES[kind].format(vdd=vdd, delay=delay), cells
+
+
+def kit_cells():
+    """The kit's standard-cell netlist, for the benches' clock buffer."""
+    path = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" \
+        / "spice" / "sg13g2_stdcell.spice"
+    if not path.is_file():
+        raise MeasurementError(f"no kit standard-cell netlist at {path}")
+    return path
+
+
+# ------------------------------------------------------------------
 # Batch run
 # ------------------------------------------------------------------
 
