@@ -121,8 +121,10 @@ def write_deck(folder, name, vdd, stop, setting):
 # broke both rings' edges after 780 ns while VBS held, and gear 60 ps
 # did not; the buffered runs stopped on "timestep too small" at the
 # clock buffer's inner node at typical and fast, the fast run idling
-# high on three settings (design notes 2.58).
-SETTINGS = [("gear", "60p"), ("trap", "80p"), ("trap", "60p"), ("gear", "50p"), ("trap", "50p")]
+# high on three settings; in a clean-clone CI run trapezoidal 80 ps
+# broke both rings' edges after 780 ns on the fast run from the ramp in
+# the same way (design notes 2.58).
+SETTINGS = [("gear", "60p"), ("trap", "60p"), ("gear", "50p"), ("trap", "50p"), ("gear", "40p")]
 
 
 def simulate(folder, vdd, name):

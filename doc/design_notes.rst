@@ -1961,10 +1961,16 @@ buffered decks stopped on "timestep too small" at the buffer's inner
 node (xckb.net1): once at typical (first source edge at 10 ns, and
 idling high 100 ns), once on the old circuit at fast, and three times
 on the fast run idling high, which finished on trapezoidal 60 ps; a
-50 ohm source resistance did not stop it (two hand decks). The lock
-bench now tries gear 60 ps, trapezoidal 80 ps, trapezoidal 60 ps, gear
-50 ps and trapezoidal 50 ps, and its time-out is 200 minutes for its
-five runs.
+50 ohm source resistance did not stop it (two hand decks). In the
+clean-clone CI run of commit c1b8af0, with gear 60 ps first and
+trapezoidal 80 ps second, the fast run from the ramp stopped on gear at
+649 ns and on trapezoidal 80 ps ran through but broke both rings' edges
+after 780 ns while VBS held at 0.443 V (98.87 cycles, 191.7% ripple,
+g 3.177), so that run was stopped by hand; its other lock runs, and
+the loop runs at slow, had finished (figures below are from the next
+run). The lock bench now tries gear 60 ps, trapezoidal 60 ps, gear
+50 ps, trapezoidal 50 ps and gear 40 ps, and its time-out is 200
+minutes for its five runs.
 
 3 Simulation rate
 =================
