@@ -121,10 +121,11 @@ def write_deck(folder, name, vdd, stop, setting):
 # broke both rings' edges after 780 ns while VBS held, and gear 60 ps
 # did not; the buffered runs stopped on "timestep too small" at the
 # clock buffer's inner node at typical and fast, the fast run idling
-# high on three settings; in a clean-clone CI run trapezoidal 80 ps
-# broke both rings' edges after 780 ns on the fast run from the ramp in
-# the same way (design notes 2.58).
-SETTINGS = [("gear", "60p"), ("trap", "60p"), ("gear", "50p"), ("trap", "50p"), ("gear", "40p")]
+# high on three settings. In clean-clone CI runs the fast run from the
+# ramp broke one or both rings' edges on trapezoidal 80 and 60 ps, and
+# stopped on gear 60 and 50 ps; gear 40 ps ran it through with clean
+# edges (design notes 2.58).
+SETTINGS = [("gear", "40p"), ("trap", "40p"), ("gear", "30p"), ("trap", "30p")]
 
 
 def simulate(folder, vdd, name):

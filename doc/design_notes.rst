@@ -1953,6 +1953,29 @@ bench runs by hand as above; the start-up rows are ``benches/loop.py
 ramp and ran at g 3.647 with 1.04% ripple in its last 50 cycles; the
 2 us ramp is run at typical only.
 
+The lock bench of the clean-clone CI run of commit 6fd302d (this
+circuit, schematic; gear 60 ps first, then trapezoidal 60 ps) gave:
+
+============================================  =================  =================  ====================
+Figure                                        slow               typical            fast
+============================================  =================  =================  ====================
+settling from the ramp (cycles)               9.40               10.78              98.73 (broken edges)
+ripple from the ramp (%)                      0.45               0.90               25.19 (broken edges)
+SRO count g from the ramp                     3.737              3.652              3.726
+settling, CLK 100 ns / 1 us late (cycles)     4.80 / 4.80        10.60 / 10.61      11.93 / 11.93
+SRO count g, CLK 100 ns / 1 us late           3.737 / 3.737      3.653 / 3.646      3.732 / 3.731
+settling, running / idling high (cycles)      11.15 / 9.85       12.61 / 11.26      16.40 / 14.71
+SRO count g, running / idling high            3.733 / 3.733      3.655 / 3.656      3.731 / 3.732
+start released, running / idling high (ns)    22.30 / 1026.46    20.91 / 1025.91    20.64 / 1025.66
+============================================  =================  =================  ====================
+
+The fast figures from the ramp are those of a run whose edges the
+solver broke (below); a hand copy of that deck on gear 40 ps gave 10.09
+cycles, 0.36% ripple and g 3.731. Four of the fifteen runs stopped on
+gear 60 ps, all at fast (from the ramp, 100 ns and 1 us late, idling
+high), and the 100 ns one on trapezoidal 60 ps as well; each finished
+on a later setting.
+
 Solver. On the fast running-clock deck, gear with the 100 ps cap ran
 through but broke both rings' edges after 780 ns while VBS held at
 0.443 V (periods of 27 to 40 ns, read as 98.1 cycles and 94.5% ripple);
@@ -1967,9 +1990,14 @@ trapezoidal 80 ps second, the fast run from the ramp stopped on gear at
 649 ns and on trapezoidal 80 ps ran through but broke both rings' edges
 after 780 ns while VBS held at 0.443 V (98.87 cycles, 191.7% ripple,
 g 3.177), so that run was stopped by hand; its other lock runs, and
-the loop runs at slow, had finished (figures below are from the next
-run). The lock bench now tries gear 60 ps, trapezoidal 60 ps, gear
-50 ps, trapezoidal 50 ps and gear 40 ps, and its time-out is 200
+the loop runs at slow, had finished. In the clean-clone CI run of
+commit 6fd302d, with trapezoidal 60 ps second, the same fast run broke
+ring P's edges after 960 ns (98.73 cycles, 25.2% ripple) and the lock
+bench failed at fast there; every other lock run of that CI run met its
+rows. A hand copy of that deck on gear with a 40 ps cap ran through with
+clean edges: 10.09 cycles, 0.36% ripple, g 3.731, and gear 50 ps
+stopped at 579 ns. The lock bench now tries gear 40 ps, trapezoidal
+40 ps, gear 30 ps and trapezoidal 30 ps, and its time-out is 200
 minutes for its five runs.
 
 3 Simulation rate

@@ -88,26 +88,26 @@ bench named in each row.
 | DAC park driver phase margin (deg) | 60 | 71.4 | 77.9 | 66.4 | park |
 | PFD against the saturating machine (departures) | 0 | 0 | 0 | 0 | pfd |
 | PFD delay, CK to UP or DN (ns) | | 0.483 | 0.835 | 0.333 | pfd |
-| SRO lock settling (cycles) | 20 | 10.8 | 11.6 | 8.1 | lock |
-| SRO lock ripple | 2% | 0.88% | 1.07% | 1.07% | lock |
+| SRO lock settling (cycles) | 20 | 10.8 | 9.4 | 98.7 (broken by the solver; 10.1 by hand on gear 40 ps) | lock |
+| SRO lock ripple | 2% | 0.90% | 0.45% | 25.2% (broken by the solver; 0.36% by hand on gear 40 ps) | lock |
 | SRO count g | 3.45 to 3.95 | 3.65 | 3.74 | 3.73 | lock |
 | SRO lock settling from the first clock, CLK 100 ns / 1 us after the ramp (cycles) | 20 (project) | 10.6 / 10.6 | 4.8 / 4.8 | 11.9 / 11.9 | lock |
 | SRO count g, CLK 100 ns / 1 us after the ramp | 3.45 to 3.95 (project) | 3.65 / 3.65 | 3.74 / 3.74 | 3.73 / 3.73 | lock |
-| SRO lock settling from the first source edge, buffered CLK running through the ramp / idling high for 1 us (cycles) | 20 (project) | 12.6 / 11.3 | 11.1 / 7.6 | 16.4 / 14.7 | lock (hand runs) |
-| SRO count g, buffered CLK running through the ramp / idling high for 1 us | 3.45 to 3.95 (project) | 3.66 / 3.66 | 3.73 / 3.73 | 3.73 / 3.73 | lock (hand runs) |
+| SRO lock settling from the first source edge, buffered CLK running through the ramp / idling high for 1 us (cycles) | 20 (project) | 12.6 / 11.3 | 11.1 / 9.8 | 16.4 / 14.7 | lock |
+| SRO count g, buffered CLK running through the ramp / idling high for 1 us | 3.45 to 3.95 (project) | 3.66 / 3.66 | 3.73 / 3.73 | 3.73 / 3.73 | lock |
 | CLK to code with a metastable sample (ns) | 3 | 0.50 | 1.73 | 0.18 | quantizer |
 | SRO output skew (ns) | 0.2 | 0.083 | 0.106 | 0.074 | sro |
 | SRO gate-pulse gain (edge a pulse) | +-0.05 | 0.021 | -0.085 (missed) | -0.077 (missed) | sro |
 | circulating edges after power-up and after a hold | 1 | 1, 1 | 1, 1 | 1, 1 | restart |
 | held SRO ring current (uA) | 5 | 3.53 | 2.76 | 4.27 | restart |
 
-The lock rows but the last two come from the clean-clone CI run of
-commit ed48ea7 (schematic), whose sro_lock held vbl at VDD, VBS at VSS
-and both arm latches disarmed until CLK first went high (design notes
-2.57). The present sro_lock lets go only at a rising CLK edge after a
-CLK low with vbl up (design notes 2.58); the last two rows come from
-hand runs of it (schematic, CLK from a kit buffer on VDD), and the
-other lock rows are not yet run on it. Every other block row is from
+The lock rows come from the clean-clone CI run of commit 6fd302d
+(schematic), whose sro_lock lets go only at a rising CLK edge after a
+CLK low with vbl up (design notes 2.58). In that run the fast run from
+the ramp failed: the solver (trapezoidal, 60 ps cap) broke ring P's
+edges after 960 ns while VBS held, and a hand copy of the deck on gear
+with a 40 ps cap, which the lock bench now tries first, ran through
+with clean edges. Every other block row is from
 the run of commit 186630c named above.
 
 The bias reference input is stable and settles with 0, 20 and 100 pF
