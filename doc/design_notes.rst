@@ -2000,6 +2000,22 @@ stopped at 579 ns. The lock bench now tries gear 40 ps, trapezoidal
 40 ps, gear 30 ps and trapezoidal 30 ps, and its time-out is 200
 minutes for its five runs.
 
+The loop bench of the same CI run (CLK from the end of the ramp in runs
+A1, A2, B and S): start-up 10, 10 and 3 cycles at typical, slow and
+fast (11, 10 and 3 before), run S 11, 11 and 15, run SC 11, 11 and 15,
+gain error +0.061%, -0.895% and -2.161% (+0.026%, -0.880% and -2.125%
+before; the fast figure stays on the pending list), tracking error
+0.222, 0.869 and 1.379% FS, offset at fast -0.06% FS (-0.57% before),
+no PFD or SRO overflow after the step. No loop run measures the gain
+error with a clock that runs through the ramp. That run ended SIGNOFF
+FAIL on lock_startup and lock_stability at fast only (the broken run
+above); its other figures met their rows or are on the pending list.
+The lock bench's first setting is now gear 40 ps; hand copies of the
+other four fast decks of that run on it ran through without a stop:
+100 ns late 11.93 cycles and 0.40% ripple, 1 us late 11.93 and 0.28%,
+running clock 16.40 and 1.14%, idling high 14.69 and 1.01%, g 3.732
+to 3.733. No clean-clone CI run was made with gear 40 ps first.
+
 3 Simulation rate
 =================
 

@@ -45,36 +45,41 @@ extracted from their drawn layouts, and every other block from its
 schematic with junction areas and estimated wire loads. No figure comes
 from a model, which is not built yet.
 
-The converter rows come from the clean-clone CI run of commit ed48ea7,
-whose lock start (design notes 2.57) changed the loop's power-up: the
-fast gain error moved from -1.960% to -2.125% and misses its limit,
-and the fast SRO overflow went from 1 to 0. They come from the loop bench, runs A1 (-FS), A2 (-FS, then
-+FS), B (zero input) and S (-FS with the reference rising with the
-supply) side by side, on KLU at the configuration's reltol of 1e-3.
+The converter rows come from the clean-clone CI run of commit 6fd302d,
+whose lock start lets go only at a rising CLK edge after a CLK low with
+vbl up (design notes 2.58); with the start of design notes 2.57 the
+fast gain error read -2.125%, and -1.960% before that. They come from
+the loop bench, runs A1 (-FS), A2 (-FS, then +FS), B (zero input), S
+(-FS with the reference rising with the supply) and SC (as S, with CLK
+from a kit buffer running through the supply ramp) side by side, on KLU
+at the configuration's reltol of 1e-3. Runs A1, A2 and B start CLK at
+the end of the supply ramp; no run measures the gain error with a clock
+that runs through the ramp.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| tracking error (% FS) | 1 at typical, 2 | 0.291 | 0.844 | 1.408 |
-| gain error (%) | +-2 | +0.026 | -0.880 | -2.125 (missed) |
-| offset (% FS) | +-1 | 0.00 | 0.00 | -0.57 |
-| -FS and +FS averages (codes, ideal -+3.3333) | | -3.3527, +3.3157 | -3.3309, +3.2771 | -3.2855, +3.2395 |
+| tracking error (% FS) | 1 at typical, 2 | 0.222 | 0.869 | 1.379 |
+| gain error (%) | +-2 | +0.061 | -0.895 | -2.161 (missed) |
+| offset (% FS) | +-1 | 0.00 | 0.00 | -0.06 |
+| -FS and +FS averages (codes, ideal -+3.3333) | | -3.3481, +3.3226 | -3.3316, +3.2754 | -3.2812, +3.2414 |
 | PFD overflows after the step | 0 | 0 | 0 | 0 |
 | SRO overflows after the step | 0 | 0 | 0 | 0 |
-| start-up (cycles) | 30 | 11 | 10 | 3 |
+| start-up (cycles) | 30 | 10 | 10 | 3 |
 | start-up, reference rising, 5 pF on IREF (cycles) | 30 (project) | 11 | 11 | 15 |
-| power (uW), largest segment | 800 at typical | 490.3 | 421.6 | 719.2 |
-| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.55, 3.57 | 3.65, 3.67 | 3.62, 3.70 |
-| MOSFETs of the core as simulated | 1000 (project) | 1059 (missed; 1052 in that run, before the prime latch of design notes 2.58) | | |
+| start-up as run S, buffered CLK running through the ramp (cycles) | 30 (project) | 11 | 11 | 15 |
+| power (uW), largest segment | 800 at typical | 490.4 | 421.7 | 719.1 |
+| SRO count g in the loop (P, M) | 3.4 to 4.0 (plan) | 3.55, 3.57 | 3.66, 3.67 | 3.60, 3.70 |
+| MOSFETs of the core as simulated | 1000 (project) | 1059 (missed) | | |
 
 The zero-input code is exactly 0 at typical and slow, because the drawn
 rings pull each other into lock (design notes 2.39); at fast it averages
--0.038 codes (-0.57% FS). The same pull sets
+-0.0042 codes (-0.06% FS; -0.57% FS with the start of design notes 2.57). The same pull sets
 most of the gain error at fast (design notes 2.48). A held SRO now draws
 only its tail current, which took the typical power from 752.6 to
 487.5 uW.
 
-The block rows come from the block benches of the same run, with the
-bench named in each row.
+The block rows come from the block benches, with the bench named in
+each row, in the runs named below the table.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -125,7 +130,6 @@ CI run.
 | VBN within 1 mV from the ramp, 100 pF (us) | 10 | 3.73 | 3.36 | 4.44 | bias |
 | in-phase loop gain through the input device | 0.5 | 0.006 | 0.007 | 0.006 | bias |
 | start-up, reference rising, 5 pF on IREF (cycles) | 30 | 11 | 11 | 15 | loop, run S |
-| start-up as run S, buffered CLK running through the ramp (cycles) | 30 (project) | 11 | 11 | 15 | loop, run SC (hand runs, design notes 2.58) |
 
 The drawn blocks keep their own configurations (signoff/cco_pair.toml
 and signoff/dac.toml: SIGNOFF PASS, zero DRC errors and an LVS match, in
