@@ -2014,7 +2014,15 @@ The lock bench's first setting is now gear 40 ps; hand copies of the
 other four fast decks of that run on it ran through without a stop:
 100 ns late 11.93 cycles and 0.40% ripple, 1 us late 11.93 and 0.28%,
 running clock 16.40 and 1.14%, idling high 14.69 and 1.01%, g 3.732
-to 3.733. No clean-clone CI run was made with gear 40 ps first.
+to 3.733. The lock bench on gear 40 ps first (``signoff sim
+signoff/linco.toml lock --corner typical,slow,fast --samples 0`` on
+commit cd2e2b5, schematic, alone on the machine) met all seven lock
+rows at the three corners with no run stopped, in 9171 CPU-seconds:
+from the ramp 10.79, 9.41 and 10.29 cycles with 0.63, 0.30 and 0.36%
+ripple (typical, slow, fast), g 3.655, 3.735 and 3.732; late 10.61,
+4.81 and 11.93; running clock 12.61, 11.15 and 16.40; idling high
+11.26, 9.85 and 14.69; ripple at most 1.14%. No clean-clone CI run was
+made with gear 40 ps first.
 
 3 Simulation rate
 =================

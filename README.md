@@ -93,8 +93,8 @@ each row, in the runs named below the table.
 | DAC park driver phase margin (deg) | 60 | 71.4 | 77.9 | 66.4 | park |
 | PFD against the saturating machine (departures) | 0 | 0 | 0 | 0 | pfd |
 | PFD delay, CK to UP or DN (ns) | | 0.483 | 0.835 | 0.333 | pfd |
-| SRO lock settling (cycles) | 20 | 10.8 | 9.4 | 98.7 (broken by the solver; 10.1 by hand on gear 40 ps) | lock |
-| SRO lock ripple | 2% | 0.90% | 0.45% | 25.2% (broken by the solver; 0.36% by hand on gear 40 ps) | lock |
+| SRO lock settling (cycles) | 20 | 10.8 | 9.4 | 10.3 (98.7 in the CI run, broken by the solver) | lock |
+| SRO lock ripple | 2% | 0.90% | 0.45% | 0.36% (25.2% in the CI run, broken by the solver) | lock |
 | SRO count g | 3.45 to 3.95 | 3.65 | 3.74 | 3.73 | lock |
 | SRO lock settling from the first clock, CLK 100 ns / 1 us after the ramp (cycles) | 20 (project) | 10.6 / 10.6 | 4.8 / 4.8 | 11.9 / 11.9 | lock |
 | SRO count g, CLK 100 ns / 1 us after the ramp | 3.45 to 3.95 (project) | 3.65 / 3.65 | 3.74 / 3.74 | 3.73 / 3.73 | lock |
@@ -110,9 +110,13 @@ The lock rows come from the clean-clone CI run of commit 6fd302d
 (schematic), whose sro_lock lets go only at a rising CLK edge after a
 CLK low with vbl up (design notes 2.58). In that run the fast run from
 the ramp failed: the solver (trapezoidal, 60 ps cap) broke ring P's
-edges after 960 ns while VBS held, and a hand copy of the deck on gear
-with a 40 ps cap, which the lock bench now tries first, ran through
-with clean edges. Every other block row is from
+edges after 960 ns while VBS held. The fast figures from the ramp are
+from the lock bench on its present first setting, gear with a 40 ps
+cap (`signoff sim signoff/linco.toml lock --corner typical,slow,fast
+--samples 0` on commit cd2e2b5, schematic), which met all seven lock
+rows at the three corners with no run stopped; its other figures agree
+with the CI run's to within 0.02 cycles and 0.01 in g, and its ripple
+is at most 1.14%. Every other block row is from
 the run of commit 186630c named above.
 
 The bias reference input is stable and settles with 0, 20 and 100 pF
