@@ -238,9 +238,10 @@ xng2 f5bd  f5bn  VSS  VSS sg13_lv_nmos w=0.6u  l=0.13u as=0.204p ad=0.204p ps=1.
 * at a rising CLK edge after vbl has come up: the prime latch below is
 * set by CLK low with vbl high, and the start latch by CLK high with the
 * prime latch set. A clock that runs while the supply ramps, or idles
-* high or low, lets go at its first rising edge after that (runs with
-* the clock running from t = 0, idling low for 100 ns and 1 us, and
-* idling high for 1 us).
+* high or low, lets go at its first rising edge after that (runs at the
+* three corners with the clock running from t = 0, first rising at
+* 10 ns, idling low for 100 ns and 1 us, and idling high for 100 ns and
+* 1 us; a 2 us supply ramp with the clock running at typical only).
 xea  enb  en   VDD  VDD sg13_lv_pmos w=0.15u l=1.0u  as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xeb  enb  en   VSS  VSS sg13_lv_nmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xec  en   enb  VDD  VDD sg13_lv_pmos w=0.3u  l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -2000,8 +2000,8 @@ stopped at 579 ns. The lock bench now tries gear 40 ps, trapezoidal
 40 ps, gear 30 ps and trapezoidal 30 ps, and its time-out is 200
 minutes for its five runs.
 
-The loop bench of the same CI run (CLK from the end of the ramp in runs
-A1, A2, B and S): start-up 10, 10 and 3 cycles at typical, slow and
+The loop bench of the same CI run (CCO pair and DAC extracted, the other
+blocks schematic; CLK from the end of the ramp in runs A1, A2, B and S): start-up 10, 10 and 3 cycles at typical, slow and
 fast (11, 10 and 3 before), run S 11, 11 and 15, run SC 11, 11 and 15,
 gain error +0.061%, -0.895% and -2.161% (+0.026%, -0.880% and -2.125%
 before; the fast figure stays on the pending list), tracking error

@@ -49,7 +49,8 @@ The converter rows come from the clean-clone CI run of commit 6fd302d,
 whose lock start lets go only at a rising CLK edge after a CLK low with
 vbl up (design notes 2.58); with the start of design notes 2.57 the
 fast gain error read -2.125%, and -1.960% before that. They come from
-the loop bench, runs A1 (-FS), A2 (-FS, then +FS), B (zero input), S
+the loop bench (CCO pair and DAC extracted, the other blocks
+schematic), runs A1 (-FS), A2 (-FS, then +FS), B (zero input), S
 (-FS with the reference rising with the supply) and SC (as S, with CLK
 from a kit buffer running through the supply ramp) side by side, on KLU
 at the configuration's reltol of 1e-3. Runs A1, A2 and B start CLK at
