@@ -23,6 +23,7 @@ from linco import (  # noqa: E402
     edges,
     figures,
     clock_source,
+    kit_cells,
     five_state_overflows,
     pfd_disagreements,
     print_figures,
@@ -71,13 +72,13 @@ vdd   vdd  0 pwl({supply})
 
 {reference}
 
-* bench input, ideal current with 10 Mohm and 100 fF
+* bench input, ideal current with 10 Mohm and {input_ff} fF
 iin   0    iin  pwl({input})
 rin   iin  0    10meg
-cin   iin  0    100f
+cin   iin  0    {input_ff}f
 
 {clock}
-
+{code_load}
 xcore iin iref clk dp0 dp1 dp2 dp3 dm0 dm1 dm2 dm3 vdd 0 linco_core
 
 * The configuration's reltol holds here as in the block benches. The
@@ -126,8 +127,24 @@ cref  vdd  iref 1p""",
 iref  vdd  iref pwl({reference})
 rref  vdd  iref 10meg
 cpin  iref 0    {pin_pf}p""",
+    "ramped_bare": """\
+* bench reference, ideal 10 uA with 10 Mohm rising with the supply
+iref  vdd  iref pwl({reference})
+rref  vdd  iref 10meg""",
 }
 PIN_PF = 5
+
+# The code bits of the power-up runs each drive a kit inverter and 5 fF,
+# as the decimator's input flops and their wiring would.
+CODE_LOAD = "".join(f"xld{k}  ld{k} {pin} vdd 0 sg13g2_inv_1\ncld{k}  {pin} 0    5f\n"
+                    for k, pin in enumerate([f"dp{k}" for k in range(4)]
+                                            + [f"dm{k}" for k in range(4)]))
+
+# The power-up runs R1 and R2 measure the gain error with the input and
+# the reference rising with the supply ramp, the input with 10 Mohm and
+# 0.2 pF, the reference with 10 Mohm and no capacitance, and CLK from a
+# kit buffer whose source toggles from t = 0.
+RAMPED_POWER_UP = {"input_ff": 200, "reference": "ramped_bare", "code_load": True}
 
 # Clocks (linco.spice.CLOCK_SOURCES). The bench clock's first rising
 # edge comes 5 ns after the supply ramp. The running clock's source
@@ -210,14 +227,17 @@ def core_file(folder, variant):
 
 def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p"),
                solver="klu", ramped=False, state=(), start=None, node_list=False,
-               clock="bench"):
+               clock="bench", input_ff=100, reference=None, code_load=False):
     """The deck of one run, in folder/run.sp. Returns the run's stop time.
 
     state names the nodes that are saved for a restart. start, if
     given, is (time, node voltages): the deck then begins at that time
     of the run, with its sources shifted and those voltages as initial
     conditions. node_list writes the operating-point deck that names
-    the nodes instead. clock is "bench" or "running".
+    the nodes instead. clock is "bench" or "running". input_ff is the
+    input source's capacitance, reference a key of REFERENCES (by
+    default "ramped" if ramped, else "early"), and code_load loads each
+    code bit with a kit inverter and 5 fF.
     """
     points, stop = input_points(segments, ramped)
     supply = [(0.0, 0.0), (RAMP, vdd)]
@@ -230,7 +250,7 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
         clock_delay = next_clock_edge(begin, CLOCK_FIRST[clock]) - begin
         initial = "\n* the state of the run at {:.6g} s, where this deck begins\n{}\n".format(
             begin, "\n".join(f".ic v({node})={value:.12g}" for node, value in voltages.items()))
-    reference = REFERENCES["ramped" if ramped else "early"].format(
+    reference = REFERENCES[reference or ("ramped" if ramped else "early")].format(
         reference=f"0 0 {RAMP:.4g} 10u" if start is None else pwl_text(rising), pin_pf=PIN_PF)
     saves = ["v(vdd)", "i(vdd)", "v(clk)"]
     saves += [f"v(xcore.{node})" for node in PROBES]
@@ -252,6 +272,8 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
             snapshot=folder / "snapshot.raw",
         )
     source, cells = clock_source(clock, vdd, f"{clock_delay:.10g}")
+    if code_load and not cells:
+        cells = f".include {kit_cells()}\n"
     text = DECK.format(
         name=name,
         header=os.environ["SIGNOFF_HEADER"],
@@ -263,6 +285,8 @@ def write_deck(folder, name, segments, vdd, variant=None, setting=("trap", "100p
         vdd=vdd,
         reference=reference,
         input=pwl_text(points),
+        input_ff=input_ff,
+        code_load="\n* code bit load\n" + CODE_LOAD if code_load else "",
         method=setting[0],
         solver=SOLVERS[solver],
         initial=initial,
@@ -296,7 +320,8 @@ RESTARTS       = 4
 HELD_NODES     = {"vdd", "clks"}     # nodes that the deck's voltage sources hold
 
 
-def state_nodes(folder, name, segments, vdd, variant, solver, ramped, clock="bench"):
+def state_nodes(folder, name, segments, vdd, variant, solver, ramped, clock="bench",
+                options=None):
     """Every node of the run's deck that carries state.
 
     Read from the file of an operating point at power-up; the kit
@@ -305,7 +330,7 @@ def state_nodes(folder, name, segments, vdd, variant, solver, ramped, clock="ben
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_deck(folder, name, segments, vdd, variant, solver=solver, ramped=ramped,
-               node_list=True, clock=clock)
+               node_list=True, clock=clock, **(options or {}))
     with open(folder / "ngspice.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                               stderr=subprocess.STDOUT)
@@ -375,8 +400,11 @@ def summed_statistics(parts):
 
 
 def simulate(folder, name, segments, vdd, variant=None, solver="klu", ramped=False,
-             clock="bench"):
+             clock="bench", options=None):
     """One run, taken up again after each solver stall.
+
+    options holds further write_deck arguments (input_ff, reference,
+    code_load).
 
     Returns the record, the CPU seconds of every attempt, the stop time,
     the number of restarts and the solver statistics of all attempts.
@@ -387,12 +415,12 @@ def simulate(folder, name, segments, vdd, variant=None, solver="klu", ramped=Fal
     pieces, statistics, cpu, begin, start, restarts = [], [], 0.0, 0.0, None, 0
     try:
         state = state_nodes(folder.with_name(folder.name + "_nodes"), name, segments, vdd,
-                            variant, solver, ramped, clock)
+                            variant, solver, ramped, clock, options)
         while True:
             folder.mkdir(parents=True, exist_ok=True)
             setting = SETTINGS[restarts % len(SETTINGS)]
             write_deck(folder, name, segments, vdd, variant, setting, solver, ramped,
-                       state, start, clock=clock)
+                       state, start, clock=clock, **(options or {}))
             try:
                 record, spent = run_ngspice(folder, stop - begin)
             except MeasurementError as error:
@@ -541,15 +569,21 @@ def run_segments(segments):
     return bounds
 
 
-def run_all(work, runs, vdd, variants=None, solvers=None, ramped=(), running=()):
-    """Simulate the runs side by side, one ngspice process each."""
+def run_all(work, runs, vdd, variants=None, solvers=None, ramped=(), running=(),
+            options=None):
+    """Simulate the runs side by side, one ngspice process each.
+
+    options maps a run's name to its further write_deck arguments.
+    """
     variants = variants or {}
     solvers = solvers or {}
+    options = options or {}
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = {name: pool.submit(simulate, work / f"run_{name.lower()}", name,
                                      segments, vdd, variants.get(name),
                                      solvers.get(name, "klu"), name in ramped,
-                                     "running" if name in running else "bench")
+                                     "running" if name in running else "bench",
+                                     options.get(name))
                    for name, segments in runs.items()}
         return {name: future.result() for name, future in futures.items()}
 
@@ -614,8 +648,62 @@ def startup_only(args, vdd, work):
     return printed
 
 
+def power_up_runs(args):
+    """Runs R1 (-FS) and R2 (-FS, then +FS) of the power-up with the
+    input and the reference rising with the supply."""
+    return {
+        "R1": [(-FULL_SCALE, args.ramped_negative_cycles)],
+        "R2": [(-FULL_SCALE, args.ramped_lead_cycles), (FULL_SCALE, args.positive_cycles)],
+    }
+
+
+def power_up_figures(results, runs, vdd):
+    """Gain error of runs R1 and R2, and what it rests on: the ring
+    rates and the time share of UP and DN in each averaging window, and
+    the overflows after R2's step."""
+    half = vdd / 2
+    averages, printed = {}, {}
+    for name, index, label in (("R1", 0, "negative"), ("R2", 1, "positive")):
+        record = results[name][0]
+        marked = [(start, stop, sign, position == index)
+                  for position, (start, stop, sign) in enumerate(run_segments(runs[name]))]
+        run = analyse(record, vdd, marked)
+        window = run["windows"][index]
+        averages[label] = run["averages"][index]
+        t = record["time"]
+        inside = (t >= window[0]) & (t <= window[1])
+        printed[f"average_{label}_ramped"] = averages[label]
+        printed[f"cco_rate_p_{label}_ramped_mhz"] = cco_rate(run["ckp"], window) / 1e6
+        printed[f"cco_rate_m_{label}_ramped_mhz"] = cco_rate(run["ckm"], window) / 1e6
+        for node in ("up", "dn"):
+            high = (signal(record, f"xcore.{node}")[inside] > half).astype(float)
+            printed[f"{node}_share_{label}_ramped"] = float(np.trapezoid(high, t[inside])
+                                                           / (t[inside][-1] - t[inside][0]))
+        if name == "R2":
+            step = run_segments(runs[name])[1][0]
+            pfd, sro = overflows(record, run, half, step, results[name][2])
+            printed["pfd_overflows_ramped"] = pfd
+            printed["sro_overflows_ramped"] = sro
+    result = figures(averages["negative"], averages["positive"], 0.0, -FULL_SCALE, FULL_SCALE,
+                     LSB, FULL_SCALE / LSB)
+    printed["gain_error_ramped_pct"] = result["gain_error_pct"]
+    return printed
+
+
+def ramped_only(args, vdd, work):
+    """Runs R1 and R2 alone, for work on the gain error after a power-up
+    with the input and the reference rising with the supply."""
+    runs = power_up_runs(args)
+    options = {name: RAMPED_POWER_UP for name in runs}
+    results = run_all(work, runs, vdd, ramped=tuple(runs), running=tuple(runs), options=options)
+    printed = power_up_figures(results, runs, vdd)
+    printed.update(solver_figures(results))
+    return printed
+
+
 def converter(args, vdd, work):
-    """Runs A1, A2, B, S and SC and the converter figures."""
+    """Runs A1, A2, B, S and SC and the converter figures, and R1 and R2
+    at the corners named by --ramped-corners."""
     runs = {
         "A1": [(-FULL_SCALE, args.negative_cycles)],
         "A2": [(-FULL_SCALE, args.lead_cycles), (FULL_SCALE, args.positive_cycles)],
@@ -623,9 +711,16 @@ def converter(args, vdd, work):
         "S":  [(-FULL_SCALE, args.startup_cycles)],
         "SC": [(-FULL_SCALE, args.startup_cycles)],
     }
-    results = run_all(work, runs, vdd, ramped=("S", "SC"), running=("SC",))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    power_up = power_up_runs(args) if corner in args.ramped_corners.split(",") else {}
+    runs.update(power_up)
+    options = {name: RAMPED_POWER_UP for name in power_up}
+    results = run_all(work, runs, vdd, ramped=("S", "SC") + tuple(power_up),
+                      running=("SC",) + tuple(power_up), options=options)
     startup_run = runs.pop("S")
     running_run = runs.pop("SC")
+    for name in power_up:
+        runs.pop(name)
     half = vdd / 2
     ramp_done = 0.9 * RAMP
 
@@ -723,6 +818,8 @@ def converter(args, vdd, work):
     }
     printed.update(ramped_startup(results["S"][0], vdd, startup_run))
     printed.update(ramped_startup(results["SC"][0], vdd, running_run, "startup_running"))
+    if power_up:
+        printed.update(power_up_figures(results, power_up, vdd))
     printed.update(solver_figures(results))
     printed.update(device_figures())
     return printed
@@ -799,12 +896,21 @@ def profile(args, vdd, work):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Linco loop bench, runs A1, A2 and B")
+    parser = argparse.ArgumentParser(
+        description="Linco loop bench, runs A1, A2, B, S and SC, and R1 and R2 where asked")
     parser.add_argument("--negative-cycles", type=int, default=230)
     parser.add_argument("--lead-cycles", type=int, default=50)
     parser.add_argument("--positive-cycles", type=int, default=300)
     parser.add_argument("--zero-cycles", type=int, default=230)
     parser.add_argument("--startup-cycles", type=int, default=60)
+    parser.add_argument("--ramped-negative-cycles", type=int, default=260)
+    parser.add_argument("--ramped-lead-cycles", type=int, default=60)
+    parser.add_argument("--ramped-corners", default="",
+                        help="corners (comma-separated) at which runs R1 and R2 run too, "
+                             "the power-up with the input and the reference rising with "
+                             "the supply")
+    parser.add_argument("--ramped-only", action="store_true",
+                        help="only runs R1 and R2")
     parser.add_argument("--startup-only", action="store_true",
                         help="only runs S and SC, the start-up with the reference rising "
                              "with the supply, SC with the clock running through the ramp")
@@ -826,6 +932,8 @@ def main():
         printed = profile(args, vdd, work)
     elif args.startup_only:
         printed = startup_only(args, vdd, work)
+    elif args.ramped_only:
+        printed = ramped_only(args, vdd, work)
     elif args.overload:
         printed = overload(args, vdd, work)
     elif args.trace:

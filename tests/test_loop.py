@@ -72,6 +72,8 @@ def test_deck_takes_the_signoff_netlist(tmp_path, signoff_env):
     assert "set num_threads=1" in deck
     assert "iref  vdd  iref 10u" in deck
     assert "cpin" not in deck
+    assert "cin   iin  0    100f" in deck
+    assert "sg13g2_inv_1" not in deck
 
 
 def test_start_up_deck_ramps_the_reference_and_loads_the_pin(tmp_path, signoff_env):
@@ -116,6 +118,40 @@ def test_running_clock_without_the_kit_fails(tmp_path, signoff_env, monkeypatch)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(MeasurementError, match="standard-cell"):
         loop.write_deck(tmp_path, "SC", [(-20e-6, 60)], 1.2, ramped=True, clock="running")
+
+
+def test_power_up_deck_ramps_a_bare_reference_and_loads_the_code(tmp_path, signoff_env,
+                                                                 monkeypatch):
+    library = kit_tree(tmp_path, monkeypatch)
+    loop.write_deck(tmp_path, "R2", [(-20e-6, 60), (20e-6, 300)], 1.32, ramped=True,
+                    clock="running", **loop.RAMPED_POWER_UP)
+    deck = (tmp_path / "run.sp").read_text()
+    assert deck.count(f".include {library}") == 1
+    assert "iref  vdd  iref pwl(0 0 2e-08 10u)" in deck
+    assert "cpin" not in deck and "cref" not in deck
+    assert "cin   iin  0    200f" in deck
+    assert "iin   0    iin  pwl(0 0 2e-08 -2e-05" in deck
+    for pin in ["dp0", "dp3", "dm0", "dm3"]:
+        assert f" {pin} vdd 0 sg13g2_inv_1" in deck
+        assert f" {pin} 0    5f" in deck
+    assert "sg13g2_buf_4" in deck
+
+
+def test_code_load_with_the_bench_clock_includes_the_kit_cells(tmp_path, signoff_env,
+                                                              monkeypatch):
+    library = kit_tree(tmp_path, monkeypatch)
+    loop.write_deck(tmp_path, "R1", [(-20e-6, 60)], 1.32, ramped=True, code_load=True)
+    deck = (tmp_path / "run.sp").read_text()
+    assert f".include {library}" in deck
+    assert "sg13g2_inv_1" in deck and "sg13g2_buf_4" not in deck
+
+
+def test_power_up_runs_hold_their_segments():
+    class Args:
+        ramped_negative_cycles, ramped_lead_cycles, positive_cycles = 260, 60, 300
+    runs = loop.power_up_runs(Args)
+    assert runs["R1"] == [(-20e-6, 260)]
+    assert runs["R2"] == [(-20e-6, 60), (20e-6, 300)]
 
 
 def test_bench_clock_deck_has_no_buffer(tmp_path, signoff_env):
