@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 KLAYOUT   ?= klayout
 MAGIC     ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: test deps pytest layout signoff dc startup overload trace select crossings pictures pull profile lock-seeds
+.PHONY: test deps pytest layout signoff dc startup ramped overload trace select crossings pictures pull profile lock-seeds
 
 test: deps pytest signoff
 
@@ -55,6 +55,13 @@ dc: deps layout
 # the input rising with the supply and 5 pF on IREF, at typical.
 startup: deps layout
 	signoff sim signoff/extra/diagnostics.toml startup --corner typical
+
+# Runs R1 and R2 of the loop bench alone: the power-up with the input
+# and the reference rising with the supply, at the three corners. CI
+# runs them at fast within the loop bench.
+ramped: deps layout
+	signoff sim signoff/extra/diagnostics.toml ramped --samples 0 \
+	  --corner typical,slow,fast --out build/ramped
 
 # Overload of +-30 uA for 50 cycles, then zero input, at typical. It
 # runs outside CI and its result is kept in the design notes.

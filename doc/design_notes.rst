@@ -2024,6 +2024,99 @@ ripple (typical, slow, fast), g 3.655, 3.735 and 3.732; late 10.61,
 11.26, 9.85 and 14.69; ripple at most 1.14%. No clean-clone CI run was
 made with gear 40 ps first.
 
+2.59 Gain error with the input rising with the supply (attempts 4 and 5)
+------------------------------------------------------------------------
+
+Fault. With the input and the reference rising with the 20 ns supply
+ramp, CLK from a kit buffer whose source toggles from t = 0 and each
+code bit loaded by a kit inverter and 5 fF, the fast gain error is
+-2.187%: runs R1 and R2 of the loop bench (``signoff sim
+signoff/extra/diagnostics.toml ramped --corner fast --samples 0`` on the
+bench of commit 1e24a88, CCO pair and DAC extracted, other blocks
+schematic) averaged -3.3016 and +3.2193 codes. Both rings ran at 130.06
+and 130.08 MHz at -FS and 158.21 and 158.22 MHz at +FS, DN was high
+89.8% and UP 89.3% of the averaging windows, and no PFD or SRO overflow
+followed the step. At typical and slow the same runs (bench ramped,
+``--corner typical,slow``) gave -0.379% (-3.3501 and +3.2913) and
+-0.801% (-3.3491 and +3.2642), with no PFD or SRO overflow; the rings
+ran at 111.72 and 111.73 MHz (-FS) and 138.48 and 138.49 MHz (+FS) at
+typical. The loop bench's own power-up (input and reference
+on before the ramp) gives -2.161% (clean-clone CI run of commit
+6fd302d). The project row gain_error_ramped_power_up judges R1 and R2
+at fast in CI.
+
+Cause. The same two runs with every extracted capacitor between a net
+of ring P and a net of ring M (48 capacitors, 18.6 fF in all, the
+largest 1.6 fF between adjacent metal4 risers of the two rings) moved to
+ground at both ends, the circuit otherwise unchanged (hand run of the
+bench script on a copy of that run's netlist), averaged -3.3398 and
++3.2843: -0.639%. The wiring between the rings therefore carries about
+1.55% of the 2.19%, as section 2.48 found with the schematic pair. That
+run also gave 3 SRO overflows after R2's step, where the coupled pair
+gave none.
+
+Attempt 4: each ring in its own half of the drawn pair (P1 to P5, P
+cascode and tail, M tail and cascode, M5 to M1, shifters at the ends),
+every device of ring M the mirror image of one of ring P (flipped kit
+cells, mirrored risers), each ring net on the same track as its mirror
+net of the other ring, 0.6 um more space between the halves for NBL.b,
+and 32u/16u stages in place of 30.6u/15.3u to restore the centre
+frequency, because the halves carry less wiring. DRC clean and an LVS
+match (``signoff run signoff/cco_pair.toml``, SIGNOFF PASS); the
+capacitance between the rings fell from 18.6 fF to 0.39 fF (INP to INM,
+where their tracks meet end to end), and the five ring nodes of the
+two rings carry the same wiring to 0.01 fF. Pair bench (tails off):
+124.94, 114.71 and 142.93 MHz at 75 uA (125.12, 114.95 and 143.01
+before) and 1.334, 1.288 and 1.409 MHz/uA at typical, slow and fast;
+the two rings now differ by less than 0.001% in gain, where the
+interdigitated pair read 0.02 to 0.06% with its rings locked to one
+period. Cco bench at typical with 20 seeds
+(``signoff sim signoff/linco.toml cco --corner typical --samples 20``):
+pull 0.1245 nA with a resolution of 0.914 nA (a beat of 257.3 kHz over
+2.04 periods; the pair locked at 208 nA before), gain sigma 0.265%
+against 0.3 (0.332% before), 125.28 MHz, 1.330 MHz/uA. Loop bench at
+fast (``signoff sim signoff/linco.toml loop --corner fast --samples
+0``): gain error -0.828% (A1 and A2) and -0.879% (R1 and R2, averages
+-3.3703 and +3.2378), offset -0.555% FS, tracking 1.075% FS, start-up
+4, 13 and 13 cycles (A1, S, SC), 718.1 uW. R1 and R2 at typical (bench
+ramped): +0.23%, no overflow. But A2 gave 3 SRO overflows after the
+step and R2 gave 2, where the present pair gives 0 and 0 (the CI run of
+commit 6fd302d and the R2 above), so the sro_overflow row, met at fast
+now, would fail. Each overflow is a late output edge of ring P's SRO
+(A2 at 1350, 2510 and 3460 ns, R2 at 1930 and 3570 ns): after a gap of
+0.5 to 0.8 ns in UP, the output of the stage written in the gap came
+2.5 ns late and the next stage's output 0.11 ns after it, so one stage
+output toggled twice within a clock period and the quantizer lost two
+edges. This is the SRO's gate-pulse behaviour (sro_pulse_gain, sections
+2.50 and 2.53); the locked rings kept UP's gaps out of that range in
+these runs. The issue's rule leaves out a change that worsens the SRO
+overflows at fast, so attempt 4 is not taken, and the drawn pair stays
+as it was.
+
+Attempt 5: the interdigitated pair kept, with every metal4 riser of a
+ring-P net at least 6 um from every riser of a ring-M net (riser groups
+in the placement script, the level-shifter and clock risers in a third
+group); devices and sizes unchanged. DRC clean and an LVS match
+(``signoff run signoff/cco_pair.toml``, SIGNOFF PASS); the capacitance
+between the rings fell from 18.6 to 15.5 fF, and between the ring nodes
+from 10.8 to 8.0 fF. Pair bench: 125.30, 115.12 and 143.21 MHz, the
+rings' gains within 0.11%. Loop bench at fast (``signoff sim
+signoff/linco.toml loop --corner fast --samples 0`` on a copy of commit
+1e24a88 with these layout files): gain error -1.249% (averages -3.3034
+and +3.2800) and -1.308% in R1 and R2 (-3.3240 and +3.2555), offset
+-0.039% FS, tracking 0.80% FS, start-up 3, 15 and 20 cycles (A1, S,
+SC; SC read 15 before), 719.6 uW. But A2 gave 3 SRO overflows after
+the step and R2 gave 1, so the sro_overflow row would fail as in
+attempt 4, and attempt 5 is not taken either. The overflows were
+counted, not traced to their edges. Both attempts show the same thing:
+the less the rings pull each other, the nearer the fast gain error
+comes to its limit's middle, and the more SRO overflows follow the step
+(traced to short UP gaps in attempt 4 only).
+
+gain_error and gain_error_ramped_power_up stay pending at fast with
+-2.161% and -2.187%. The decoupled pair of attempt 4 waits for an SRO
+whose output keeps its timing after a short gap in the gate.
+
 3 Simulation rate
 =================
 

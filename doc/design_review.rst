@@ -444,3 +444,10 @@ test or run that covers it.
      - Prime latch gates the release: CLK low with vbl high.
      - Buffered-clock lock rows; startup_running_clock.
      - Yes, design notes 2.58
+   * - R26
+     - 18.6 fF between the drawn rings pulls them; the fast gain error
+       follows the power-up (-2.19%).
+     - Breaks the gain row
+     - Rings in mirrored halves (0.39 fF) expose late SRO edges.
+     - gain_error_ramped_power_up at fast.
+     - No, design notes 2.59

@@ -54,13 +54,18 @@ schematic), runs A1 (-FS), A2 (-FS, then +FS), B (zero input), S
 (-FS with the reference rising with the supply) and SC (as S, with CLK
 from a kit buffer running through the supply ramp) side by side, on KLU
 at the configuration's reltol of 1e-3. Runs A1, A2 and B start CLK at
-the end of the supply ramp; no run measures the gain error with a clock
-that runs through the ramp.
+the end of the supply ramp. Runs R1 and R2 (-FS; -FS, then +FS) power
+up with the input and the reference rising with the supply, CLK from a
+kit buffer running through the ramp and a kit inverter and 5 fF on each
+code bit; CI runs them at fast, and their row below comes from runs of
+the ramped bench of signoff/extra/diagnostics.toml on commit 1e24a88
+(design notes 2.59).
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | tracking error (% FS) | 1 at typical, 2 | 0.222 | 0.869 | 1.379 |
 | gain error (%) | +-2 | +0.061 | -0.895 | -2.161 (missed) |
+| gain error, R1 and R2 (%) | +-2 | -0.379 | -0.801 | -2.187 (missed) |
 | offset (% FS) | +-1 | 0.00 | 0.00 | -0.06 |
 | -FS and +FS averages (codes, ideal -+3.3333) | | -3.3481, +3.3226 | -3.3316, +3.2754 | -3.2812, +3.2414 |
 | PFD overflows after the step | 0 | 0 | 0 | 0 |
@@ -75,7 +80,10 @@ that runs through the ramp.
 The zero-input code is exactly 0 at typical and slow, because the drawn
 rings pull each other into lock (design notes 2.39); at fast it averages
 -0.0042 codes (-0.06% FS; -0.57% FS with the start of design notes 2.57). The same pull sets
-most of the gain error at fast (design notes 2.48). A held SRO now draws
+most of the gain error at fast (design notes 2.48). Two drawn pairs
+with less coupling between the rings brought it to -0.83% and -1.25%
+in the loop bench at fast but let SRO overflows through after the
+step, and were not taken (design notes 2.59). A held SRO now draws
 only its tail current, which took the typical power from 752.6 to
 487.5 uW.
 
@@ -176,12 +184,13 @@ configuration in signoff/):
 
     make test
 
-Eight targets stay outside CI and keep their results in the design
+Nine targets stay outside CI and keep their results in the design
 notes:
 
 | Target | What it runs |
 |---|---|
 | `make startup` | runs S and SC of the loop bench alone at typical: -FS with the reference and the input rising with the supply and 5 pF on IREF, SC with CLK from a kit buffer running through the ramp |
+| `make ramped` | runs R1 and R2 of the loop bench alone at the three corners: the gain error with the input and the reference rising with the supply (CI runs them at fast) |
 | `make overload` | 30 cycles at zero input, +-30 uA for 50 cycles, then zero input |
 | `make trace` | zero-input runs with INM loaded like INP and with the phase detector fed from the other ring (not run on this core) |
 | `make select` | select pulses and charge per steering event with the quantizer driving the DAC |
