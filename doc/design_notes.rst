@@ -2043,7 +2043,8 @@ ran at 111.72 and 111.73 MHz (-FS) and 138.48 and 138.49 MHz (+FS) at
 typical. The loop bench's own power-up (input and reference
 on before the ramp) gives -2.161% (clean-clone CI run of commit
 6fd302d). The project row gain_error_ramped_power_up judges R1 and R2
-at fast in CI.
+at fast in CI; the clean-clone CI run of commit 64ce9e9 read -2.1865%
+there, with no overflow after R2's step.
 
 Cause. The same two runs with every extracted capacitor between a net
 of ring P and a net of ring M (48 capacitors, 18.6 fF in all, the
@@ -2065,7 +2066,11 @@ frequency, because the halves carry less wiring. DRC clean and an LVS
 match (``signoff run signoff/cco_pair.toml``, SIGNOFF PASS); the
 capacitance between the rings fell from 18.6 fF to 0.39 fF (INP to INM,
 where their tracks meet end to end), and the five ring nodes of the
-two rings carry the same wiring to 0.01 fF. Pair bench (tails off):
+two rings carry the same wiring to 0.01 fF. Every figure of this
+attempt and the next is from a copy of commit 1e24a88 with the changed
+layout files: the CCO pair extracted from its new layout, the DAC
+extracted, every other block schematic. Pair bench (tails off, part of
+that cco_pair run):
 124.94, 114.71 and 142.93 MHz at 75 uA (125.12, 114.95 and 143.01
 before) and 1.334, 1.288 and 1.409 MHz/uA at typical, slow and fast;
 the two rings now differ by less than 0.001% in gain, where the
@@ -2078,8 +2083,9 @@ against 0.3 (0.332% before), 125.28 MHz, 1.330 MHz/uA. Loop bench at
 fast (``signoff sim signoff/linco.toml loop --corner fast --samples
 0``): gain error -0.828% (A1 and A2) and -0.879% (R1 and R2, averages
 -3.3703 and +3.2378), offset -0.555% FS, tracking 1.075% FS, start-up
-4, 13 and 13 cycles (A1, S, SC), 718.1 uW. R1 and R2 at typical (bench
-ramped): +0.23%, no overflow. But A2 gave 3 SRO overflows after the
+4, 13 and 13 cycles (A1, S, SC), 718.1 uW. R1 and R2 at typical (``signoff
+sim signoff/extra/diagnostics.toml ramped --corner typical``): +0.23%
+(-3.3922 and +3.2898), no overflow. But A2 gave 3 SRO overflows after the
 step and R2 gave 2, where the present pair gives 0 and 0 (the CI run of
 commit 6fd302d and the R2 above), so the sro_overflow row, met at fast
 now, would fail. Each overflow is a late output edge of ring P's SRO
@@ -2087,9 +2093,10 @@ now, would fail. Each overflow is a late output edge of ring P's SRO
 0.5 to 0.8 ns in UP, the output of the stage written in the gap came
 2.5 ns late and the next stage's output 0.11 ns after it, so one stage
 output toggled twice within a clock period and the quantizer lost two
-edges. This is the SRO's gate-pulse behaviour (sro_pulse_gain, sections
-2.50 and 2.53); the locked rings kept UP's gaps out of that range in
-these runs. The issue's rule leaves out a change that worsens the SRO
+edges. The late edge after a short gate pulse is of the kind
+that the sro_pulse_gain row measures (sections 2.50 and 2.53); the sro
+bench was not run on these gaps. With the present, locked rings the
+same runs gave no overflow; their UP gaps were not measured. The issue's rule leaves out a change that worsens the SRO
 overflows at fast, so attempt 4 is not taken, and the drawn pair stays
 as it was.
 

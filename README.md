@@ -59,7 +59,8 @@ up with the input and the reference rising with the supply, CLK from a
 kit buffer running through the ramp and a kit inverter and 5 fF on each
 code bit; CI runs them at fast, and their row below comes from runs of
 the ramped bench of signoff/extra/diagnostics.toml on commit 1e24a88
-(design notes 2.59).
+(design notes 2.59), with the same blocks extracted; the clean-clone CI
+run of commit 64ce9e9 read -2.1865% at fast.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -82,8 +83,9 @@ rings pull each other into lock (design notes 2.39); at fast it averages
 -0.0042 codes (-0.06% FS; -0.57% FS with the start of design notes 2.57). The same pull sets
 most of the gain error at fast (design notes 2.48). Two drawn pairs
 with less coupling between the rings brought it to -0.83% and -1.25%
-in the loop bench at fast but let SRO overflows through after the
-step, and were not taken (design notes 2.59). A held SRO now draws
+in the loop bench at fast (each pair extracted from its own layout,
+the DAC extracted, the other blocks schematic) but let SRO overflows
+through after the step, and were not taken (design notes 2.59). A held SRO now draws
 only its tail current, which took the typical power from 752.6 to
 487.5 uW.
 
@@ -156,7 +158,9 @@ In the CI run of commit 186630c the loop runs A1, A2, B and S took
 stalled parts), about 16 runs sharing the 8 cores, so slow A2 missed
 its 30 minutes. The whole run took 97.7 minutes and 718.2 CPU-minutes,
 both printed by `.ci/run` at its end, against 45 minutes (aim 30) and
-240 CPU-minutes (pending item ci_time). The mismatch samples of the cco bench stop
+240 CPU-minutes (pending item ci_time). The clean-clone CI run of
+commit 64ce9e9, with R1 and R2 added at fast, took 97.1 minutes and
+714.5 CPU-minutes. The mismatch samples of the cco bench stop
 after the gain points, a quarter less CPU a sample (design notes 2.47).
 
 ## 3 Use
